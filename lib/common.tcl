@@ -1,0 +1,209 @@
+# ---------------------------------------------------------------------------
+# common.tcl : grid, parameter and painting helpers for the generators
+# ---------------------------------------------------------------------------
+
+namespace eval drova {}
+
+# ---------------------------------------------------------------- units
+
+# Geometry is held in integer nm so that sums stay on the 5 nm grid.
+proc drova::nm {um} {
+    return [expr {round($um * 1000.0)}]
+}
+
+proc drova::um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}
+
+proc drova::snap_up {nm} {
+    variable grid
+    return [expr {int(ceil($nm / double($grid))) * $grid}]
+}
+
+proc drova::snap_down {nm} {
+    variable grid
+    return [expr {int(floor($nm / double($grid))) * $grid}]
+}
+
+proc drova::max {args} {
+    return [tcl::mathfunc::max {*}$args]
+}
+
+proc drova::min {args} {
+    return [tcl::mathfunc::min {*}$args]
+}
+
+# ---------------------------------------------------------------- parameters
+
+# Merge a caller's dictionary over the defaults, refusing what is garbled.
+proc drova::merge_params {prim defaults params} {
+    if {[catch {dict size $params}]} {
+        error "drova::$prim: parameters are not a dictionary (odd length or bad quoting): $params"
+    }
+    dict for {key value} $params {
+        if {![dict exists $defaults $key]} {
+            error "drova::$prim: unknown parameter '$key' (known: [dict keys $defaults])"
+        }
+    }
+    return [dict merge $defaults $params]
+}
+
+proc drova::need_number {prim key value lo hi} {
+    if {![string is double -strict $value]} {
+        error "drova::$prim: $key must be a number, got '$value'"
+    }
+    if {$value < $lo || $value > $hi} {
+        error "drova::$prim: $key = $value is outside $lo to $hi"
+    }
+}
+
+proc drova::need_int {prim key value lo hi} {
+    if {![string is integer -strict $value]} {
+        error "drova::$prim: $key must be an integer, got '$value'"
+    }
+    if {$value < $lo || $value > $hi} {
+        error "drova::$prim: $key = $value is outside $lo to $hi"
+    }
+}
+
+proc drova::need_choice {prim key value choices} {
+    if {[lsearch -exact $choices $value] < 0} {
+        error "drova::$prim: $key must be one of [join $choices {, }], got '$value'"
+    }
+}
+
+# Round a length in um to the grid, refusing values that move by more than
+# rounding error, so 0.4201 is taken as 0.420 but 0.4213 is refused.
+proc drova::on_grid {prim key value} {
+    variable grid
+    set nm [expr {$value * 1000.0}]
+    set snapped [expr {round($nm / $grid) * $grid}]
+    if {abs($nm - $snapped) > 0.5} {
+        error "drova::$prim: $key = $value is off the [expr {$grid / 1000.0}] um grid"
+    }
+    return [um $snapped]
+}
+
+# ---------------------------------------------------------------- shapes
+
+# A shape list holds {layer x0 y0 x1 y1} boxes and {label name layer x0 y0 x1 y1}.
+proc drova::box_shape {layer x0 y0 x1 y1} {
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "drova: empty $layer box $x0 $y0 $x1 $y1"
+    }
+    return [list $layer $x0 $y0 $x1 $y1]
+}
+
+proc drova::label_shape {name layer x0 y0 x1 y1} {
+    return [list label $name $layer $x0 $y0 $x1 $y1]
+}
+
+proc drova::shift_shapes {shapes dx dy} {
+    set out {}
+    foreach s $shapes {
+        if {[lindex $s 0] eq "label"} {
+            lassign $s tag name layer x0 y0 x1 y1
+            lappend out [list label $name $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
+                             [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+        } else {
+            lassign $s layer x0 y0 x1 y1
+            lappend out [list $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
+                             [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+        }
+    }
+    return $out
+}
+
+proc drova::bbox {shapes {layers {}}} {
+    set bx {}
+    foreach s $shapes {
+        if {[lindex $s 0] eq "label"} { continue }
+        lassign $s layer x0 y0 x1 y1
+        if {[llength $layers] && [lsearch -exact $layers $layer] < 0} { continue }
+        if {$bx eq {}} {
+            set bx [list $x0 $y0 $x1 $y1]
+        } else {
+            lassign $bx a b c d
+            set bx [list [min $a $x0] [min $b $y0] [max $c $x1] [max $d $y1]]
+        }
+    }
+    return $bx
+}
+
+# ---------------------------------------------------------------- painting
+
+# Paint order matters in Magic: wells and diffusion first, then transistor
+# gates over them, then contacts, so that no later paint erases a device.
+proc drova::paint_shapes {shapes} {
+    set order {nwell ndiff pdiff psd nsd poly nmos nmoslvt pmos pmoslvt
+               ndc pdc psc nsc pc li mcon m1 via1 m2}
+    foreach layer $order {
+        foreach s $shapes {
+            if {[lindex $s 0] ne $layer} { continue }
+            lassign $s layer x0 y0 x1 y1
+            box [um $x0]um [um $y0]um [um $x1]um [um $y1]um
+            paint $layer
+        }
+    }
+    foreach s $shapes {
+        set layer [lindex $s 0]
+        if {$layer ne "label" && [lsearch -exact $order $layer] < 0} {
+            error "drova: no paint order for layer '$layer'"
+        }
+    }
+    foreach s $shapes {
+        if {[lindex $s 0] ne "label"} { continue }
+        lassign $s tag name layer x0 y0 x1 y1
+        box [um $x0]um [um $y0]um [um $x1]um [um $y1]um
+        label $name FreeSans 0.1um 0 0 0 c $layer
+        port make
+    }
+}
+
+proc drova::shift_ports {ports dx dy} {
+    set out [dict create]
+    dict for {name bx} $ports {
+        lassign $bx layer x0 y0 x1 y1
+        dict set out $name [list $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
+                                [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- cell files
+
+# Open a fresh cell for a generator to draw into.
+proc drova::cell_open {name} {
+    snap internal
+    load $name -silent
+    if {[llength [cellname list self]] && [cellname list self] ne $name} {
+        error "drova: could not open cell $name"
+    }
+    return $name
+}
+
+# Save the edit cell as DIR/NAME.mag and .gds. Magic stamps every .mag with
+# the time of saving, so the stamp is pinned to 0 to let two builds compare.
+proc drova::cell_save {name dir generator} {
+    file mkdir $dir
+    property GENERATED "by $generator, do not edit"
+    select top cell
+
+    # A path given to save would become the cell's name in the GDS.
+    set here [pwd]
+    cd $dir
+    save $name
+    gds write $name.gds
+    cd $here
+    set path [file join $dir $name.mag]
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    if {![regsub -line {^timestamp [0-9]+$} $text {timestamp 0} text]} {
+        error "drova: no timestamp line in $path"
+    }
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}

@@ -1,0 +1,7 @@
+package ifneeded drova 0.1 [list apply {{dir} {
+    foreach file {rules common guard_ring pair_cc} {
+        set path [file join $dir $file.tcl]
+        if {[file exists $path]} { source $path }
+    }
+    package provide drova 0.1
+}} $dir]
