@@ -5,7 +5,6 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require drova
 
-drova::cell_open pair_cc
-drova::pair_cc {device nfet_01v8_lvt w 1.0 l 0.5 nf 8 rows 2 dummies 1 source common}
-drova::cell_save pair_cc build/cells cells/pair_cc.tcl
-quit -noprompt
+drova::cell_build pair_cc cells/pair_cc.tcl {
+    drova::pair_cc {device nfet_01v8_lvt w 1.0 l 0.5 nf 8 rows 2 dummies 1 source common}
+}

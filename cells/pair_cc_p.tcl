@@ -5,7 +5,6 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require drova
 
-drova::cell_open pair_cc_p
-drova::pair_cc {device pfet_01v8_lvt w 2.0 l 0.5 nf 4 rows 1 dummies 1 source common}
-drova::cell_save pair_cc_p build/cells cells/pair_cc_p.tcl
-quit -noprompt
+drova::cell_build pair_cc_p cells/pair_cc_p.tcl {
+    drova::pair_cc {device pfet_01v8_lvt w 2.0 l 0.5 nf 4 rows 1 dummies 1 source common ring_width 0.26}
+}

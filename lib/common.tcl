@@ -207,3 +207,31 @@ proc drova::cell_save {name dir generator} {
     close $fh
     return $path
 }
+
+# Build one cell from a script body and leave Magic. Magic exits 0 after a
+# script error, so every error is caught here and turned into exit 1.
+proc drova::cell_build {name script body} {
+    if {[catch {
+        cell_open $name
+        uplevel 1 $body
+        cell_save $name build/cells $script
+    } message]} {
+        puts stderr "drova: building $name failed: $message"
+        exit 1
+    }
+    quit -noprompt
+}
+
+# Place shapes drawn about y = 0: y becomes offset + sign * y, so sign -1
+# mirrors them about the x axis.
+proc drova::place_shapes {shapes sign offset} {
+    set out {}
+    foreach s $shapes {
+        set head [lrange $s 0 end-4]
+        lassign [lrange $s end-3 end] x0 y0 x1 y1
+        set a [expr {$offset + $sign * $y0}]
+        set b [expr {$offset + $sign * $y1}]
+        lappend out [concat $head [list $x0 [min $a $b] $x1 [max $a $b]]]
+    }
+    return $out
+}

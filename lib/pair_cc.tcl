@@ -69,16 +69,19 @@ proc drova::pair_cc_pattern {nf rows} {
     return [list $top [string toupper $bottom]]
 }
 
-# Split a row's groups into diffusion strips; a split source breaks the
-# diffusion wherever the device changes.
-proc drova::pair_cc_strips {row source} {
+# Split a row's groups into diffusion strips. A split source breaks the
+# diffusion wherever the device changes. On one row that would leave A with
+# both row-end strips and B with the long inner ones, a systematic offset,
+# so there every group gets a strip of its own. On two rows the second row
+# repeats the first's strips with the devices swapped, which is symmetric.
+proc drova::pair_cc_strips {row source {rows 2}} {
     if {$source eq "common"} {
         return [list [list S $row]]
     }
     set strips {}
     set current {}
     foreach g $row {
-        if {[llength $current] && [lindex $current end] ne $g} {
+        if {[llength $current] && ([lindex $current end] ne $g || $rows == 1)} {
             lappend strips [list S[lindex $current 0] $current]
             set current {}
         }
@@ -140,26 +143,36 @@ proc drova::pair_cc_shapes {p} {
     set strap_top [max $w [expr {$top_track + $ext}]]
     set ygac [max [expr {$w + 300}] [expr {$strap_top + [rule m1_space] + $hp}] \
                   [expr {$top_track + [rule m2_space] + $hv}]]
-    set ygbc  -300
+    set nrows [llength $pattern]
 
-    # Rows stack at the least step that keeps met1, poly and li apart.
+    # Two rows face each other across their B sides, the second row drawn
+    # mirrored, so both rows' B gates land on one GB track between them. The
+    # gap keeps each row's B bars poly.2 clear of the other row's A endcaps.
+    if {$nrows == 2} {
+        set gap  [snap_up [max 600 [expr {[rule poly_endcap] + [rule poly_space] + $bar_hi}]]]
+        set gap  [expr {$gap + $gap % 10}]
+        set ygbc [expr {-$gap / 2}]
+    } else {
+        set gap  0
+        set ygbc -300
+    }
     set row_lo [min [expr {$ygbc - $hp}] [expr {-$bar_hi}]]
     set row_hi [max [expr {$ygac + $hp}] [expr {$w + $bar_hi}]]
-    set row_step [max [expr {$ygac + $hp + [rule m1_space] - $ygbc + $hp}] \
-                      [expr {$w + 2 * $bar_hi + [rule poly_space]}] \
-                      [expr {$ygac + $hc + [rule li_space] - $ygbc + $hc}]]
 
     # ------------------------------------------------------------ rows
-    set rowboxes {}
-    set nrows [llength $pattern]
+    # Each row is drawn with its B side edge at y = 0, then placed: the top
+    # row shifted up by the gap, the bottom row mirrored about y = 0.
+    set places [expr {$nrows == 2 ? [list [list 1 $gap] [list -1 0]] : [list [list 1 0]]}]
+    set rowtracks {}
     for {set r 0} {$r < $nrows} {incr r} {
         set row [lindex $pattern $r]
-        set y0 [expr {($nrows - 1 - $r) * $row_step}]
-        set yt [expr {$y0 + $w}]
+        lassign [lindex $places $r] sign offset
+        set y0 0
+        set yt $w
         set x 0
-        set straps {}
-        set stacks {}
-        foreach strip [pair_cc_strips $row $source] {
+        set rshapes {}
+        set rfingers {}
+        foreach strip [pair_cc_strips $row $source $nrows] {
             lassign $strip snet groups
             set flist {}
             for {set i 0} {$i < $nd} {incr i} { lappend flist dummy }
@@ -168,7 +181,7 @@ proc drova::pair_cc_shapes {p} {
             set n [llength $flist]
             set xs $x
             set xe [expr {$xs + 2 * $outer + $n * $l + ($n - 1) * $inner}]
-            lappend shapes [box_shape $diff $xs $y0 $xe $yt]
+            lappend rshapes [box_shape $diff $xs $y0 $xe $yt]
 
             # Regions between fingers, with the node each one carries
             set regions {}
@@ -197,7 +210,7 @@ proc drova::pair_cc_shapes {p} {
                 set fx0 [expr {$xs + $outer + $k * ($l + $inner)}]
                 set fx1 [expr {$fx0 + $l}]
                 set who [lindex $flist $k]
-                lappend fingers [list $who [expr {($fx0 + $fx1) / 2}] [expr {$y0 + $w / 2}] $r]
+                lappend rfingers [list $who [expr {($fx0 + $fx1) / 2}] [expr {$w / 2}] $r]
                 if {$who eq "B"} {
                     set py0 [expr {$y0 - $bar_lo}]
                     set py1 [expr {$yt + [rule poly_endcap]}]
@@ -205,29 +218,30 @@ proc drova::pair_cc_shapes {p} {
                     set py0 [expr {$y0 - [rule poly_endcap]}]
                     set py1 [expr {$yt + $bar_lo}]
                 }
-                lappend shapes [box_shape poly $fx0 $py0 $fx1 $py1]
-                lappend shapes [box_shape $gate $fx0 $y0 $fx1 $yt]
+                lappend rshapes [box_shape poly $fx0 $py0 $fx1 $py1]
+                lappend rshapes [box_shape $gate $fx0 $y0 $fx1 $yt]
             }
 
             # Source and drain contacts, straps and their vias
             foreach reg $regions {
                 lassign $reg cx node
-                lappend shapes [box_shape $dcon [expr {$cx - $hc}] [expr {$y0 + 60}] \
-                                    [expr {$cx + $hc}] [expr {$yt - 60}]]
-                lappend shapes [box_shape li [expr {$cx - $hc}] [expr {$y0 + 60 - $li_end}] \
-                                    [expr {$cx + $hc}] [expr {$yt - 60 + $li_end}]]
-                lappend shapes [box_shape mcon [expr {$cx - $hc}] [expr {$y0 + 60}] \
-                                    [expr {$cx + $hc}] [expr {$yt - 60}]]
+                lappend rshapes [box_shape $dcon [expr {$cx - $hc}] [expr {$y0 + 60}] \
+                                     [expr {$cx + $hc}] [expr {$yt - 60}]]
+                lappend rshapes [box_shape li [expr {$cx - $hc}] [expr {$y0 + 60 - $li_end}] \
+                                     [expr {$cx + $hc}] [expr {$yt - 60 + $li_end}]]
+                lappend rshapes [box_shape mcon [expr {$cx - $hc}] [expr {$y0 + 60}] \
+                                     [expr {$cx + $hc}] [expr {$yt - 60}]]
                 set t [lsearch -exact $sdnets $node]
                 set ty [expr {$y0 + $track0 + $t * $track}]
                 set top [max $yt [expr {$ty + $via + $ext}]]
-                lappend shapes [box_shape m1 [expr {$cx - $hs}] $y0 [expr {$cx + $hs}] $top]
-                lappend shapes [box_shape via1 [expr {$cx - $hv}] $ty [expr {$cx + $hv}] [expr {$ty + $via}]]
+                lappend rshapes [box_shape m1 [expr {$cx - $hs}] $y0 [expr {$cx + $hs}] $top]
+                lappend rshapes [box_shape via1 [expr {$cx - $hv}] $ty [expr {$cx + $hv}] [expr {$ty + $via}]]
             }
 
-            # Gate bars: A groups on top, B groups below. End dummies are
-            # barred on top and tied on li to the outer source region, so that
-            # all three of their terminals share one net.
+            # Gate bars: A groups on the far side, B groups on the near side.
+            # End dummies are barred on the far side and tied on li to the
+            # outer source region, so that all three of their terminals share
+            # one net.
             set k 0
             set runs {}
             while {$k < $n} {
@@ -261,43 +275,72 @@ proc drova::pair_cc_shapes {p} {
                     set sy [expr {$y0 + $ygac}]
                     set s0 $c0;                    set s1 [expr {$sy + $hc}]
                 }
-                lappend shapes [box_shape poly $bx0 $b0 $bx1 $b1]
-                lappend shapes [box_shape pc [expr {$cx - $hc}] $c0 [expr {$cx + $hc}] $c1]
+                lappend rshapes [box_shape poly $bx0 $b0 $bx1 $b1]
+                lappend rshapes [box_shape pc [expr {$cx - $hc}] $c0 [expr {$cx + $hc}] $c1]
                 if {$who eq "dummy"} {
                     set ox [lindex [lindex $regions [expr {$k == 0 ? 0 : $n}]] 0]
-                    lappend shapes [box_shape li [min [expr {$cx - $hc - $li_end}] [expr {$ox - $hc}]] $c0 \
-                                        [max [expr {$cx + $hc + $li_end}] [expr {$ox + $hc}]] $c1]
-                    lappend shapes [box_shape li [expr {$ox - $hc}] [expr {$yt - 60}] [expr {$ox + $hc}] $c1]
+                    lappend rshapes [box_shape li [min [expr {$cx - $hc - $li_end}] [expr {$ox - $hc}]] $c0 \
+                                         [max [expr {$cx + $hc + $li_end}] [expr {$ox + $hc}]] $c1]
+                    lappend rshapes [box_shape li [expr {$ox - $hc}] [expr {$yt - 60}] [expr {$ox + $hc}] $c1]
                     continue
                 }
-                lappend shapes [box_shape li [expr {$cx - $hc - $li_end}] $c0 \
-                                    [expr {$cx + $hc + $li_end}] $c1]
-                lappend shapes [box_shape li [expr {$cx - $hc}] $s0 [expr {$cx + $hc}] $s1]
-                lappend shapes [box_shape mcon [expr {$cx - $hc}] [expr {$sy - $hc}] \
-                                    [expr {$cx + $hc}] [expr {$sy + $hc}]]
-                lappend shapes [box_shape m1 [expr {$cx - $hs}] [expr {$sy - $hp}] \
-                                    [expr {$cx + $hs}] [expr {$sy + $hp}]]
-                lappend shapes [box_shape via1 [expr {$cx - $hv}] [expr {$sy - $hv}] \
-                                    [expr {$cx + $hv}] [expr {$sy + $hv}]]
+                lappend rshapes [box_shape li [expr {$cx - $hc - $li_end}] $c0 \
+                                     [expr {$cx + $hc + $li_end}] $c1]
+                lappend rshapes [box_shape li [expr {$cx - $hc}] $s0 [expr {$cx + $hc}] $s1]
+                lappend rshapes [box_shape mcon [expr {$cx - $hc}] [expr {$sy - $hc}] \
+                                     [expr {$cx + $hc}] [expr {$sy + $hc}]]
+                lappend rshapes [box_shape m1 [expr {$cx - $hs}] [expr {$sy - $hp}] \
+                                     [expr {$cx + $hs}] [expr {$sy + $hp}]]
+                lappend rshapes [box_shape via1 [expr {$cx - $hv}] [expr {$sy - $hv}] \
+                                     [expr {$cx + $hv}] [expr {$sy + $hv}]]
             }
             set x [expr {$xe + [rule diff_space]}]
-            set xlast $xe
         }
-        lappend rowboxes [list 0 $y0 $xlast $yt]
-    }
-    set x1 [lindex [lindex $rowboxes 0] 2]
-    set ylo [expr {[lindex [lindex $rowboxes end] 1] + $row_lo}]
-    set yhi [expr {[lindex [lindex $rowboxes 0] 1] + $row_hi}]
+        set x1 $xe
 
-    # ------------------------------------------------------------ tracks and jumpers
-    set gnets [list GA $ygac GB $ygbc]
-    set left  [list DA [lindex $sdnets 1] GA]
-    if {$source eq "common"} {
-        set right {DB GB}
-    } else {
-        set right {DB SB GB}
+        # The row's tracks, with the nets that they carry
+        set tracks [dict create]
+        set t 0
+        foreach net $sdnets {
+            dict set tracks $net [expr {$track0 + $t * $track}]
+            incr t
+        }
+        dict set tracks GA [expr {$ygac - $hv}]
+        dict set tracks GB [expr {$ygbc - $hv}]
+        dict for {net ty} $tracks {
+            lappend rshapes [box_shape m2 -30 $ty [expr {$x1 + 30}] [expr {$ty + $via}]]
+        }
+
+        # Place the row
+        set shapes [concat $shapes [place_shapes $rshapes $sign $offset]]
+        foreach f $rfingers {
+            lassign $f who fx fy row
+            lappend fingers [list $who $fx [expr {$offset + $sign * $fy}] $row]
+        }
+        set placed [dict create]
+        dict for {net ty} $tracks {
+            set a [expr {$offset + $sign * $ty}]
+            set b [expr {$offset + $sign * ($ty + $via)}]
+            dict set placed $net [list [min $a $b] [max $a $b]]
+        }
+        lappend rowtracks $placed
     }
-    # Jumper columns start m1.2 clear of the outermost straps.
+    if {$nrows == 2} {
+        set ylo [expr {-$row_hi}]
+        set yhi [expr {$gap + $row_hi}]
+    } else {
+        set ylo $row_lo
+        set yhi $row_hi
+    }
+
+    # ------------------------------------------------------------ jumpers
+    # Two rows share the GB track, and the other nets are joined by met1
+    # jumpers at the row ends, split between the two ends.
+    if {$source eq "common"} {
+        set left {DA S}; set right {DB GA}
+    } else {
+        set left {DA SA GA}; set right {DB SB}
+    }
     set edge [expr {$outer - [rule licon_gate_space] - $hc - $hs}]
     set jumpers [dict create]
     if {$nrows == 2} {
@@ -312,9 +355,28 @@ proc drova::pair_cc_shapes {p} {
             incr i
         }
     }
+    dict for {net jx} $jumpers {
+        set spans {}
+        foreach placed $rowtracks {
+            lassign [dict get $placed $net] a b
+            lappend spans $a $b
+            lappend shapes [box_shape via1 [expr {$jx - $hv}] $a [expr {$jx + $hv}] $b]
+            lappend shapes [box_shape m2 [min -30 [expr {$jx - $hv - 30}]] $a \
+                                [max [expr {$x1 + 30}] [expr {$jx + $hv + 30}]] $b]
+        }
+        lappend shapes [box_shape m1 [expr {$jx - $hs}] [expr {[min {*}$spans] - $ext}] \
+                            [expr {$jx + $hs}] [expr {[max {*}$spans] + $ext}]]
+    }
     set jx [concat 0 $x1 [dict values $jumpers]]
     set jx0 [expr {[min {*}$jx] - $hv - 30}]
     set jx1 [expr {[max {*}$jx] + $hv + 30}]
+
+    # Ports on the top row's tracks, at their left ends
+    dict for {net span} [lindex $rowtracks 0] {
+        lassign $span a b
+        set px [expr {[dict exists $jumpers $net] ? [min -30 [expr {[dict get $jumpers $net] - $hv - 30}]] : -30}]
+        dict set ports $net [list m2 $px $a [expr {$px + $via}] $b]
+    }
 
     # Ring inner box: clear of the diffusion by difftap.3, of metal by m1.2
     set ix0 [min [expr {-[rule tap_diff_space]}] [expr {$jx0 + 30 - [rule m1_space]}]]
@@ -330,53 +392,6 @@ proc drova::pair_cc_shapes {p} {
         lassign [dict get $rp inner] ix0 iy0 ix1 iy1
         set ix0 [nm $ix0]; set iy0 [nm $iy0]; set ix1 [nm $ix1]; set iy1 [nm $iy1]
         set rw [nm [dict get $rp width]]
-    }
-
-    for {set r 0} {$r < $nrows} {incr r} {
-        set y0 [lindex [lindex $rowboxes $r] 1]
-        set rownets {}
-        set t 0
-        foreach net $sdnets {
-            lappend rownets $net [expr {$y0 + $track0 + $t * $track}]
-            incr t
-        }
-        foreach {net yc} $gnets {
-            lappend rownets $net [expr {$y0 + $yc - $hv}]
-        }
-        foreach {net ty} $rownets {
-            set tx0 -30; set tx1 [expr {$x1 + 30}]
-            if {[dict exists $jumpers $net]} {
-                set jxn [dict get $jumpers $net]
-                set tx0 [min $tx0 [expr {$jxn - $hv - 30}]]
-                set tx1 [max $tx1 [expr {$jxn + $hv + 30}]]
-                lappend shapes [box_shape via1 [expr {$jxn - $hv}] $ty [expr {$jxn + $hv}] [expr {$ty + $via}]]
-            }
-            lappend shapes [box_shape m2 $tx0 $ty $tx1 [expr {$ty + $via}]]
-            if {$r == 0} {
-                dict set ports $net [list m2 $tx0 $ty [expr {$tx0 + $via}] [expr {$ty + $via}]]
-            }
-        }
-
-    }
-
-    # Jumpers between the rows' tracks
-    if {$nrows == 2} {
-        set ya [lindex [lindex $rowboxes 1] 1]
-        set yb [lindex [lindex $rowboxes 0] 1]
-        foreach net [dict keys $jumpers] {
-            set jxn [dict get $jumpers $net]
-            if {$net eq "GA"} {
-                set j0 [expr {$ya + $ygac - $hv}]; set j1 [expr {$yb + $ygac + $hv}]
-            } elseif {$net eq "GB"} {
-                set j0 [expr {$ya + $ygbc - $hv}]; set j1 [expr {$yb + $ygbc + $hv}]
-            } else {
-                set t [lsearch -exact $sdnets $net]
-                set j0 [expr {$ya + $track0 + $t * $track}]
-                set j1 [expr {$yb + $track0 + $t * $track + $via}]
-            }
-            lappend shapes [box_shape m1 [expr {$jxn - $hs}] [expr {$j0 - $ext}] \
-                                [expr {$jxn + $hs}] [expr {$j1 + $ext}]]
-        }
     }
 
     # ------------------------------------------------------------ well, ring, labels

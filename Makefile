@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+# Makefile : build, test and sign off the DROVA library
+# ---------------------------------------------------------------------------
+
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
+
+TECH    := $(PDK_ROOT)/sky130A/libs.tech
+MAGIC   := magic -dnull -noconsole -rcfile $(TECH)/magic/sky130A.magicrc
+XSCHEM  := xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc \
+           --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory'
+
+LIB      := $(wildcard lib/*.tcl)
+CELLS    := $(basename $(notdir $(wildcard cells/*.tcl)))
+SCHEMS   := $(basename $(notdir $(wildcard xschem/*.sch)))
+CONFIGS  := primitives
+
+LAYOUTS  := $(CELLS:%=build/cells/%.mag)
+NETLISTS := $(SCHEMS:%=build/netlists/%.spice)
+
+.PHONY: all test deps layouts netlists unit signoff areas views clean
+
+# ---------------------------------------------------------------- top targets
+
+all: deps layouts netlists signoff
+
+test: deps unit layouts netlists signoff areas
+
+deps:
+	@bash .ci/deps
+
+# ---------------------------------------------------------------- views
+
+layouts: $(LAYOUTS)
+
+build/cells/%.mag: cells/%.tcl $(LIB)
+	@mkdir -p build/cells build/logs
+	@rm -f build/cells/$*.mag build/cells/$*.gds
+	$(MAGIC) $< < /dev/null > build/logs/$*.magic.log 2>&1 || \
+	    { tail -20 build/logs/$*.magic.log; exit 1; }
+	@test -f build/cells/$*.gds
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder.
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p build/netlists build/logs $(HOME)/.xschem
+	$(XSCHEM) -o build/netlists $< < /dev/null > build/logs/$*.xschem.log 2>&1
+	@test -s $@ || { cat build/logs/$*.xschem.log; exit 1; }
+
+# Committed cell files are the generated ones, refreshed from build/.
+views: layouts
+	cp $(LAYOUTS) cells/
+
+# ---------------------------------------------------------------- checks
+
+unit:
+	tclsh tests/run.tcl
+
+# Every configuration runs whole even after one fails, then the pending list prints.
+signoff: layouts netlists
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml || status=1; \
+	done; \
+	echo "---------------- signoff/pending"; \
+	grep -v '^#' signoff/pending; \
+	exit $$status
+
+# The check compares with the area that sign-off reported in its last run.
+areas: layouts signoff
+	@mkdir -p build/logs
+	$(MAGIC) doc/areas.tcl < /dev/null > build/logs/areas.log 2>&1 || \
+	    { tail -20 build/logs/areas.log; exit 1; }
+	tclsh tests/areas.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,102 @@
+# ---------------------------------------------------------------------------
+# areas.tcl : test instance areas against the kit device generators
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out  [file join $root build doc]
+
+# Devices of each test instance as {device w l nf}, with w per finger
+set instances {
+    guard_ring     {{nfet_01v8     0.84 0.3 4} {nfet_01v8     0.84 0.3 4}}
+    pair_cc        {{nfet_01v8_lvt 1.0  0.5 8} {nfet_01v8_lvt 1.0  0.5 8}}
+    pair_cc_p      {{pfet_01v8_lvt 2.0  0.5 4} {pfet_01v8_lvt 2.0  0.5 4}}
+    pair_cc_split  {{nfet_01v8_lvt 1.0  0.5 8} {nfet_01v8_lvt 1.0  0.5 8}}
+}
+
+# ---------------------------------------------------------------- measuring
+
+# Magic moves edges off its 10 nm grid outward when it reads a GDS back
+# (pair_cc grows by 0.3 %), so the box of all layers is taken with KLayout.
+proc gds_area {path cell} {
+    set script {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+print(layout.cell(sys.argv[2]).dbbox().area())
+}
+    set area [exec $::env(PYTHON_EXE) -c $script $path $cell 2>@ stderr]
+    if {![string is double -strict $area] || $area <= 0} {
+        error "$cell in $path has no area ($area)"
+    }
+    return $area
+}
+
+# ---------------------------------------------------------------- kit devices
+
+# The kit check clamps a value it refuses and only warns, so any change
+# to w, l or nf is taken as a generator failure.
+proc draw_kit {cell device w l nf} {
+    set kit sky130::sky130_fd_pr__$device
+    set asked [list w $w l $l nf $nf]
+    set params [${kit}_check [dict merge [${kit}_defaults] $asked]]
+    dict for {key value} $asked {
+        if {[dict get $params $key] != $value} {
+            error "$device: kit check changed $key from $value to [dict get $params $key]"
+        }
+    }
+
+    cellname create $cell
+    load $cell
+    box 0 0 0 0
+    if {[catch {${kit}_draw $params} message]} {
+        error "$device: kit generator failed: $message"
+    }
+    gds write [file join $::out $cell.gds]
+}
+
+# ---------------------------------------------------------------- table
+
+proc main {} {
+    global root out instances
+
+    foreach {name devices} $instances {
+        set gds [file join $root build cells $name.gds]
+        if {![file exists $gds]} {
+            error "$gds is missing, build it first with cells/$name.tcl"
+        }
+    }
+    file mkdir $out
+
+    set rows {}
+    foreach {name devices} $instances {
+        set own [gds_area [file join $root build cells $name.gds] $name]
+        set kit 0.0
+        set index 0
+        foreach device $devices {
+            incr index
+            set cell ${name}_kit_$index
+            draw_kit $cell {*}$device
+            set kit [expr {$kit + [gds_area [file join $out $cell.gds] $cell]}]
+        }
+        lappend rows [list $name [format %.4f $own] [format %.4f $kit] \
+                          [format %.3f [expr {$own / $kit}]]]
+    }
+
+    set csv [open [file join $out areas.csv] w]
+    puts $csv "cell,own_um2,kit_um2,ratio"
+    foreach row $rows {
+        puts $csv [join $row ,]
+    }
+    close $csv
+
+    foreach row $rows {
+        puts [format "%-14s %10s %10s %6s" {*}$row]
+    }
+}
+
+if {[catch main message]} {
+    puts stderr "areas.tcl: $message"
+    exit 1
+}
+quit -noprompt

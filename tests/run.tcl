@@ -1,0 +1,260 @@
+# ---------------------------------------------------------------------------
+# run.tcl : unit tests of the primitive generators
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require drova
+
+set passed 0
+set failed 0
+set misses {}
+
+proc result {name ok {why ""}} {
+    global passed failed
+    if {$ok} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name: $why"
+    }
+}
+
+# ---------------------------------------------------------------- parameter cases
+
+proc run_params {file} {
+    set fh [open $file r]
+    set n 0
+    while {[gets $fh line] >= 0} {
+        incr n
+        if {[regexp {^\s*(#|$)} $line]} { continue }
+        if {![regexp {^(\S+)\s+(ok|error)\s+(\S+)\s+(.*)$} $line -> prim want word params]} {
+            result "$file:$n" 0 "unparsed case line: $line"
+            continue
+        }
+        set params [string trim $params]
+        if {[string index $params 0] eq "\{" && [string index $params end] eq "\}"} {
+            set params [string range $params 1 end-1]
+        } elseif {[string index $params 0] eq "\""} {
+            set params [subst -nocommands -novariables [string range $params 1 end-1]]
+        }
+        set bad [catch {drova::${prim}_check $params} msg]
+        if {$want eq "ok"} {
+            result "$prim {$params}" [expr {!$bad}] "refused: $msg"
+        } elseif {!$bad} {
+            result "$prim {$params}" 0 "accepted, expected an error about '$word'"
+        } else {
+            result "$prim {$params}" [string match *$word* $msg] "message lacks '$word': $msg"
+        }
+    }
+    close $fh
+}
+
+run_params [file join $root tests cases params.txt]
+
+# A missing case file must fail, never pass silently.
+result "missing case file" [catch {run_params [file join $root tests cases no_such_file.txt]}] \
+    "a missing case file was read without error"
+
+# ---------------------------------------------------------------- worst picks
+
+# ring_corner_offset takes the larger of half the ring and the licon.7 reach.
+result "corner offset, narrow ring" [expr {[drova::ring_corner_offset 290] == 205}] \
+    "got [drova::ring_corner_offset 290]"
+result "corner offset, wide ring" [expr {[drova::ring_corner_offset 500] == 250}] \
+    "got [drova::ring_corner_offset 500]"
+result "max of two, both orders" [expr {[drova::max 3 7] == 7 && [drova::max 7 3] == 7}]
+result "min of two, both orders" [expr {[drova::min 3 7] == 3 && [drova::min 7 3] == 3}]
+
+# ---------------------------------------------------------------- common centroid
+
+proc centroid {fingers who} {
+    set n 0; set sx 0.0; set sy 0.0
+    foreach f $fingers {
+        lassign $f name x y row
+        if {$name ne $who} { continue }
+        incr n
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    if {$n == 0} { return {0 0 0} }
+    return [list $n [expr {$sx / $n}] [expr {$sy / $n}]]
+}
+
+foreach params {
+    {nf 4 rows 1}
+    {nf 8 rows 1}
+    {nf 4 rows 2}
+    {nf 8 rows 2}
+    {nf 12 rows 2}
+    {nf 4 rows 1 source split}
+    {nf 8 rows 2 source split}
+    {nf 8 rows 2 dummies 2 device pfet_01v8_lvt l 0.35}
+} {
+    set p [drova::pair_cc_check $params]
+    set g [drova::pair_cc_shapes $p]
+    set fingers [dict get $g fingers]
+    lassign [centroid $fingers A] na xa ya
+    lassign [centroid $fingers B] nb xb yb
+    set nf [dict get $p nf]
+    result "pair_cc {$params} finger count" [expr {$na == $nf && $nb == $nf}] "A $na, B $nb, want $nf"
+    result "pair_cc {$params} centroid" [expr {abs($xa - $xb) < 5 && abs($ya - $yb) < 5}] \
+        "A at $xa $ya, B at $xb $yb (nm)"
+
+    # Every strip starts and ends on its dummies.
+    set rows {}
+    foreach f $fingers {
+        dict lappend rows [lindex $f 3] $f
+    }
+    set nd [dict get $p dummies]
+    dict for {row list} $rows {
+        set list [lsort -integer -index 1 $list]
+        set names [lmap f $list {lindex $f 0}]
+        set head [lrange $names 0 [expr {$nd - 1}]]
+        set tail [lrange $names end-[expr {$nd - 1}] end]
+        set want [lrepeat $nd dummy]
+        result "pair_cc {$params} row $row ends" [expr {$nd == 0 || ($head eq $want && $tail eq $want)}] \
+            "row reads $names"
+    }
+}
+
+# The split form keeps each strip to one device, and on one row gives every
+# group a strip of its own.
+set strips [drova::pair_cc_strips [lindex [drova::pair_cc_pattern 8 1] 0] split 1]
+result "split strips, one row" [expr {[lmap s $strips {lindex $s 0}] eq {SA SB SB SA SA SB SB SA}}] "got $strips"
+set strips [drova::pair_cc_strips {A B B A} split 2]
+result "split strips, two rows" [expr {[lmap s $strips {lindex $s 0}] eq {SA SB SA}}] "got $strips"
+set strips [drova::pair_cc_strips {A B B A} common]
+result "common strip" [expr {[llength $strips] == 1}] "got $strips"
+
+# A and B must see the same strips: per device, the sorted lengths of the
+# strips it owns and the number of its dummies and source regions.
+proc strip_census {p} {
+    set census [dict create A {} B {}]
+    set pattern [drova::pair_cc_pattern [dict get $p nf] [dict get $p rows]]
+    foreach row $pattern {
+        foreach strip [drova::pair_cc_strips $row [dict get $p source] [llength $pattern]] {
+            lassign $strip net groups
+            dict lappend census [string index $net end] [expr {2 * [llength $groups]}]
+        }
+    }
+    dict for {who sizes} $census {
+        dict set census $who [lsort -integer $sizes]
+    }
+    return $census
+}
+foreach params {
+    {nf 4 rows 1 source split}
+    {nf 8 rows 1 source split}
+    {nf 4 rows 2 source split}
+    {nf 8 rows 2 source split}
+    {nf 12 rows 2 source split}
+} {
+    set census [strip_census [drova::pair_cc_check $params]]
+    result "pair_cc {$params} strips alike" [expr {[dict get $census A] eq [dict get $census B]}] \
+        "A strips [dict get $census A], B strips [dict get $census B]"
+}
+
+# The census itself must see a difference: the old one-row split form.
+set old [dict create A {} B {}]
+foreach strip [drova::pair_cc_strips {A B B A} split 2] {
+    lassign $strip net groups
+    dict lappend old [string index $net end] [expr {2 * [llength $groups]}]
+}
+result "census sees unequal strips" [expr {[lsort [dict get $old A]] ne [lsort [dict get $old B]]}] \
+    "A [dict get $old A] and B [dict get $old B] read as alike"
+
+# Patterns: ABBA over BAAB, AB over BA
+result "pattern two rows" [expr {[drova::pair_cc_pattern 8 2] eq {{A B B A} {B A A B}}}] \
+    "got [drova::pair_cc_pattern 8 2]"
+result "pattern small" [expr {[drova::pair_cc_pattern 4 2] eq {{A B} {B A}}}] \
+    "got [drova::pair_cc_pattern 4 2]"
+
+# ---------------------------------------------------------------- ring contacts
+
+# Licon centres of a ring, from its shapes
+proc ring_contacts {shapes} {
+    set out {}
+    foreach s $shapes {
+        if {[lindex $s 0] in {psc nsc}} {
+            lassign $s layer x0 y0 x1 y1
+            lappend out [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+        }
+    }
+    return $out
+}
+
+foreach params {
+    {inner {0 0 3.1 2.05} type p}
+    {inner {0 0 1.0 7.3} type n width 0.5 pitch 0.38}
+    {inner {-2 -1 2 1} type p width 0.41 pitch 0.40}
+} {
+    set p [drova::guard_ring_check $params]
+    set g [drova::guard_ring_shapes $p]
+    set cs [ring_contacts [dict get $g shapes]]
+    set pitch [drova::nm [dict get $p pitch]]
+
+    # Each contact's nearest neighbour lies within ring_gap_max, and no two are
+    # closer than the least pitch that licon and mcon allow.
+    set worst 0; set least 1e9
+    foreach a $cs {
+        set near 1e9
+        foreach b $cs {
+            if {$a eq $b} { continue }
+            set d [expr {hypot([lindex $a 0] - [lindex $b 0], [lindex $a 1] - [lindex $b 1])}]
+            set near [expr {min($near, $d)}]
+        }
+        set worst [expr {max($worst, $near)}]
+        set least [expr {min($least, $near)}]
+    }
+    result "guard_ring {$params} contact gap" [expr {$worst <= [drova::rule ring_gap_max]}] "widest gap $worst nm"
+    result "guard_ring {$params} contact spacing" \
+        [expr {$least >= [drova::rule mcon_size] + [drova::rule mcon_space]}] "closest pair $least nm"
+    lassign [dict get $p inner] x0 y0 x1 y1
+    result "guard_ring {$params} inner grown" [expr {$x0 <= [lindex [dict get $params inner] 0]}] "inner $x0"
+}
+
+# ---------------------------------------------------------------- rebuilds
+
+# Each cell is built twice in separate folders and the files compared byte for byte.
+set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+set scratch [file join $root build tests rebuild]
+file delete -force $scratch
+foreach script [lsort [glob -directory [file join $root cells] *.tcl]] {
+    set cell [file rootname [file tail $script]]
+    set copies {}
+    foreach copy {first second} {
+        set dir [file join $scratch $copy]
+        file mkdir $dir
+        set here [pwd]
+        cd $dir
+        set bad [catch {exec {*}$magic $script < /dev/null > $cell.log 2>@1} msg]
+        cd $here
+        set mag [file join $dir build cells $cell.mag]
+        if {$bad || ![file exists $mag]} {
+            result "rebuild $cell ($copy)" 0 "magic failed: see [file join $dir $cell.log]"
+            continue
+        }
+        set fh [open $mag rb]
+        lappend copies [read $fh]
+        close $fh
+    }
+    if {[llength $copies] == 2} {
+        result "rebuild $cell" [expr {[lindex $copies 0] eq [lindex $copies 1]}] "the two builds differ"
+        result "rebuild $cell timestamp" [regexp -line {^timestamp 0$} [lindex $copies 0]] "timestamp not pinned"
+    }
+}
+
+# A generator error inside Magic must end the build with a non-zero exit.
+set dir [file join $scratch bad]
+file mkdir $dir
+set here [pwd]
+cd $dir
+set bad [catch {exec {*}$magic [file join $root tests cases bad_cell.tcl] < /dev/null > bad_cell.log 2>@1}]
+cd $here
+result "failed build exits non-zero" $bad "magic exited 0 after a generator error"
+result "failed build leaves no cell" [expr {![file exists [file join $dir build cells bad_cell.mag]]}] \
+    "a cell file was written"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

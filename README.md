@@ -1,0 +1,76 @@
+# DROVA
+
+DROVA is a Tcl library of Magic layout primitives for the SKY130 process, and the analog blocks built from it. Each primitive is drawn by its own generator for least area and for matching, from the kit's 1.8 V MOS devices (nfet_01v8, pfet_01v8 and their lvt variants), cap_mim_m3_1, res_xhigh_po and pnp_05v5. No kit cell or kit generator output is instanced.
+
+The first block is a CMOS differential difference current conveyor (DDCC), used as the current-mode read-out of a compute-in-memory column. Its X terminal holds the bitline at vY1 - vY2 + vY3 and conveys the column current to the Z+ and Z- outputs. The next release adds an 8-row column, a four-PNP log-antilog normaliser and a programmable adder/subtractor.
+
+## 1 Commands
+
+Two commands build and check everything. Both install what they need first (`make deps`), so a fresh machine needs nothing else.
+
+| command | action |
+|---|---|
+| `make` | builds every layout, netlist and testbench deck, and runs `signoff run` on every configuration |
+| `make test` | runs the unit tests, then `signoff run` on every configuration, then the area comparison, and prints signoff/pending |
+
+The further targets are listed below.
+
+| target | action |
+|---|---|
+| `make layouts` | every primitive test instance as build/cells/NAME.mag and .gds |
+| `make netlists` | LVS netlists from the xschem schematics, in build/netlists/ |
+| `make views` | copies the built cell files over the committed ones in cells/ |
+| `make areas` | own areas beside the kit generators' (doc/areas.tcl) and their check against sign-off |
+
+CI runs `.ci/run`, which installs the pinned packages, sets an empty HOME and calls `make test`.
+
+## 2 Sign-off
+
+The sign-off command `signoff` judges the built views. It runs the kit's DRC (KLayout deck and Magic's full rules), Magic extraction with Netgen LVS, parasitic extraction, the project's testbenches on the extracted netlists over corners and mismatch, the committed-view comparison and the planted faults. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, signoff/pending, which `make test` prints and which must be empty before a release.
+
+The configurations are signoff/primitives.toml (the primitives' test instances) and, later, signoff/ddcc.toml. Each includes its locked limits file, which is copied unchanged from the specification's lock.
+
+## 3 Tools
+
+The project needs the tools below. All but the Debian packages come with the machine.
+
+| tool | use |
+|---|---|
+| Magic 8.3 | runs the generators, writes .mag and GDS, extracts for LVS |
+| Netgen | LVS, run by `signoff` |
+| KLayout | DRC deck run by `signoff`, layout pictures |
+| xschem | schematics and their netlists |
+| ngspice | testbenches, run by `signoff` |
+| signoff | the project's sign-off |
+| tclsh 8.6, tcllib, make, patch | Debian packages, pinned in .ci/deps |
+
+The plan names a Python virtual environment with pinned CACE and pytest. Nothing in the project imports either yet (the unit tests are Tcl), so none is installed. The environment arrives with the CACE datasheet of the DDCC.
+
+## 4 Layout of the repository
+
+The repository is organised by design view.
+
+| folder | contents |
+|---|---|
+| lib/ | the generators (`package require drova`), one Tcl file each, common helpers, and rules.tcl with the kit rule values |
+| cells/ | each test instance's script and its generated, committed .mag |
+| xschem/ | schematics of the test instances |
+| signoff/ | sign-off configurations, the locked limits files and the pending list |
+| tests/ | unit tests (tests/run.tcl), their inputs in tests/cases |
+| doc/ | the primitive reference, the area script and the project's design review |
+| .ci/ | CI entry point and the package list |
+
+Built files go under build/, which is never committed. GDS, extracted netlists, waveforms and logs are never committed.
+
+## 5 Using the library
+
+The generators run inside Magic with the sky130A technology loaded.
+
+```tcl
+lappend auto_path /path/to/drova/lib
+package require drova
+load mypair -silent
+set ports [drova::pair_cc {device nfet_01v8_lvt w 2 l 1 nf 8 rows 2 source split}]
+```
+
+Each primitive NAME has NAME_defaults, NAME_check (validates and snaps a parameter dictionary, and fails with a message on a value out of range), NAME_draw (paints with the boundary's lower-left corner at the origin and returns the port boxes) and NAME, which chains them. NAME_shapes returns the geometry without painting, for composing several primitives in one cell. doc/primitives.rst lists the parameters and ports.
