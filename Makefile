@@ -26,6 +26,8 @@ NETLISTS := $(SCHEMS:%=build/netlists/%.spice)
 all: deps layouts netlists signoff
 
 test: deps unit layouts netlists signoff areas
+	@cat build/tests/unit.out build/tests/areas.out | \
+	    awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3 } END { print p " passed, " f " failed" }'
 
 deps:
 	@bash .ci/deps
@@ -55,8 +57,11 @@ views: layouts
 
 # ---------------------------------------------------------------- checks
 
+# Test output is kept so that make test can close on one total.
 unit:
-	tclsh tests/run.tcl
+	@mkdir -p build/tests
+	@tclsh tests/run.tcl > build/tests/unit.out 2>&1; status=$$?; \
+	cat build/tests/unit.out; exit $$status
 
 # Every configuration runs whole even after one fails, then the pending list prints.
 signoff: layouts netlists
@@ -73,7 +78,9 @@ areas: layouts signoff
 	@mkdir -p build/logs
 	$(MAGIC) doc/areas.tcl < /dev/null > build/logs/areas.log 2>&1 || \
 	    { tail -20 build/logs/areas.log; exit 1; }
-	tclsh tests/areas.tcl
+	@mkdir -p build/tests
+	@tclsh tests/areas.tcl > build/tests/areas.out 2>&1; status=$$?; \
+	cat build/tests/areas.out; exit $$status
 
 clean:
 	rm -rf build

@@ -125,7 +125,11 @@ guard_ring      nfet_01v8 pair (0.84/0.3, 4 fingers each, no ring of its own) in
 pair_cc         nfet_01v8_lvt, 1.0/0.5, 8 fingers each, two rows (ABBA over BAAB), p-tap ring
 pair_cc_p       pfet_01v8_lvt, 2.0/0.5, 4 fingers each, one row (AA BB BB AA), n-well with n-tap ring
 pair_cc_split   as pair_cc, with split sources
+pair_cc_pmin    pfet_01v8 at least size, 0.42/0.15, 4 fingers each, two rows (AB over BA), split sources, two dummies at each strip end
+pair_cc_nwide   nfet_01v8, 4.0/2.0, 8 fingers each, one row, split sources (a strip for every group)
 ==============  ===================================================================================
+
+The last two carry no part of a block. They are signed off so that the generator's extremes (least size, PMOS on two rows, two dummies, the one-row split form, drain tracks inside a wide diffusion) pass DRC and LVS as well.
 
 4.2 Area against the kit generators
 -----------------------------------
@@ -139,6 +143,8 @@ guard_ring      48.42        22.19        2.18
 pair_cc         57.94        47.12        1.23
 pair_cc_p       41.23        40.48        1.02
 pair_cc_split   91.59        47.12        1.94
+pair_cc_pmin    56.93        18.74        3.04
+pair_cc_nwide   496.31       238.16       2.08
 ==============  ===========  ===========  ======
 
-The kit devices are bare. They carry their contacts but no wiring between fingers, sources or devices, while the own cells are wired and labelled on met2. The guard_ring figure compares unlike layouts, because its kit side has no outer n-tap ring. The one-row pair is within 2 % of the kit's two separate devices. The two-row pair costs 23 % more, mostly for the four met1 jumper columns that join the rows (about 1.3 um of width) and for each row's own GA and drain tracks. Before the second row was mirrored onto a shared GB track it took 63.95 um2 (ratio 1.36). The split form costs 58 % more than the common one, because each of its six strips ends in its own dummies and diffusion spacing. These two costs are the library's main area weaknesses, and the area budget of the DDCC's input pairs must carry the split form's cost.
+The kit devices are bare. They carry their contacts but no wiring between fingers, sources or devices, while the own cells are wired and labelled on met2. The guard_ring figure compares unlike layouts, because its kit side has no outer n-tap ring. The one-row pair is within 2 % of the kit's two separate devices. The two-row pair costs 23 % more, mostly for the four met1 jumper columns that join the rows (about 1.3 um of width) and for each row's own GA and drain tracks. Before the second row was mirrored onto a shared GB track it took 63.95 um2 (ratio 1.36). The split form costs 58 % more than the common one, because each of its six strips ends in its own dummies and diffusion spacing. At least size the fixed cost of tracks, gate stacks, dummies and ring dominates (pair_cc_pmin, 3.04). The one-row split form gives every group its own strip, so it carries one dummy for each active finger, and with 2 um fingers that doubles the area (pair_cc_nwide, 2.08). A split pair should therefore be drawn on two rows where its shape allows. These costs are the library's main area weaknesses, and the area budget of the DDCC's input pairs must carry the split form's cost.

@@ -8,18 +8,7 @@ set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases areas]
 set limit 0.01
 
-set passed 0
-set failed 0
-
-proc result {name ok {why ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $why"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 # ---------------------------------------------------------------- readers
 
@@ -127,5 +116,4 @@ if {[catch {compare_area $csv $report pair_cc} message]} {
     result "pair_cc against sign-off" 1
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

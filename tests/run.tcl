@@ -6,19 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require drova
 
-set passed 0
-set failed 0
-set misses {}
-
-proc result {name ok {why ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $why"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 # ---------------------------------------------------------------- parameter cases
 
@@ -256,5 +244,4 @@ result "failed build exits non-zero" $bad "magic exited 0 after a generator erro
 result "failed build leaves no cell" [expr {![file exists [file join $dir build cells bad_cell.mag]]}] \
     "a cell file was written"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -67,7 +67,7 @@ Built files go under build/, which is never committed. GDS, extracted netlists, 
 The generators run inside Magic with the sky130A technology loaded.
 
 ```tcl
-lappend auto_path /path/to/drova/lib
+lappend auto_path [file join $checkout lib]
 package require drova
 load mypair -silent
 set ports [drova::pair_cc {device nfet_01v8_lvt w 2 l 1 nf 8 rows 2 source split}]
