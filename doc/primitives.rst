@@ -71,7 +71,7 @@ In the common-source form one diffusion strip holds each row. In the split-sourc
 
 Every strip ends in ``dummies`` dummy fingers at both ends. A dummy has its drain, source and gate all on the strip's source node, tied on li1 to the outermost source region, so that it draws no current and sign-off drops it as a shorted device. Its body is the ring. The schematic of a pair therefore holds no dummies.
 
-Each source and drain region has a full-width contact column, an li1 strip and a met1 strap. The straps reach horizontal met2 tracks (DA, S or SA and SB, DB), which lie over the diffusion where the width allows. The two fingers of an A group are joined by a poly bar above the row, and those of a B group by one below it. Each bar is contacted at its middle and lifted through li1, mcon, met1 and via1 to a met2 gate track (GA above, GB below). On two rows the second row is drawn mirrored, so the rows face each other across their B sides and both rows' B gates land on one GB track between them. The gap between the rows keeps each row's B bars 0.21 um (poly.2) from the other row's A endcaps. met1 jumpers at the row ends join the rows' other tracks (DA and S on the left, DB and GA on the right, or DA, SA and GA against DB and SB in the split form).
+Each source and drain region has a full-width contact column, an li1 strip and a met1 strap. The straps reach horizontal met2 tracks (DA, S or SA and SB, DB), which lie over the diffusion where the width allows. The two fingers of an A group are joined by a poly bar above the row, and those of a B group by one below it. Each bar is contacted at its middle and lifted through li1, mcon, met1 and via1 to a met2 gate track (GA above, GB below). End dummies are barred above the row, beside the A bars. On two rows the second row is drawn mirrored (its A side below), so the rows face each other across their B sides and both rows' B gates land on one GB track between them. The gap between the rows keeps each row's B bars 0.21 um (poly.2) from the other row's A endcaps. met1 jumpers at the row ends join the rows' other tracks (DA and S on the left, DB and GA on the right, or DA, SA and GA against DB and SB in the split form).
 
 3.2 Parameters
 --------------

@@ -107,15 +107,19 @@ proc drova::pair_cc_shapes {p} {
     set hc    [expr {$c / 2}]
     set inner [expr {$c + 2 * [rule licon_gate_space]}]
     set outer [expr {[rule licon_gate_space] + $c + [rule diff_licon_encl_end]}]
-    set pitch [expr {$l + $inner}]
-    set strap 260
-    set hs    [expr {$strap / 2}]
-    set track 400
-    set via   260
+
+    # Straps, tracks and via1 landings are all one via1 pad wide, and the
+    # metal runs on past a via by the rest of its end enclosure.
+    set via   [expr {[rule via_size] + 2 * [rule m1_via_encl]}]
     set hv    [expr {$via / 2}]
+    set strap $via
+    set hs    $hv
+    set track [expr {$via + [rule m2_space]}]
     set ext   [expr {[rule m1_via_encl_end] - [rule m1_via_encl]}]
+    set over  [expr {[rule m2_via_encl_end] - [rule m2_via_encl]}]
     set pad_h [expr {[rule via_size] + 2 * [rule m1_via_encl_end]}]
     set hp    [expr {$pad_h / 2}]
+    set cin   [rule diff_licon_encl_end]
 
     # Poly bars and their contacts sit licon.14 clear of n diffusion, and
     # further from p diffusion so that the contact's n implant clears it.
@@ -138,10 +142,11 @@ proc drova::pair_cc_shapes {p} {
         set sdnets {DA SA SB DB}
     }
     set ntracks [llength $sdnets]
-    set track0 30
+    set track0 $ext
     set top_track [expr {$track0 + ($ntracks - 1) * $track + $via}]
     set strap_top [max $w [expr {$top_track + $ext}]]
-    set ygac [max [expr {$w + 300}] [expr {$strap_top + [rule m1_space] + $hp}] \
+    set clear [expr {$hp + [rule m1_space]}]
+    set ygac [max [expr {$w + $clear}] [expr {$strap_top + [rule m1_space] + $hp}] \
                   [expr {$top_track + [rule m2_space] + $hv}]]
     set nrows [llength $pattern]
 
@@ -149,12 +154,12 @@ proc drova::pair_cc_shapes {p} {
     # mirrored, so both rows' B gates land on one GB track between them. The
     # gap keeps each row's B bars poly.2 clear of the other row's A endcaps.
     if {$nrows == 2} {
-        set gap  [snap_up [max 600 [expr {[rule poly_endcap] + [rule poly_space] + $bar_hi}]]]
+        set gap  [snap_up [max [expr {2 * $clear}] [expr {[rule poly_endcap] + [rule poly_space] + $bar_hi}]]]
         set gap  [expr {$gap + $gap % 10}]
         set ygbc [expr {-$gap / 2}]
     } else {
         set gap  0
-        set ygbc -300
+        set ygbc [expr {-$clear}]
     }
     set row_lo [min [expr {$ygbc - $hp}] [expr {-$bar_hi}]]
     set row_hi [max [expr {$ygac + $hp}] [expr {$w + $bar_hi}]]
@@ -162,7 +167,11 @@ proc drova::pair_cc_shapes {p} {
     # ------------------------------------------------------------ rows
     # Each row is drawn with its B side edge at y = 0, then placed: the top
     # row shifted up by the gap, the bottom row mirrored about y = 0.
-    set places [expr {$nrows == 2 ? [list [list 1 $gap] [list -1 0]] : [list [list 1 0]]}]
+    if {$nrows == 2} {
+        set places [list [list 1 $gap] [list -1 0]]
+    } else {
+        set places [list [list 1 0]]
+    }
     set rowtracks {}
     for {set r 0} {$r < $nrows} {incr r} {
         set row [lindex $pattern $r]
@@ -225,12 +234,12 @@ proc drova::pair_cc_shapes {p} {
             # Source and drain contacts, straps and their vias
             foreach reg $regions {
                 lassign $reg cx node
-                lappend rshapes [box_shape $dcon [expr {$cx - $hc}] [expr {$y0 + 60}] \
-                                     [expr {$cx + $hc}] [expr {$yt - 60}]]
-                lappend rshapes [box_shape li [expr {$cx - $hc}] [expr {$y0 + 60 - $li_end}] \
-                                     [expr {$cx + $hc}] [expr {$yt - 60 + $li_end}]]
-                lappend rshapes [box_shape mcon [expr {$cx - $hc}] [expr {$y0 + 60}] \
-                                     [expr {$cx + $hc}] [expr {$yt - 60}]]
+                lappend rshapes [box_shape $dcon [expr {$cx - $hc}] [expr {$y0 + $cin}] \
+                                     [expr {$cx + $hc}] [expr {$yt - $cin}]]
+                lappend rshapes [box_shape li [expr {$cx - $hc}] [expr {$y0 + $cin - $li_end}] \
+                                     [expr {$cx + $hc}] [expr {$yt - $cin + $li_end}]]
+                lappend rshapes [box_shape mcon [expr {$cx - $hc}] [expr {$y0 + $cin}] \
+                                     [expr {$cx + $hc}] [expr {$yt - $cin}]]
                 set t [lsearch -exact $sdnets $node]
                 set ty [expr {$y0 + $track0 + $t * $track}]
                 set top [max $yt [expr {$ty + $via + $ext}]]
@@ -281,7 +290,7 @@ proc drova::pair_cc_shapes {p} {
                     set ox [lindex [lindex $regions [expr {$k == 0 ? 0 : $n}]] 0]
                     lappend rshapes [box_shape li [min [expr {$cx - $hc - $li_end}] [expr {$ox - $hc}]] $c0 \
                                          [max [expr {$cx + $hc + $li_end}] [expr {$ox + $hc}]] $c1]
-                    lappend rshapes [box_shape li [expr {$ox - $hc}] [expr {$yt - 60}] [expr {$ox + $hc}] $c1]
+                    lappend rshapes [box_shape li [expr {$ox - $hc}] [expr {$yt - $cin}] [expr {$ox + $hc}] $c1]
                     continue
                 }
                 lappend rshapes [box_shape li [expr {$cx - $hc - $li_end}] $c0 \
@@ -308,7 +317,7 @@ proc drova::pair_cc_shapes {p} {
         dict set tracks GA [expr {$ygac - $hv}]
         dict set tracks GB [expr {$ygbc - $hv}]
         dict for {net ty} $tracks {
-            lappend rshapes [box_shape m2 -30 $ty [expr {$x1 + 30}] [expr {$ty + $via}]]
+            lappend rshapes [box_shape m2 -$over $ty [expr {$x1 + $over}] [expr {$ty + $via}]]
         }
 
         # Place the row
@@ -361,26 +370,29 @@ proc drova::pair_cc_shapes {p} {
             lassign [dict get $placed $net] a b
             lappend spans $a $b
             lappend shapes [box_shape via1 [expr {$jx - $hv}] $a [expr {$jx + $hv}] $b]
-            lappend shapes [box_shape m2 [min -30 [expr {$jx - $hv - 30}]] $a \
-                                [max [expr {$x1 + 30}] [expr {$jx + $hv + 30}]] $b]
+            lappend shapes [box_shape m2 [min -$over [expr {$jx - $hv - $over}]] $a \
+                                [max [expr {$x1 + $over}] [expr {$jx + $hv + $over}]] $b]
         }
         lappend shapes [box_shape m1 [expr {$jx - $hs}] [expr {[min {*}$spans] - $ext}] \
                             [expr {$jx + $hs}] [expr {[max {*}$spans] + $ext}]]
     }
     set jx [concat 0 $x1 [dict values $jumpers]]
-    set jx0 [expr {[min {*}$jx] - $hv - 30}]
-    set jx1 [expr {[max {*}$jx] + $hv + 30}]
+    set jx0 [expr {[min {*}$jx] - $hv}]
+    set jx1 [expr {[max {*}$jx] + $hv}]
 
     # Ports on the top row's tracks, at their left ends
     dict for {net span} [lindex $rowtracks 0] {
         lassign $span a b
-        set px [expr {[dict exists $jumpers $net] ? [min -30 [expr {[dict get $jumpers $net] - $hv - 30}]] : -30}]
+        set px -$over
+        if {[dict exists $jumpers $net]} {
+            set px [min $px [expr {[dict get $jumpers $net] - $hv - $over}]]
+        }
         dict set ports $net [list m2 $px $a [expr {$px + $via}] $b]
     }
 
     # Ring inner box: clear of the diffusion by difftap.3, of metal by m1.2
-    set ix0 [min [expr {-[rule tap_diff_space]}] [expr {$jx0 + 30 - [rule m1_space]}]]
-    set ix1 [max [expr {$x1 + [rule tap_diff_space]}] [expr {$jx1 - 30 + [rule m1_space]}]]
+    set ix0 [min [expr {-[rule tap_diff_space]}] [expr {$jx0 - [rule m1_space]}]]
+    set ix1 [max [expr {$x1 + [rule tap_diff_space]}] [expr {$jx1 + [rule m1_space]}]]
     set iy0 [expr {$ylo - [rule m1_space]}]
     set iy1 [expr {$yhi + [rule m1_space]}]
     set ring {}
@@ -391,7 +403,6 @@ proc drova::pair_cc_shapes {p} {
         set ring [guard_ring_shapes $rp]
         lassign [dict get $rp inner] ix0 iy0 ix1 iy1
         set ix0 [nm $ix0]; set iy0 [nm $iy0]; set ix1 [nm $ix1]; set iy1 [nm $iy1]
-        set rw [nm [dict get $rp width]]
     }
 
     # ------------------------------------------------------------ well, ring, labels

@@ -22,36 +22,21 @@ proc drova::rule {name} {
     return [expr {round([lindex [dict get $rules $name] 0] * 1000)}]
 }
 
-proc drova::rule_source {name} {
-    variable rules
-    return [lindex [dict get $rules $name] 1]
-}
-
 # --------------------------------------------------------------- diffusion and tap
-drova::rule_define diff_width          0.15   difftap.1
 drova::rule_define mos_width_min       0.42   difftap.2
 drova::rule_define diff_space          0.27   difftap.3
 drova::rule_define tap_diff_space      0.27   difftap.3
 drova::rule_define nwell_pdiff_encl    0.18   difftap.8
-drova::rule_define nwell_ndiff_space   0.34   difftap.9
 drova::rule_define nwell_ntap_encl     0.18   difftap.10
 drova::rule_define nwell_ptap_space    0.13   difftap.11
-
-# --------------------------------------------------------------- wells
 drova::rule_define nwell_width         0.84   nwell.1
-drova::rule_define nwell_space         1.27   nwell.2a
 
 # --------------------------------------------------------------- poly
-drova::rule_define poly_width          0.15   poly.1a
 drova::rule_define poly_space          0.21   poly.2
-drova::rule_define poly_diff_space     0.075  poly.4
-drova::rule_define sd_extension        0.25   poly.7
 drova::rule_define poly_endcap         0.13   poly.8
 
 # --------------------------------------------------------------- licon
 drova::rule_define licon_size          0.17   licon.1
-drova::rule_define licon_space         0.17   licon.2
-drova::rule_define diff_licon_encl     0.04   licon.5a
 drova::rule_define diff_licon_encl_end 0.06   licon.5c
 drova::rule_define tap_licon_encl_end  0.12   licon.7
 drova::rule_define poly_licon_encl     0.05   licon.8
@@ -61,37 +46,32 @@ drova::rule_define polycon_diff_space  0.19   licon.14
 drova::rule_define polycon_pdiff_space 0.235  licon.9+psdm.5a
 
 # --------------------------------------------------------------- li1 and mcon
-drova::rule_define li_width            0.17   li.1
-drova::rule_define li_space            0.17   li.3
 drova::rule_define li_licon_encl_end   0.08   li.5
 drova::rule_define mcon_size           0.17   ct.1
 drova::rule_define mcon_space          0.19   ct.2
 
 # --------------------------------------------------------------- met1 and via1
-drova::rule_define m1_width            0.14   m1.1
 drova::rule_define m1_space            0.14   m1.2
-drova::rule_define m1_mcon_encl        0.03   m1.4
-drova::rule_define m1_mcon_encl_end    0.06   m1.5
 drova::rule_define via_size            0.15   via.1a
-drova::rule_define via_space           0.17   via.2
 drova::rule_define m1_via_encl         0.055  via.4a
 drova::rule_define m1_via_encl_end     0.085  via.5a
 
 # --------------------------------------------------------------- met2
-drova::rule_define m2_width            0.14   m2.1
 drova::rule_define m2_space            0.14   m2.2
 drova::rule_define m2_via_encl         0.055  m2.4
 drova::rule_define m2_via_encl_end     0.085  m2.5
 
-# --------------------------------------------------------------- device model limits
+# --------------------------------------------------------------- model bins
 drova::rule_define lmin_nfet_01v8      0.15   sky130_fd_pr__nfet_01v8
 drova::rule_define lmin_nfet_01v8_lvt  0.15   sky130_fd_pr__nfet_01v8_lvt
 drova::rule_define lmin_pfet_01v8      0.15   sky130_fd_pr__pfet_01v8
 drova::rule_define lmin_pfet_01v8_lvt  0.35   sky130_fd_pr__pfet_01v8_lvt
 drova::rule_define lmax_mos            20.0   sky130_fd_pr__nfet_01v8
-drova::rule_define wmax_mos            20.0   sky130_fd_pr__nfet_01v8
 
 # --------------------------------------------------------------- project values
 # Largest centre distance between neighbouring guard-ring contacts, which
 # the ring generator keeps to and the layout rule script enforces
 drova::rule_define ring_gap_max        0.40   drova
+
+# Widest finger the library draws; the models bin on up to 1000 um.
+drova::rule_define wmax_mos            20.0   drova
