@@ -23,6 +23,9 @@ proc drova::guard_ring_check {params} {
     need_choice $prim type  [dict get $p type]  {p n}
     need_choice $prim strap [dict get $p strap] {li met1}
     need_choice $prim fill  [dict get $p fill]  {0 1}
+    if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)?$} [dict get $p label]]} {
+        error "drova::$prim: label '[dict get $p label]' is not a plain net name"
+    }
 
     # Via1 must land on the met1 strap, so the ring is never narrower than its pad.
     set wmin [expr {([rule via_size] + 2 * [rule m1_via_encl]) / 1000.0}]

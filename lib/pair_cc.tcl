@@ -46,10 +46,8 @@ proc drova::pair_cc_check {params} {
         error "drova::$prim: nf = $nf must be a multiple of 4, because every row is built\
                from two-finger groups in ABBA order so that each group ends on the source"
     }
-    if {[dict get $p ring]} {
-        set rw [dict get [guard_ring_check [list width [dict get $p ring_width]]] width]
-        dict set p ring_width $rw
-    }
+    set rw [dict get [guard_ring_check [list width [dict get $p ring_width]]] width]
+    dict set p ring_width $rw
     return $p
 }
 
