@@ -93,6 +93,8 @@ ring_width  0.29           as guard_ring width                                  
 labels      1              0, 1                                                        port labels in the cell
 ==========  =============  ==========================================================  ===========================
 
+The drain and source tracks fit over the diffusion when a finger is at least 1.09 um wide in the common form (three tracks) or 1.49 um in the split form (four). Narrower fingers are drawn correctly, but their straps run on past the diffusion to reach the tracks, the row grows by the difference, and the straps of the higher tracks (DB, SB) are longer than those of DA, so the two drains carry slightly unequal wiring capacitance.
+
 A PMOS pair with a ring sits in the ring's n-well. Without a ring it gets an n-well 0.18 um beyond its diffusion, and an NMOS pair without a ring has no body contact of its own, so a ring drawn around it by the level above must supply one.
 
 3.3 Ports
