@@ -98,18 +98,16 @@ proc drova::label_shape {name layer x0 y0 x1 y1} {
     return [list label $name $layer $x0 $y0 $x1 $y1]
 }
 
-proc drova::shift_shapes {shapes dx dy} {
+# Move shapes: x becomes x + dx and y becomes dy + sign * y, so sign -1
+# also mirrors them about the x axis. A box or label ends in its corners.
+proc drova::shift_shapes {shapes dx dy {sign 1}} {
     set out {}
     foreach s $shapes {
-        if {[lindex $s 0] eq "label"} {
-            lassign $s tag name layer x0 y0 x1 y1
-            lappend out [list label $name $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
-                             [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-        } else {
-            lassign $s layer x0 y0 x1 y1
-            lappend out [list $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
-                             [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-        }
+        set head [lrange $s 0 end-4]
+        lassign [lrange $s end-3 end] x0 y0 x1 y1
+        set a [expr {$dy + $sign * $y0}]
+        set b [expr {$dy + $sign * $y1}]
+        lappend out [concat $head [list [expr {$x0 + $dx}] [min $a $b] [expr {$x1 + $dx}] [max $a $b]]]
     }
     return $out
 }
@@ -137,18 +135,18 @@ proc drova::bbox {shapes {layers {}}} {
 proc drova::paint_shapes {shapes} {
     set order {nwell ndiff pdiff psd nsd poly nmos nmoslvt pmos pmoslvt
                ndc pdc psc nsc pc li mcon m1 via1 m2}
+    foreach s $shapes {
+        set layer [lindex $s 0]
+        if {$layer ne "label" && [lsearch -exact $order $layer] < 0} {
+            error "drova: no paint order for layer '$layer'"
+        }
+    }
     foreach layer $order {
         foreach s $shapes {
             if {[lindex $s 0] ne $layer} { continue }
             lassign $s layer x0 y0 x1 y1
             box [um $x0]um [um $y0]um [um $x1]um [um $y1]um
             paint $layer
-        }
-    }
-    foreach s $shapes {
-        set layer [lindex $s 0]
-        if {$layer ne "label" && [lsearch -exact $order $layer] < 0} {
-            error "drova: no paint order for layer '$layer'"
         }
     }
     foreach s $shapes {
@@ -220,18 +218,4 @@ proc drova::cell_build {name script body} {
         exit 1
     }
     quit -noprompt
-}
-
-# Place shapes drawn about y = 0: y becomes offset + sign * y, so sign -1
-# mirrors them about the x axis.
-proc drova::place_shapes {shapes sign offset} {
-    set out {}
-    foreach s $shapes {
-        set head [lrange $s 0 end-4]
-        lassign [lrange $s end-3 end] x0 y0 x1 y1
-        set a [expr {$offset + $sign * $y0}]
-        set b [expr {$offset + $sign * $y1}]
-        lappend out [concat $head [list $x0 [min $a $b] $x1 [max $a $b]]]
-    }
-    return $out
 }

@@ -319,7 +319,7 @@ proc drova::pair_cc_shapes {p} {
         }
 
         # Place the row
-        set shapes [concat $shapes [place_shapes $rshapes $sign $offset]]
+        set shapes [concat $shapes [shift_shapes $rshapes 0 $offset $sign]]
         foreach f $rfingers {
             lassign $f who fx fy row
             lappend fingers [list $who $fx [expr {$offset + $sign * $fy}] $row]
