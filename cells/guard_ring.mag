@@ -10,73 +10,73 @@ rect -36 132 132 844
 rect 1644 132 1812 844
 rect -36 -36 1812 132
 << nmos >>
-rect 336 376 396 544
-rect 452 376 512 544
-rect 568 376 628 544
-rect 684 376 744 544
-rect 800 376 860 544
-rect 916 376 976 544
-rect 1032 376 1092 544
-rect 1148 376 1208 544
-rect 1264 376 1324 544
-rect 1380 376 1440 544
+rect 336 404 396 572
+rect 452 404 512 572
+rect 568 404 628 572
+rect 684 404 744 572
+rect 800 404 860 572
+rect 916 404 976 572
+rect 1032 404 1092 572
+rect 1148 404 1208 572
+rect 1264 404 1324 572
+rect 1380 404 1440 572
 << ndiff >>
-rect 279 532 336 544
-rect 279 388 291 532
-rect 325 388 336 532
-rect 279 376 336 388
-rect 396 532 452 544
-rect 396 388 407 532
-rect 441 388 452 532
-rect 396 376 452 388
-rect 512 532 568 544
-rect 512 388 523 532
-rect 557 388 568 532
-rect 512 376 568 388
-rect 628 532 684 544
-rect 628 388 639 532
-rect 673 388 684 532
-rect 628 376 684 388
-rect 744 532 800 544
-rect 744 388 755 532
-rect 789 388 800 532
-rect 744 376 800 388
-rect 860 532 916 544
-rect 860 388 871 532
-rect 905 388 916 532
-rect 860 376 916 388
-rect 976 532 1032 544
-rect 976 388 987 532
-rect 1021 388 1032 532
-rect 976 376 1032 388
-rect 1092 532 1148 544
-rect 1092 388 1103 532
-rect 1137 388 1148 532
-rect 1092 376 1148 388
-rect 1208 532 1264 544
-rect 1208 388 1219 532
-rect 1253 388 1264 532
-rect 1208 376 1264 388
-rect 1324 532 1380 544
-rect 1324 388 1335 532
-rect 1369 388 1380 532
-rect 1324 376 1380 388
-rect 1440 532 1497 544
-rect 1440 388 1451 532
-rect 1485 388 1497 532
-rect 1440 376 1497 388
+rect 279 560 336 572
+rect 279 416 291 560
+rect 325 416 336 560
+rect 279 404 336 416
+rect 396 560 452 572
+rect 396 416 407 560
+rect 441 416 452 560
+rect 396 404 452 416
+rect 512 560 568 572
+rect 512 416 523 560
+rect 557 416 568 560
+rect 512 404 568 416
+rect 628 560 684 572
+rect 628 416 639 560
+rect 673 416 684 560
+rect 628 404 684 416
+rect 744 560 800 572
+rect 744 416 755 560
+rect 789 416 800 560
+rect 744 404 800 416
+rect 860 560 916 572
+rect 860 416 871 560
+rect 905 416 916 560
+rect 860 404 916 416
+rect 976 560 1032 572
+rect 976 416 987 560
+rect 1021 416 1032 560
+rect 976 404 1032 416
+rect 1092 560 1148 572
+rect 1092 416 1103 560
+rect 1137 416 1148 560
+rect 1092 404 1148 416
+rect 1208 560 1264 572
+rect 1208 416 1219 560
+rect 1253 416 1264 560
+rect 1208 404 1264 416
+rect 1324 560 1380 572
+rect 1324 416 1335 560
+rect 1369 416 1380 560
+rect 1324 404 1380 416
+rect 1440 560 1497 572
+rect 1440 416 1451 560
+rect 1485 416 1497 560
+rect 1440 404 1497 416
 << ndiffc >>
-rect 291 388 325 532
-rect 407 388 441 532
-rect 523 388 557 532
-rect 639 388 673 532
-rect 755 388 789 532
-rect 871 388 905 532
-rect 987 388 1021 532
-rect 1103 388 1137 532
-rect 1219 388 1253 532
-rect 1335 388 1369 532
-rect 1451 388 1485 532
+rect 291 416 325 560
+rect 407 416 441 560
+rect 523 416 557 560
+rect 639 416 673 560
+rect 755 416 789 560
+rect 871 416 905 560
+rect 987 416 1021 560
+rect 1103 416 1137 560
+rect 1219 416 1253 560
+rect 1335 416 1369 560
+rect 1451 416 1485 560
 << psubdiff >>
 rect 163 793 1613 805
 rect 163 759 187 793
@@ -105,15 +105,15 @@ rect 163 721 221 747
 rect 163 687 175 721
 rect 209 687 221 721
 rect 163 649 221 687
-rect 163 615 175 649
-rect 209 615 221 649
 rect 1555 721 1613 747
 rect 1555 687 1567 721
 rect 1601 687 1613 721
-rect 1555 649 1613 687
+rect 163 615 175 649
+rect 209 615 221 649
 rect 163 577 221 615
 rect 163 543 175 577
 rect 209 543 221 577
+rect 1555 649 1613 687
 rect 1555 615 1567 649
 rect 1601 615 1613 649
 rect 1555 577 1613 615
@@ -123,25 +123,25 @@ rect 209 471 221 505
 rect 163 433 221 471
 rect 163 399 175 433
 rect 209 399 221 433
-rect 163 361 221 399
 rect 1555 543 1567 577
 rect 1601 543 1613 577
 rect 1555 505 1613 543
 rect 1555 471 1567 505
 rect 1601 471 1613 505
 rect 1555 433 1613 471
-rect 1555 399 1567 433
-rect 1601 399 1613 433
+rect 163 361 221 399
 rect 163 327 175 361
 rect 209 327 221 361
 rect 163 289 221 327
-rect 163 255 175 289
-rect 209 255 221 289
+rect 1555 399 1567 433
+rect 1601 399 1613 433
 rect 1555 361 1613 399
 rect 1555 327 1567 361
 rect 1601 327 1613 361
-rect 1555 289 1613 327
+rect 163 255 175 289
+rect 209 255 221 289
 rect 163 229 221 255
+rect 1555 289 1613 327
 rect 1555 255 1567 289
 rect 1601 255 1613 289
 rect 1555 229 1613 255
@@ -303,18 +303,18 @@ rect 1411 759 1445 793
 rect 1483 759 1517 793
 rect 1555 759 1589 793
 rect 175 687 209 721
-rect 175 615 209 649
 rect 1567 687 1601 721
+rect 175 615 209 649
 rect 175 543 209 577
 rect 1567 615 1601 649
 rect 175 471 209 505
 rect 175 399 209 433
 rect 1567 543 1601 577
 rect 1567 471 1601 505
-rect 1567 399 1601 433
 rect 175 327 209 361
-rect 175 255 209 289
+rect 1567 399 1601 433
 rect 1567 327 1601 361
+rect 175 255 209 289
 rect 1567 255 1601 289
 rect 187 183 221 217
 rect 259 183 293 217
@@ -402,55 +402,55 @@ rect 1551 31 1585 65
 rect 1631 31 1665 65
 rect 1711 31 1745 65
 << poly >>
-rect 336 616 396 632
-rect 336 582 349 616
-rect 383 582 396 616
-rect 336 544 396 582
-rect 452 616 628 632
-rect 452 582 523 616
-rect 557 582 628 616
-rect 452 566 628 582
-rect 1148 616 1324 632
-rect 1148 582 1219 616
-rect 1253 582 1324 616
-rect 452 544 512 566
-rect 568 544 628 566
-rect 684 544 744 570
-rect 800 544 860 570
-rect 916 544 976 570
-rect 1032 544 1092 570
-rect 1148 566 1324 582
-rect 1148 544 1208 566
-rect 1264 544 1324 566
-rect 1380 616 1440 632
-rect 1380 582 1393 616
-rect 1427 582 1440 616
-rect 1380 544 1440 582
-rect 336 350 396 376
-rect 452 350 512 376
-rect 568 350 628 376
-rect 684 354 744 376
-rect 800 354 860 376
-rect 684 338 860 354
-rect 684 304 755 338
-rect 789 304 860 338
-rect 684 288 860 304
-rect 916 354 976 376
-rect 1032 354 1092 376
-rect 916 338 1092 354
-rect 1148 350 1208 376
-rect 1264 350 1324 376
-rect 1380 350 1440 376
-rect 916 304 987 338
-rect 1021 304 1092 338
-rect 916 288 1092 304
+rect 452 644 628 660
+rect 452 610 523 644
+rect 557 610 628 644
+rect 336 572 396 598
+rect 452 594 628 610
+rect 1148 644 1324 660
+rect 1148 610 1219 644
+rect 1253 610 1324 644
+rect 452 572 512 594
+rect 568 572 628 594
+rect 684 572 744 598
+rect 800 572 860 598
+rect 916 572 976 598
+rect 1032 572 1092 598
+rect 1148 594 1324 610
+rect 1148 572 1208 594
+rect 1264 572 1324 594
+rect 1380 572 1440 598
+rect 336 366 396 404
+rect 452 378 512 404
+rect 568 378 628 404
+rect 684 382 744 404
+rect 800 382 860 404
+rect 336 332 349 366
+rect 383 332 396 366
+rect 336 316 396 332
+rect 684 366 860 382
+rect 684 332 755 366
+rect 789 332 860 366
+rect 684 316 860 332
+rect 916 382 976 404
+rect 1032 382 1092 404
+rect 916 366 1092 382
+rect 1148 378 1208 404
+rect 1264 378 1324 404
+rect 916 332 987 366
+rect 1021 332 1092 366
+rect 916 316 1092 332
+rect 1380 366 1440 404
+rect 1380 332 1393 366
+rect 1427 332 1440 366
+rect 1380 316 1440 332
 << polycont >>
-rect 349 582 383 616
-rect 523 582 557 616
-rect 1219 582 1253 616
-rect 1393 582 1427 616
-rect 755 304 789 338
-rect 987 304 1021 338
+rect 523 610 557 644
+rect 1219 610 1253 644
+rect 349 332 383 366
+rect 755 332 789 366
+rect 987 332 1021 366
+rect 1393 332 1427 366
 << locali >>
 rect 0 945 1776 976
 rect 0 911 31 945
@@ -540,12 +540,17 @@ rect 1555 687 1567 721
 rect 1601 687 1613 721
 rect 163 615 175 649
 rect 209 615 221 649
-rect 523 616 557 643
-rect 1219 616 1253 643
 rect 1555 649 1613 687
 rect 163 577 221 615
+rect 507 610 523 644
+rect 557 610 573 644
+rect 1203 610 1219 644
+rect 1253 610 1269 644
+rect 1555 615 1567 649
+rect 1601 615 1613 649
 rect 163 543 175 577
 rect 209 543 221 577
+rect 1555 577 1613 615
 rect 163 505 221 543
 rect 163 471 175 505
 rect 209 471 221 505
@@ -553,39 +558,38 @@ rect 163 433 221 471
 rect 163 399 175 433
 rect 209 399 221 433
 rect 163 361 221 399
-rect 291 582 349 616
-rect 383 582 399 616
-rect 507 582 523 616
-rect 557 582 573 616
-rect 1203 582 1219 616
-rect 1253 582 1269 616
-rect 1377 582 1393 616
-rect 1427 582 1485 616
-rect 291 532 325 582
-rect 291 372 325 388
-rect 407 532 441 548
-rect 407 372 441 388
-rect 523 532 557 548
-rect 523 372 557 388
-rect 639 532 673 548
-rect 639 372 673 388
-rect 755 532 789 548
-rect 755 372 789 388
-rect 871 532 905 548
-rect 871 372 905 388
-rect 987 532 1021 548
-rect 987 372 1021 388
-rect 1103 532 1137 548
-rect 1103 372 1137 388
-rect 1219 532 1253 548
-rect 1219 372 1253 388
-rect 1335 532 1369 548
-rect 1335 372 1369 388
-rect 1451 532 1485 582
-rect 1451 372 1485 388
-rect 1555 615 1567 649
-rect 1601 615 1613 649
-rect 1555 577 1613 615
+rect 163 327 175 361
+rect 209 327 221 361
+rect 291 560 325 576
+rect 291 366 325 416
+rect 407 560 441 576
+rect 407 400 441 416
+rect 523 560 557 576
+rect 523 400 557 416
+rect 639 560 673 576
+rect 639 400 673 416
+rect 755 560 789 576
+rect 755 400 789 416
+rect 871 560 905 576
+rect 871 400 905 416
+rect 987 560 1021 576
+rect 987 400 1021 416
+rect 1103 560 1137 576
+rect 1103 400 1137 416
+rect 1219 560 1253 576
+rect 1219 400 1253 416
+rect 1335 560 1369 576
+rect 1335 400 1369 416
+rect 1451 560 1485 576
+rect 1451 366 1485 416
+rect 291 332 349 366
+rect 383 332 399 366
+rect 739 332 755 366
+rect 789 332 805 366
+rect 971 332 987 366
+rect 1021 332 1037 366
+rect 1377 332 1393 366
+rect 1427 332 1485 366
 rect 1555 543 1567 577
 rect 1601 543 1613 577
 rect 1555 505 1613 543
@@ -594,14 +598,8 @@ rect 1601 471 1613 505
 rect 1555 433 1613 471
 rect 1555 399 1567 433
 rect 1601 399 1613 433
-rect 163 327 175 361
-rect 209 327 221 361
 rect 1555 361 1613 399
 rect 163 289 221 327
-rect 739 304 755 338
-rect 789 304 805 338
-rect 971 304 987 338
-rect 1021 304 1037 338
 rect 1555 327 1567 361
 rect 1601 327 1613 361
 rect 163 255 175 289
@@ -746,32 +744,34 @@ rect 1555 759 1589 793
 rect 175 687 209 721
 rect 1567 687 1601 721
 rect 175 615 209 649
-rect 523 643 557 677
-rect 1219 643 1253 677
+rect 523 644 557 677
+rect 1219 644 1253 677
+rect 523 643 557 644
+rect 1219 643 1253 644
+rect 1567 615 1601 649
 rect 175 543 209 577
 rect 175 471 209 505
 rect 175 399 209 433
-rect 291 388 325 532
-rect 407 388 441 532
-rect 523 388 557 532
-rect 639 388 673 532
-rect 755 388 789 532
-rect 871 388 905 532
-rect 987 388 1021 532
-rect 1103 388 1137 532
-rect 1219 388 1253 532
-rect 1335 388 1369 532
-rect 1451 388 1485 532
-rect 1567 615 1601 649
+rect 175 327 209 361
+rect 291 416 325 560
+rect 407 416 441 560
+rect 523 416 557 560
+rect 639 416 673 560
+rect 755 416 789 560
+rect 871 416 905 560
+rect 987 416 1021 560
+rect 1103 416 1137 560
+rect 1219 416 1253 560
+rect 1335 416 1369 560
+rect 1451 416 1485 560
+rect 755 332 789 333
+rect 987 332 1021 333
 rect 1567 543 1601 577
 rect 1567 471 1601 505
 rect 1567 399 1601 433
-rect 175 327 209 361
-rect 755 304 789 333
-rect 987 304 1021 333
+rect 755 299 789 332
+rect 987 299 1021 332
 rect 1567 327 1601 361
-rect 755 299 789 304
-rect 987 299 1021 304
 rect 175 255 209 289
 rect 1567 255 1601 289
 rect 187 183 221 217
@@ -925,7 +925,6 @@ rect 1555 615 1567 649
 rect 1601 615 1613 649
 rect 163 543 175 577
 rect 209 543 221 577
-rect 746 594 798 600
 rect 163 505 221 543
 rect 163 471 175 505
 rect 209 471 221 505
@@ -933,66 +932,65 @@ rect 163 433 221 471
 rect 163 399 175 433
 rect 209 399 221 433
 rect 163 361 221 399
-rect 282 532 334 544
-rect 282 514 291 532
-rect 325 514 334 532
-rect 282 388 291 462
-rect 325 388 334 462
-rect 282 376 334 388
-rect 398 532 450 544
-rect 398 514 407 532
-rect 441 514 450 532
-rect 398 388 407 462
-rect 441 388 450 462
-rect 398 376 450 388
-rect 514 532 566 544
-rect 514 434 523 532
-rect 557 434 566 532
-rect 514 376 566 382
-rect 630 532 682 544
-rect 630 514 639 532
-rect 673 514 682 532
-rect 630 388 639 462
-rect 673 388 682 462
-rect 630 376 682 388
-rect 978 594 1030 600
-rect 746 532 798 542
-rect 746 388 755 532
-rect 789 388 798 532
-rect 746 376 798 388
-rect 862 532 914 544
-rect 862 514 871 532
-rect 905 514 914 532
-rect 862 388 871 462
-rect 905 388 914 462
-rect 862 376 914 388
+rect 282 560 334 600
+rect 282 514 291 560
+rect 325 514 334 560
+rect 282 416 291 462
+rect 325 416 334 462
+rect 282 376 334 416
+rect 398 560 450 600
+rect 398 514 407 560
+rect 441 514 450 560
+rect 398 416 407 462
+rect 441 416 450 462
+rect 398 376 450 416
+rect 514 594 566 600
+rect 514 416 523 542
+rect 557 416 566 542
+rect 514 376 566 416
+rect 630 560 682 600
+rect 630 514 639 560
+rect 673 514 682 560
+rect 630 416 639 462
+rect 673 416 682 462
+rect 630 376 682 416
+rect 746 560 798 600
+rect 746 434 755 560
+rect 789 434 798 560
+rect 746 376 798 382
+rect 862 560 914 600
+rect 862 514 871 560
+rect 905 514 914 560
+rect 862 416 871 462
+rect 905 416 914 462
+rect 862 376 914 416
+rect 978 560 1030 600
+rect 978 434 987 560
+rect 1021 434 1030 560
+rect 978 376 1030 382
+rect 1094 560 1146 600
+rect 1094 514 1103 560
+rect 1137 514 1146 560
+rect 1094 416 1103 462
+rect 1137 416 1146 462
+rect 1094 376 1146 416
+rect 1210 594 1262 600
+rect 1210 416 1219 542
+rect 1253 416 1262 542
+rect 1210 376 1262 416
+rect 1326 560 1378 600
+rect 1326 514 1335 560
+rect 1369 514 1378 560
+rect 1326 416 1335 462
+rect 1369 416 1378 462
+rect 1326 376 1378 416
+rect 1442 560 1494 600
+rect 1442 514 1451 560
+rect 1485 514 1494 560
+rect 1442 416 1451 462
+rect 1485 416 1494 462
+rect 1442 376 1494 416
 rect 1555 577 1613 615
-rect 978 532 1030 542
-rect 978 388 987 532
-rect 1021 388 1030 532
-rect 978 376 1030 388
-rect 1094 532 1146 544
-rect 1094 514 1103 532
-rect 1137 514 1146 532
-rect 1094 388 1103 462
-rect 1137 388 1146 462
-rect 1094 376 1146 388
-rect 1210 532 1262 544
-rect 1210 434 1219 532
-rect 1253 434 1262 532
-rect 1210 376 1262 382
-rect 1326 532 1378 544
-rect 1326 514 1335 532
-rect 1369 514 1378 532
-rect 1326 388 1335 462
-rect 1369 388 1378 462
-rect 1326 376 1378 388
-rect 1442 532 1494 544
-rect 1442 514 1451 532
-rect 1485 514 1494 532
-rect 1442 388 1451 462
-rect 1485 388 1494 462
-rect 1442 376 1494 388
 rect 1555 543 1567 577
 rect 1601 543 1613 577
 rect 1555 505 1613 543
@@ -1114,25 +1112,31 @@ rect 325 462 334 514
 rect 398 462 407 514
 rect 407 462 441 514
 rect 441 462 450 514
-rect 514 388 523 434
-rect 523 388 557 434
-rect 557 388 566 434
-rect 514 382 566 388
+rect 514 560 566 594
+rect 514 542 523 560
+rect 523 542 557 560
+rect 557 542 566 560
 rect 630 462 639 514
 rect 639 462 673 514
 rect 673 462 682 514
-rect 746 542 798 594
+rect 746 416 755 434
+rect 755 416 789 434
+rect 789 416 798 434
+rect 746 382 798 416
 rect 862 462 871 514
 rect 871 462 905 514
 rect 905 462 914 514
-rect 978 542 1030 594
+rect 978 416 987 434
+rect 987 416 1021 434
+rect 1021 416 1030 434
+rect 978 382 1030 416
 rect 1094 462 1103 514
 rect 1103 462 1137 514
 rect 1137 462 1146 514
-rect 1210 388 1219 434
-rect 1219 388 1253 434
-rect 1253 388 1262 434
-rect 1210 382 1262 388
+rect 1210 560 1262 594
+rect 1210 542 1219 560
+rect 1219 542 1253 560
+rect 1253 542 1262 560
 rect 1326 462 1335 514
 rect 1335 462 1369 514
 rect 1369 462 1378 514
@@ -1153,9 +1157,9 @@ rect 978 290 1030 299
 rect 273 634 514 686
 rect 566 634 1210 686
 rect 1262 634 1503 686
-rect 273 542 746 594
-rect 798 542 978 594
-rect 1030 542 1503 594
+rect 273 542 514 594
+rect 566 542 1210 594
+rect 1262 542 1503 594
 rect 273 462 282 514
 rect 334 462 398 514
 rect 450 462 630 514
@@ -1164,18 +1168,18 @@ rect 914 462 1094 514
 rect 1146 462 1326 514
 rect 1378 462 1442 514
 rect 1494 462 1503 514
-rect 273 382 514 434
-rect 566 382 1210 434
-rect 1262 382 1503 434
+rect 273 382 746 434
+rect 798 382 978 434
+rect 1030 382 1503 434
 rect 273 290 746 342
 rect 798 290 978 342
 rect 1030 290 1503 342
 << labels >>
-flabel metal2 273 382 325 434 0 FreeSans 160 0 0 0 DA
+flabel metal2 273 382 325 434 0 FreeSans 160 0 0 0 DB
 port 1 nsew
 flabel metal2 273 462 325 514 0 FreeSans 160 0 0 0 S
 port 2 nsew
-flabel metal2 273 542 325 594 0 FreeSans 160 0 0 0 DB
+flabel metal2 273 542 325 594 0 FreeSans 160 0 0 0 DA
 port 3 nsew
 flabel metal2 273 634 325 686 0 FreeSans 160 0 0 0 GA
 port 4 nsew

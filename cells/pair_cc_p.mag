@@ -261,14 +261,11 @@ rect 1680 9 1714 43
 rect 1752 9 1786 43
 rect 1824 9 1858 43
 << poly >>
-rect 189 667 289 683
-rect 189 633 222 667
-rect 256 633 289 667
-rect 189 586 289 633
 rect 345 667 601 683
 rect 345 633 456 667
 rect 490 633 601 667
 rect 345 617 601 633
+rect 189 586 289 612
 rect 345 586 445 617
 rect 501 586 601 617
 rect 1281 667 1537 683
@@ -281,13 +278,13 @@ rect 969 586 1069 612
 rect 1125 586 1225 612
 rect 1281 586 1381 617
 rect 1437 586 1537 617
-rect 1593 667 1693 683
-rect 1593 633 1626 667
-rect 1660 633 1693 667
-rect 1593 586 1693 633
-rect 189 160 289 186
+rect 1593 586 1693 612
+rect 189 139 289 186
 rect 345 160 445 186
 rect 501 160 601 186
+rect 189 105 222 139
+rect 256 105 289 139
+rect 189 89 289 105
 rect 657 155 757 186
 rect 813 155 913 186
 rect 657 139 913 155
@@ -298,18 +295,21 @@ rect 969 155 1069 186
 rect 1125 155 1225 186
 rect 1281 160 1381 186
 rect 1437 160 1537 186
-rect 1593 160 1693 186
 rect 969 139 1225 155
 rect 969 105 1080 139
 rect 1114 105 1225 139
 rect 969 89 1225 105
+rect 1593 139 1693 186
+rect 1593 105 1626 139
+rect 1660 105 1693 139
+rect 1593 89 1693 105
 << polycont >>
-rect 222 633 256 667
 rect 456 633 490 667
 rect 1392 633 1426 667
-rect 1626 633 1660 667
+rect 222 105 256 139
 rect 768 105 802 139
 rect 1080 105 1114 139
+rect 1626 105 1660 139
 << locali >>
 rect 0 763 1882 772
 rect 0 729 24 763
@@ -345,8 +345,15 @@ rect 0 657 9 691
 rect 43 657 52 691
 rect 1830 691 1882 720
 rect 0 619 52 657
+rect 440 633 456 667
+rect 490 633 506 667
+rect 1376 633 1392 667
+rect 1426 633 1442 667
+rect 1830 657 1839 691
+rect 1873 657 1882 691
 rect 0 585 9 619
 rect 43 585 52 619
+rect 1830 619 1882 657
 rect 0 547 52 585
 rect 0 513 9 547
 rect 43 513 52 547
@@ -365,16 +372,11 @@ rect 43 225 52 259
 rect 0 187 52 225
 rect 0 153 9 187
 rect 43 153 52 187
-rect 144 633 222 667
-rect 256 633 272 667
-rect 440 633 456 667
-rect 490 633 506 667
-rect 1376 633 1392 667
-rect 1426 633 1442 667
-rect 1610 633 1626 667
-rect 1660 633 1738 667
-rect 144 574 178 633
-rect 144 182 178 198
+rect 0 115 52 153
+rect 0 81 9 115
+rect 43 81 52 115
+rect 144 574 178 590
+rect 144 139 178 198
 rect 300 574 334 590
 rect 300 182 334 198
 rect 456 574 490 590
@@ -393,11 +395,16 @@ rect 1392 574 1426 590
 rect 1392 182 1426 198
 rect 1548 574 1582 590
 rect 1548 182 1582 198
-rect 1704 574 1738 633
-rect 1704 182 1738 198
-rect 1830 657 1839 691
-rect 1873 657 1882 691
-rect 1830 619 1882 657
+rect 1704 574 1738 590
+rect 1704 139 1738 198
+rect 144 105 222 139
+rect 256 105 272 139
+rect 752 105 768 139
+rect 802 105 818 139
+rect 1064 105 1080 139
+rect 1114 105 1130 139
+rect 1610 105 1626 139
+rect 1660 105 1738 139
 rect 1830 585 1839 619
 rect 1873 585 1882 619
 rect 1830 547 1882 585
@@ -416,15 +423,8 @@ rect 1830 259 1882 297
 rect 1830 225 1839 259
 rect 1873 225 1882 259
 rect 1830 187 1882 225
-rect 0 115 52 153
 rect 1830 153 1839 187
 rect 1873 153 1882 187
-rect 0 81 9 115
-rect 43 81 52 115
-rect 752 105 768 139
-rect 802 105 818 139
-rect 1064 105 1080 139
-rect 1114 105 1130 139
 rect 1830 115 1882 153
 rect 0 52 52 81
 rect 1830 81 1839 115
@@ -487,6 +487,11 @@ rect 1680 729 1714 763
 rect 1752 729 1786 763
 rect 1824 729 1858 763
 rect 9 657 43 691
+rect 456 633 490 663
+rect 1392 633 1426 663
+rect 1839 657 1873 691
+rect 456 629 490 633
+rect 1392 629 1426 633
 rect 9 585 43 619
 rect 9 513 43 547
 rect 9 441 43 475
@@ -494,10 +499,7 @@ rect 9 369 43 403
 rect 9 297 43 331
 rect 9 225 43 259
 rect 9 153 43 187
-rect 456 633 490 663
-rect 1392 633 1426 663
-rect 456 629 490 633
-rect 1392 629 1426 633
+rect 9 81 43 115
 rect 144 198 178 574
 rect 300 198 334 574
 rect 456 198 490 574
@@ -509,7 +511,10 @@ rect 1236 198 1270 574
 rect 1392 198 1426 574
 rect 1548 198 1582 574
 rect 1704 198 1738 574
-rect 1839 657 1873 691
+rect 768 139 802 143
+rect 1080 139 1114 143
+rect 768 109 802 139
+rect 1080 109 1114 139
 rect 1839 585 1873 619
 rect 1839 513 1873 547
 rect 1839 441 1873 475
@@ -517,11 +522,6 @@ rect 1839 369 1873 403
 rect 1839 297 1873 331
 rect 1839 225 1873 259
 rect 1839 153 1873 187
-rect 768 139 802 143
-rect 1080 139 1114 143
-rect 9 81 43 115
-rect 768 109 802 139
-rect 1080 109 1114 139
 rect 1839 81 1873 115
 rect 24 9 58 43
 rect 96 9 130 43
@@ -612,66 +612,70 @@ rect 0 187 52 225
 rect 0 153 9 187
 rect 43 153 52 187
 rect 135 574 187 586
-rect 135 324 144 574
-rect 178 324 187 574
-rect 135 198 144 272
-rect 178 198 187 272
+rect 135 412 144 574
+rect 178 412 187 574
+rect 135 198 144 360
+rect 178 198 187 360
 rect 135 186 187 198
 rect 291 574 343 586
-rect 291 324 300 574
-rect 334 324 343 574
-rect 291 198 300 272
-rect 334 198 343 272
+rect 291 412 300 574
+rect 334 412 343 574
+rect 291 198 300 360
+rect 334 198 343 360
 rect 291 186 343 198
 rect 447 574 499 586
-rect 447 244 456 574
-rect 490 244 499 574
-rect 447 186 499 192
+rect 447 492 456 574
+rect 490 492 499 574
+rect 447 198 456 440
+rect 490 198 499 440
+rect 447 186 499 198
 rect 603 574 655 586
-rect 603 324 612 574
-rect 646 324 655 574
-rect 603 198 612 272
-rect 646 198 655 272
+rect 603 412 612 574
+rect 646 412 655 574
+rect 603 198 612 360
+rect 646 198 655 360
 rect 603 186 655 198
 rect 759 574 811 586
-rect 759 404 768 574
-rect 802 404 811 574
-rect 759 198 768 352
-rect 802 198 811 352
+rect 759 332 768 574
+rect 802 332 811 574
+rect 759 198 768 280
+rect 802 198 811 280
 rect 759 186 811 198
 rect 915 574 967 586
-rect 915 324 924 574
-rect 958 324 967 574
-rect 915 198 924 272
-rect 958 198 967 272
+rect 915 412 924 574
+rect 958 412 967 574
+rect 915 198 924 360
+rect 958 198 967 360
 rect 915 186 967 198
 rect 1071 574 1123 586
-rect 1071 404 1080 574
-rect 1114 404 1123 574
-rect 1071 198 1080 352
-rect 1114 198 1123 352
+rect 1071 332 1080 574
+rect 1114 332 1123 574
+rect 1071 198 1080 280
+rect 1114 198 1123 280
 rect 1071 186 1123 198
 rect 1227 574 1279 586
-rect 1227 324 1236 574
-rect 1270 324 1279 574
-rect 1227 198 1236 272
-rect 1270 198 1279 272
+rect 1227 412 1236 574
+rect 1270 412 1279 574
+rect 1227 198 1236 360
+rect 1270 198 1279 360
 rect 1227 186 1279 198
 rect 1383 574 1435 586
-rect 1383 244 1392 574
-rect 1426 244 1435 574
-rect 1383 186 1435 192
+rect 1383 492 1392 574
+rect 1426 492 1435 574
+rect 1383 198 1392 440
+rect 1426 198 1435 440
+rect 1383 186 1435 198
 rect 1539 574 1591 586
-rect 1539 324 1548 574
-rect 1582 324 1591 574
-rect 1539 198 1548 272
-rect 1582 198 1591 272
+rect 1539 412 1548 574
+rect 1582 412 1591 574
+rect 1539 198 1548 360
+rect 1582 198 1591 360
 rect 1539 186 1591 198
 rect 1695 574 1747 586
-rect 1695 324 1704 574
-rect 1738 324 1747 574
-rect 1695 198 1704 272
-rect 1738 198 1747 272
+rect 1695 412 1704 574
+rect 1738 412 1747 574
+rect 1695 198 1704 360
+rect 1738 198 1747 360
 rect 1695 186 1747 198
 rect 1830 585 1839 619
 rect 1873 585 1882 619
@@ -745,41 +749,39 @@ rect 1383 629 1392 663
 rect 1392 629 1426 663
 rect 1426 629 1435 663
 rect 1383 620 1435 629
-rect 135 272 144 324
-rect 144 272 178 324
-rect 178 272 187 324
-rect 291 272 300 324
-rect 300 272 334 324
-rect 334 272 343 324
-rect 447 198 456 244
-rect 456 198 490 244
-rect 490 198 499 244
-rect 447 192 499 198
-rect 603 272 612 324
-rect 612 272 646 324
-rect 646 272 655 324
-rect 759 352 768 404
-rect 768 352 802 404
-rect 802 352 811 404
-rect 915 272 924 324
-rect 924 272 958 324
-rect 958 272 967 324
-rect 1071 352 1080 404
-rect 1080 352 1114 404
-rect 1114 352 1123 404
-rect 1227 272 1236 324
-rect 1236 272 1270 324
-rect 1270 272 1279 324
-rect 1383 198 1392 244
-rect 1392 198 1426 244
-rect 1426 198 1435 244
-rect 1383 192 1435 198
-rect 1539 272 1548 324
-rect 1548 272 1582 324
-rect 1582 272 1591 324
-rect 1695 272 1704 324
-rect 1704 272 1738 324
-rect 1738 272 1747 324
+rect 135 360 144 412
+rect 144 360 178 412
+rect 178 360 187 412
+rect 291 360 300 412
+rect 300 360 334 412
+rect 334 360 343 412
+rect 447 440 456 492
+rect 456 440 490 492
+rect 490 440 499 492
+rect 603 360 612 412
+rect 612 360 646 412
+rect 646 360 655 412
+rect 759 280 768 332
+rect 768 280 802 332
+rect 802 280 811 332
+rect 915 360 924 412
+rect 924 360 958 412
+rect 958 360 967 412
+rect 1071 280 1080 332
+rect 1080 280 1114 332
+rect 1114 280 1123 332
+rect 1227 360 1236 412
+rect 1236 360 1270 412
+rect 1270 360 1279 412
+rect 1383 440 1392 492
+rect 1392 440 1426 492
+rect 1426 440 1435 492
+rect 1539 360 1548 412
+rect 1548 360 1582 412
+rect 1582 360 1591 412
+rect 1695 360 1704 412
+rect 1704 360 1738 412
+rect 1738 360 1747 412
 rect 759 143 811 152
 rect 759 109 768 143
 rect 768 109 802 143
@@ -794,31 +796,31 @@ rect 1071 100 1123 109
 rect 126 620 447 672
 rect 499 620 1383 672
 rect 1435 620 1756 672
-rect 126 352 759 404
-rect 811 352 1071 404
-rect 1123 352 1756 404
-rect 126 272 135 324
-rect 187 272 291 324
-rect 343 272 603 324
-rect 655 272 915 324
-rect 967 272 1227 324
-rect 1279 272 1539 324
-rect 1591 272 1695 324
-rect 1747 272 1756 324
-rect 126 192 447 244
-rect 499 192 1383 244
-rect 1435 192 1756 244
+rect 126 440 447 492
+rect 499 440 1383 492
+rect 1435 440 1756 492
+rect 126 360 135 412
+rect 187 360 291 412
+rect 343 360 603 412
+rect 655 360 915 412
+rect 967 360 1227 412
+rect 1279 360 1539 412
+rect 1591 360 1695 412
+rect 1747 360 1756 412
+rect 126 280 759 332
+rect 811 280 1071 332
+rect 1123 280 1756 332
 rect 126 100 759 152
 rect 811 100 1071 152
 rect 1123 100 1756 152
 << labels >>
 flabel metal1 0 0 1882 52 0 FreeSans 160 0 0 0 B
 port 1 nsew
-flabel metal2 126 192 178 244 0 FreeSans 160 0 0 0 DA
+flabel metal2 126 280 178 332 0 FreeSans 160 0 0 0 DB
 port 2 nsew
-flabel metal2 126 272 178 324 0 FreeSans 160 0 0 0 S
+flabel metal2 126 360 178 412 0 FreeSans 160 0 0 0 S
 port 3 nsew
-flabel metal2 126 352 178 404 0 FreeSans 160 0 0 0 DB
+flabel metal2 126 440 178 492 0 FreeSans 160 0 0 0 DA
 port 4 nsew
 flabel metal2 126 620 178 672 0 FreeSans 160 0 0 0 GA
 port 5 nsew

@@ -46,40 +46,54 @@ proc drova::pair_cc_check {params} {
         error "drova::$prim: nf = $nf must be a multiple of 4, because every row is built\
                from two-finger groups in ABBA order so that each group ends on the source"
     }
+    if {[dict get $p rows] == 1 && [dict get $p source] eq "split" && $nf % 8} {
+        error "drova::$prim: nf = $nf on one row with split sources would give A and B unequal\
+               strips; use a multiple of 8, or rows 2"
+    }
     set rw [dict get [guard_ring_check [list width [dict get $p ring_width]]] width]
     dict set p ring_width $rw
     return $p
 }
 
-# Group order on each row, as letters A and B, one letter a two-finger group.
-proc drova::pair_cc_pattern {nf rows} {
-    set groups [expr {$nf / 2}]
-    set unit {A B B A}
+# Group order on each row, as letters A and B, one letter a two-finger
+# group. One row takes ABBA BAAB, which cancels linear and quadratic
+# gradients and reads the same turned by 180 degrees with A and B swapped,
+# or ABBA where nf is not a multiple of 8. Two rows take the first half of
+# the ABBA order over its complement. A split pair breaks its diffusion at
+# every change of device, so it takes the same orders with each letter
+# grown to nf/8 groups, which keeps six strips at any size.
+proc drova::pair_cc_pattern {nf rows {source common}} {
+    set block 1
+    if {$source eq "split" && $nf % 8 == 0} {
+        set block [expr {$nf / 8}]
+    }
+    if {$rows == 1 && $nf % 8 == 0} {
+        set unit {A B B A B A A B}
+    } else {
+        set unit {A B B A}
+    }
     set seq {}
-    for {set i 0} {$i < 2 * $groups} {incr i} {
-        lappend seq [lindex $unit [expr {$i % 4}]]
+    for {set i 0} {[llength $seq] < $nf} {incr i} {
+        lappend seq {*}[lrepeat $block [lindex $unit [expr {$i % [llength $unit]}]]]
     }
     if {$rows == 1} {
         return [list $seq]
     }
-    set top [lrange $seq 0 [expr {$groups - 1}]]
-    set bottom [string map {A b B a} $top]
-    return [list $top [string toupper $bottom]]
+    set top [lrange $seq 0 [expr {$nf / 2 - 1}]]
+    return [list $top [string map {A B B A} $top]]
 }
 
 # Split a row's groups into diffusion strips. A split source breaks the
-# diffusion wherever the device changes. On one row that would leave A with
-# both row-end strips and B with the long inner ones, a systematic offset,
-# so there every group gets a strip of its own. On two rows the second row
-# repeats the first's strips with the devices swapped, which is symmetric.
-proc drova::pair_cc_strips {row source {rows 2}} {
+# diffusion wherever the device changes, and on two rows the second row's
+# strips are the first's with A and B swapped, so both own the same strips.
+proc drova::pair_cc_strips {row source} {
     if {$source eq "common"} {
         return [list [list S $row]]
     }
     set strips {}
     set current {}
     foreach g $row {
-        if {[llength $current] && ([lindex $current end] ne $g || $rows == 1)} {
+        if {[llength $current] && [lindex $current end] ne $g} {
             lappend strips [list S[lindex $current 0] $current]
             set current {}
         }
@@ -89,341 +103,166 @@ proc drova::pair_cc_strips {row source {rows 2}} {
     return $strips
 }
 
-# Geometry of a checked pair, in nm, before the shift to the origin.
-proc drova::pair_cc_shapes {p} {
-    set device [dict get $p device]
-    set w  [nm [dict get $p w]]
-    set l  [nm [dict get $p l]]
-    set nd [dict get $p dummies]
-    set pmos [string match pfet* $device]
-    set gate [dict get {nfet_01v8 nmos nfet_01v8_lvt nmoslvt pfet_01v8 pmos pfet_01v8_lvt pmoslvt} $device]
-    set diff [expr {$pmos ? "pdiff" : "ndiff"}]
-    set dcon [expr {$pmos ? "pdc" : "ndc"}]
+# ---------------------------------------------------------------- steps
 
-    # ------------------------------------------------------------ pitches
-    set c     [rule licon_size]
-    set hc    [expr {$c / 2}]
-    set inner [expr {$c + 2 * [rule licon_gate_space]}]
-    set outer [expr {[rule licon_gate_space] + $c + [rule diff_licon_encl_end]}]
+# Row dictionary for mos_row. A's drain and gate tracks lie above the
+# row's centre line and B's below at the same distances.
+proc drova::pair_cc_row {p letters} {
+    set strips {}
+    foreach strip [pair_cc_strips $letters [dict get $p source]] {
+        lassign $strip snet groups
+        set list {}
+        foreach g $groups {
+            lappend list [expr {$g eq "A" ? {A DA GA top} : {B DB GB bottom}}]
+        }
+        lappend strips [list $snet $list]
+    }
+    set sd [expr {[dict get $p source] eq "common" ? {DB S DA} : {DB SB SA DA}}]
+    return [dict create strips $strips dummies [dict get $p dummies] sd $sd top GA bottom GB]
+}
 
-    # Straps, tracks and via1 landings are all one via1 pad wide, and the
-    # metal runs on past a via by the rest of its end enclosure.
-    set via   [expr {[rule via_size] + 2 * [rule m1_via_encl]}]
-    set hv    [expr {$via / 2}]
-    set strap $via
-    set hs    $hv
-    set track [expr {$via + [rule m2_space]}]
-    set ext   [expr {[rule m1_via_encl_end] - [rule m1_via_encl]}]
-    set over  [expr {[rule m2_via_encl_end] - [rule m2_via_encl]}]
-    set pad_h [expr {[rule via_size] + 2 * [rule m1_via_encl_end]}]
-    set hp    [expr {$pad_h / 2}]
-    set cin   [rule diff_licon_encl_end]
-
-    # Poly bars and their contacts sit licon.14 clear of n diffusion, and
-    # further from p diffusion so that the contact's n implant clears it.
-    set con_lo [rule [expr {$pmos ? "polycon_pdiff_space" : "polycon_diff_space"}]]
-    set bar_lo [expr {$con_lo - [rule poly_licon_encl_end]}]
-    set con_hi [expr {$con_lo + $c}]
-    set bar_hi [expr {$con_hi + [rule poly_licon_encl_end]}]
-    set pad_w  [expr {$c + 2 * [rule poly_licon_encl]}]
-    set li_end [rule li_licon_encl_end]
+# Rows stacked with the first on top, every row the same way up
+proc drova::pair_cc_rows {p m} {
+    set rows {}
+    foreach letters [pair_cc_pattern [dict get $p nf] [dict get $p rows] [dict get $p source]] {
+        lappend rows [mos_row $m [pair_cc_row $p $letters]]
+    }
+    set pitch [mos_row_pitch [dict get [lindex $rows 0] shapes]]
+    set n [llength $rows]
 
     set shapes {}
     set fingers {}
-    set ports [dict create]
-
-    set pattern [pair_cc_pattern [dict get $p nf] [dict get $p rows]]
-    set source  [dict get $p source]
-    if {$source eq "common"} {
-        set sdnets {DA S DB}
-    } else {
-        set sdnets {DA SA SB DB}
-    }
-    set ntracks [llength $sdnets]
-    set track0 $ext
-    set top_track [expr {$track0 + ($ntracks - 1) * $track + $via}]
-    set strap_top [max $w [expr {$top_track + $ext}]]
-    set clear [expr {$hp + [rule m1_space]}]
-    set ygac [max [expr {$w + $clear}] [expr {$strap_top + [rule m1_space] + $hp}] \
-                  [expr {$top_track + [rule m2_space] + $hv}]]
-    set nrows [llength $pattern]
-
-    # Two rows face each other across their B sides, the second row drawn
-    # mirrored, so both rows' B gates land on one GB track between them. The
-    # gap keeps each row's B bars poly.2 clear of the other row's A endcaps.
-    if {$nrows == 2} {
-        set gap  [snap_up [max [expr {2 * $clear}] [expr {[rule poly_endcap] + [rule poly_space] + $bar_hi}]]]
-        set gap  [expr {$gap + $gap % 10}]
-        set ygbc [expr {-$gap / 2}]
-    } else {
-        set gap  0
-        set ygbc [expr {-$clear}]
-    }
-    set row_lo [min [expr {$ygbc - $hp}] [expr {-$bar_hi}]]
-    set row_hi [max [expr {$ygac + $hp}] [expr {$w + $bar_hi}]]
-
-    # ------------------------------------------------------------ rows
-    # Each row is drawn with its B side edge at y = 0, then placed: the top
-    # row shifted up by the gap, the bottom row mirrored about y = 0.
-    if {$nrows == 2} {
-        set places [list [list 1 $gap] [list -1 0]]
-    } else {
-        set places [list [list 1 0]]
-    }
-    set rowtracks {}
-    for {set r 0} {$r < $nrows} {incr r} {
-        set row [lindex $pattern $r]
-        lassign [lindex $places $r] sign offset
-        set y0 0
-        set yt $w
-        set x 0
-        set rshapes {}
-        set rfingers {}
-        foreach strip [pair_cc_strips $row $source $nrows] {
-            lassign $strip snet groups
-            set flist {}
-            for {set i 0} {$i < $nd} {incr i} { lappend flist dummy }
-            foreach g $groups { lappend flist $g $g }
-            for {set i 0} {$i < $nd} {incr i} { lappend flist dummy }
-            set n [llength $flist]
-            set xs $x
-            set xe [expr {$xs + 2 * $outer + $n * $l + ($n - 1) * $inner}]
-            lappend rshapes [box_shape $diff $xs $y0 $xe $yt]
-
-            # Regions between fingers, with the node each one carries
-            set regions {}
-            for {set k 0} {$k <= $n} {incr k} {
-                if {$k == 0} {
-                    set cx [expr {$xs + $outer - [rule licon_gate_space] - $hc}]
-                } elseif {$k == $n} {
-                    set cx [expr {$xe - $outer + [rule licon_gate_space] + $hc}]
-                } else {
-                    set cx [expr {$xs + $outer + $k * $l + ($k - 1) * $inner + $inner / 2}]
-                }
-                set node $snet
-                if {$k > 0 && $k < $n} {
-                    set left  [lindex $flist [expr {$k - 1}]]
-                    set right [lindex $flist $k]
-                    set pos   [expr {$k - $nd}]
-                    if {$left eq $right && $left ne "dummy" && $pos % 2 == 1} {
-                        set node D$left
-                    }
-                }
-                lappend regions [list $cx $node]
-            }
-
-            # Fingers, each with its poly run to the side that contacts it
-            for {set k 0} {$k < $n} {incr k} {
-                set fx0 [expr {$xs + $outer + $k * ($l + $inner)}]
-                set fx1 [expr {$fx0 + $l}]
-                set who [lindex $flist $k]
-                lappend rfingers [list $who [expr {($fx0 + $fx1) / 2}] [expr {$w / 2}] $r]
-                if {$who eq "B"} {
-                    set py0 [expr {$y0 - $bar_lo}]
-                    set py1 [expr {$yt + [rule poly_endcap]}]
-                } else {
-                    set py0 [expr {$y0 - [rule poly_endcap]}]
-                    set py1 [expr {$yt + $bar_lo}]
-                }
-                lappend rshapes [box_shape poly $fx0 $py0 $fx1 $py1]
-                lappend rshapes [box_shape $gate $fx0 $y0 $fx1 $yt]
-            }
-
-            # Source and drain contacts, straps and their vias
-            foreach reg $regions {
-                lassign $reg cx node
-                lappend rshapes [box_shape $dcon [expr {$cx - $hc}] [expr {$y0 + $cin}] \
-                                     [expr {$cx + $hc}] [expr {$yt - $cin}]]
-                lappend rshapes [box_shape li [expr {$cx - $hc}] [expr {$y0 + $cin - $li_end}] \
-                                     [expr {$cx + $hc}] [expr {$yt - $cin + $li_end}]]
-                lappend rshapes [box_shape mcon [expr {$cx - $hc}] [expr {$y0 + $cin}] \
-                                     [expr {$cx + $hc}] [expr {$yt - $cin}]]
-                set t [lsearch -exact $sdnets $node]
-                set ty [expr {$y0 + $track0 + $t * $track}]
-                set top [max $yt [expr {$ty + $via + $ext}]]
-                lappend rshapes [box_shape m1 [expr {$cx - $hs}] $y0 [expr {$cx + $hs}] $top]
-                lappend rshapes [box_shape via1 [expr {$cx - $hv}] $ty [expr {$cx + $hv}] [expr {$ty + $via}]]
-            }
-
-            # Gate bars: A groups on the far side, B groups on the near side.
-            # End dummies are barred on the far side and tied on li to the
-            # outer source region, so that all three of their terminals share
-            # one net.
-            set k 0
-            set runs {}
-            while {$k < $n} {
-                set who [lindex $flist $k]
-                set j $k
-                if {$who eq "dummy"} {
-                    while {$j + 1 < $n && [lindex $flist [expr {$j + 1}]] eq "dummy"} { incr j }
-                } else {
-                    incr j
-                }
-                lappend runs [list $who $k $j]
-                set k [expr {$j + 1}]
-            }
-            foreach run $runs {
-                lassign $run who k j
-                set bx0 [expr {$xs + $outer + $k * ($l + $inner)}]
-                set bx1 [expr {$xs + $outer + $j * ($l + $inner) + $l}]
-                set cx  [expr {$bx0 + [snap_down [expr {($bx1 - $bx0) / 2}]]}]
-                if {$bx1 - $bx0 < $pad_w} {
-                    set bx0 [expr {$cx - $pad_w / 2}]
-                    set bx1 [expr {$bx0 + $pad_w}]
-                }
-                if {$who eq "B"} {
-                    set b0 [expr {$y0 - $bar_hi}]; set b1 [expr {$y0 - $bar_lo}]
-                    set c0 [expr {$y0 - $con_hi}]; set c1 [expr {$y0 - $con_lo}]
-                    set sy [expr {$y0 + $ygbc}]
-                    set s0 [expr {$sy - $hc}];     set s1 $c1
-                } else {
-                    set b0 [expr {$yt + $bar_lo}]; set b1 [expr {$yt + $bar_hi}]
-                    set c0 [expr {$yt + $con_lo}]; set c1 [expr {$yt + $con_hi}]
-                    set sy [expr {$y0 + $ygac}]
-                    set s0 $c0;                    set s1 [expr {$sy + $hc}]
-                }
-                lappend rshapes [box_shape poly $bx0 $b0 $bx1 $b1]
-                lappend rshapes [box_shape pc [expr {$cx - $hc}] $c0 [expr {$cx + $hc}] $c1]
-                if {$who eq "dummy"} {
-                    set ox [lindex [lindex $regions [expr {$k == 0 ? 0 : $n}]] 0]
-                    lappend rshapes [box_shape li [min [expr {$cx - $hc - $li_end}] [expr {$ox - $hc}]] $c0 \
-                                         [max [expr {$cx + $hc + $li_end}] [expr {$ox + $hc}]] $c1]
-                    lappend rshapes [box_shape li [expr {$ox - $hc}] [expr {$yt - $cin}] [expr {$ox + $hc}] $c1]
-                    continue
-                }
-                lappend rshapes [box_shape li [expr {$cx - $hc - $li_end}] $c0 \
-                                     [expr {$cx + $hc + $li_end}] $c1]
-                lappend rshapes [box_shape li [expr {$cx - $hc}] $s0 [expr {$cx + $hc}] $s1]
-                lappend rshapes [box_shape mcon [expr {$cx - $hc}] [expr {$sy - $hc}] \
-                                     [expr {$cx + $hc}] [expr {$sy + $hc}]]
-                lappend rshapes [box_shape m1 [expr {$cx - $hs}] [expr {$sy - $hp}] \
-                                     [expr {$cx + $hs}] [expr {$sy + $hp}]]
-                lappend rshapes [box_shape via1 [expr {$cx - $hv}] [expr {$sy - $hv}] \
-                                     [expr {$cx + $hv}] [expr {$sy + $hv}]]
-            }
-            set x [expr {$xe + [rule diff_space]}]
-        }
-        set x1 $xe
-
-        # The row's tracks, with the nets that they carry
-        set tracks [dict create]
-        set t 0
-        foreach net $sdnets {
-            dict set tracks $net [expr {$track0 + $t * $track}]
-            incr t
-        }
-        dict set tracks GA [expr {$ygac - $hv}]
-        dict set tracks GB [expr {$ygbc - $hv}]
-        dict for {net ty} $tracks {
-            lappend rshapes [box_shape m2 -$over $ty [expr {$x1 + $over}] [expr {$ty + $via}]]
-        }
-
-        # Place the row
-        set shapes [concat $shapes [shift_shapes $rshapes 0 $offset $sign]]
-        foreach f $rfingers {
-            lassign $f who fx fy row
-            lappend fingers [list $who $fx [expr {$offset + $sign * $fy}] $row]
+    set tracks {}
+    for {set r 0} {$r < $n} {incr r} {
+        set row [lindex $rows $r]
+        set dy [expr {($n - 1 - $r) * $pitch}]
+        lappend shapes {*}[shift_shapes [dict get $row shapes] 0 $dy]
+        foreach f [dict get $row fingers] {
+            lassign $f who fx fy
+            lappend fingers [list $who $fx [expr {$fy + $dy}] $r]
         }
         set placed [dict create]
-        dict for {net ty} $tracks {
-            set a [expr {$offset + $sign * $ty}]
-            set b [expr {$offset + $sign * ($ty + $via)}]
-            dict set placed $net [list [min $a $b] [max $a $b]]
+        dict for {net span} [dict get $row tracks] {
+            lassign $span a b
+            dict set placed $net [list [expr {$a + $dy}] [expr {$b + $dy}]]
         }
-        lappend rowtracks $placed
+        lappend tracks $placed
     }
-    if {$nrows == 2} {
-        set ylo [expr {-$row_hi}]
-        set yhi [expr {$gap + $row_hi}]
+    return [dict create shapes $shapes fingers $fingers tracks $tracks x1 [dict get [lindex $rows 0] x1]]
+}
+
+# met1 jumpers at the row ends join the rows' tracks. The A nets take the
+# left end and the B nets the right, in the same order outwards, so that
+# each A jumper meets what its B partner meets.
+proc drova::pair_cc_jumpers {p m rows} {
+    dict with m {}
+    if {[dict get $p rows] == 1} {
+        return [dict create shapes {} columns {}]
+    }
+    set x1 [dict get $rows x1]
+    if {[dict get $p source] eq "common"} {
+        set left {DA S GA}; set right {DB S GB}
     } else {
-        set ylo $row_lo
-        set yhi $row_hi
+        set left {DA SA GA}; set right {DB SB GB}
+    }
+    set edge [expr {$outer - [rule licon_gate_space] - $hc - $hv}]
+    set step [expr {$via + [rule m1_space]}]
+    set columns {}
+    set i 0
+    foreach a $left b $right {
+        set d [expr {$edge - [rule m1_space] - $hv - $i * $step}]
+        lappend columns [list $a $d] [list $b [expr {$x1 - $d}]]
+        incr i
     }
 
-    # ------------------------------------------------------------ jumpers
-    # Two rows share the GB track, and the other nets are joined by met1
-    # jumpers at the row ends, split between the two ends.
-    if {$source eq "common"} {
-        set left {DA S}; set right {DB GA}
-    } else {
-        set left {DA SA GA}; set right {DB SB}
-    }
-    set edge [expr {$outer - [rule licon_gate_space] - $hc - $hs}]
-    set jumpers [dict create]
-    if {$nrows == 2} {
-        set i 0
-        foreach net $left {
-            dict set jumpers $net [expr {$edge - [rule m1_space] - $hs - $i * $track}]
-            incr i
-        }
-        set i 0
-        foreach net $right {
-            dict set jumpers $net [expr {$x1 - $edge + [rule m1_space] + $hs + $i * $track}]
-            incr i
-        }
-    }
-    dict for {net jx} $jumpers {
-        set spans {}
-        foreach placed $rowtracks {
+    set shapes {}
+    foreach column $columns {
+        lassign $column net jx
+        set ys {}
+        foreach placed [dict get $rows tracks] {
             lassign [dict get $placed $net] a b
-            lappend spans $a $b
+            lappend ys $a $b
             lappend shapes [box_shape via1 [expr {$jx - $hv}] $a [expr {$jx + $hv}] $b]
             lappend shapes [box_shape m2 [min -$over [expr {$jx - $hv - $over}]] $a \
                                 [max [expr {$x1 + $over}] [expr {$jx + $hv + $over}]] $b]
         }
-        lappend shapes [box_shape m1 [expr {$jx - $hs}] [expr {[min {*}$spans] - $ext}] \
-                            [expr {$jx + $hs}] [expr {[max {*}$spans] + $ext}]]
+        lappend shapes [box_shape m1 [expr {$jx - $hv}] [expr {[min {*}$ys] - $ext}] \
+                            [expr {$jx + $hv}] [expr {[max {*}$ys] + $ext}]]
     }
-    set jx [concat 0 $x1 [dict values $jumpers]]
-    set jx0 [expr {[min {*}$jx] - $hv}]
-    set jx1 [expr {[max {*}$jx] + $hv}]
+    return [dict create shapes $shapes columns $columns]
+}
 
-    # Ports on the top row's tracks, at their left ends
-    dict for {net span} [lindex $rowtracks 0] {
+# Guard ring round everything, or the n-well alone for a PMOS pair without
+# one. The ring's inner box clears the diffusion by difftap.3 and the metal
+# by m1.2.
+proc drova::pair_cc_ring {p m shapes jumpers x1} {
+    dict with m {}
+    set jx [list 0 $x1]
+    foreach column [dict get $jumpers columns] {
+        lappend jx [lindex $column 1]
+    }
+    lassign [bbox $shapes {poly pc li mcon m1}] bx0 ylo bx1 yhi
+    set ix0 [min [expr {-[rule tap_diff_space]}] [expr {[min {*}$jx] - $hv - [rule m1_space]}]]
+    set ix1 [max [expr {$x1 + [rule tap_diff_space]}] [expr {[max {*}$jx] + $hv + [rule m1_space]}]]
+    set iy0 [expr {$ylo - [rule m1_space]}]
+    set iy1 [expr {$yhi + [rule m1_space]}]
+
+    if {![dict get $p ring]} {
+        set out {}
+        if {$pmos} {
+            set e [rule nwell_pdiff_encl]
+            lassign [bbox $shapes [list $diff]] a b cc d
+            lappend out [box_shape nwell [expr {$a - $e}] [expr {$b - $e}] [expr {$cc + $e}] [expr {$d + $e}]]
+        }
+        return [dict create shapes $out outer [list $ix0 $iy0 $ix1 $iy1] port {}]
+    }
+    set rp [guard_ring_check [list inner [list [um $ix0] [um $iy0] [um $ix1] [um $iy1]] \
+                type [expr {$pmos ? "n" : "p"}] width [dict get $p ring_width] \
+                label [expr {[dict get $p labels] ? "B" : ""}]]]
+    set ring [guard_ring_shapes $rp]
+    return [dict create shapes [dict get $ring shapes] outer [dict get $ring outer] \
+                port [dict get [dict get $ring ports] ring]]
+}
+
+# Ports on the top row's tracks, at their left ends
+proc drova::pair_cc_ports {p m rows jumpers} {
+    dict with m {}
+    set ports [dict create]
+    dict for {net span} [lindex [dict get $rows tracks] 0] {
         lassign $span a b
         set px -$over
-        if {[dict exists $jumpers $net]} {
-            set px [min $px [expr {[dict get $jumpers $net] - $hv - $over}]]
+        foreach column [dict get $jumpers columns] {
+            lassign $column name x
+            if {$name eq $net && $x < 0} {
+                set px [min $px [expr {$x - $hv - $over}]]
+            }
         }
         dict set ports $net [list m2 $px $a [expr {$px + $via}] $b]
     }
+    return $ports
+}
 
-    # Ring inner box: clear of the diffusion by difftap.3, of metal by m1.2
-    set ix0 [min [expr {-[rule tap_diff_space]}] [expr {$jx0 - [rule m1_space]}]]
-    set ix1 [max [expr {$x1 + [rule tap_diff_space]}] [expr {$jx1 + [rule m1_space]}]]
-    set iy0 [expr {$ylo - [rule m1_space]}]
-    set iy1 [expr {$yhi + [rule m1_space]}]
-    set ring {}
-    if {[dict get $p ring]} {
-        set rp [guard_ring_check [list inner [list [um $ix0] [um $iy0] [um $ix1] [um $iy1]] \
-                    type [expr {$pmos ? "n" : "p"}] width [dict get $p ring_width] \
-                    label [expr {[dict get $p labels] ? "B" : ""}]]]
-        set ring [guard_ring_shapes $rp]
-        lassign [dict get $rp inner] ix0 iy0 ix1 iy1
-        set ix0 [nm $ix0]; set iy0 [nm $iy0]; set ix1 [nm $ix1]; set iy1 [nm $iy1]
-    }
+# Geometry of a checked pair, in nm, before the shift to the origin.
+proc drova::pair_cc_shapes {p} {
+    set m [mos_metrics [dict get $p device] [dict get $p w] [dict get $p l]]
+    set rows    [pair_cc_rows $p $m]
+    set jumpers [pair_cc_jumpers $p $m $rows]
+    set shapes  [concat [dict get $rows shapes] [dict get $jumpers shapes]]
+    set ring    [pair_cc_ring $p $m $shapes $jumpers [dict get $rows x1]]
+    set ports   [pair_cc_ports $p $m $rows $jumpers]
+    lappend shapes {*}[dict get $ring shapes]
 
-    # ------------------------------------------------------------ well, ring, labels
     if {[dict get $p ring]} {
-        set shapes [concat $shapes [dict get $ring shapes]]
-        set outline [dict get $ring outer]
-        dict set ports B [dict get [dict get $ring ports] ring]
-    } else {
-        set outline [list $ix0 $iy0 $ix1 $iy1]
-        if {$pmos} {
-            set e [rule nwell_pdiff_encl]
-            set dbox [bbox $shapes [list $diff]]
-            lassign $dbox a b cc d
-            lappend shapes [box_shape nwell [expr {$a - $e}] [expr {$b - $e}] [expr {$cc + $e}] [expr {$d + $e}]]
-        }
+        dict set ports B [dict get $ring port]
     }
     if {[dict get $p labels]} {
         dict for {net bx} $ports {
-            if {$net eq "B" && [dict get $p ring]} { continue }
+            if {$net eq "B"} { continue }
             lappend shapes [label_shape $net {*}$bx]
         }
     }
-    return [dict create shapes $shapes ports $ports outer $outline fingers $fingers]
+    return [dict create shapes $shapes ports $ports outer [dict get $ring outer] \
+                fingers [dict get $rows fingers]]
 }
 
 proc drova::pair_cc_draw {p} {

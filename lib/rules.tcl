@@ -39,6 +39,7 @@ drova::rule_define poly_endcap         0.13   poly.8
 drova::rule_define licon_size          0.17   licon.1
 drova::rule_define diff_licon_encl_end 0.06   licon.5c
 drova::rule_define tap_licon_encl_end  0.12   licon.7
+drova::rule_define licon_space         0.17   licon.2
 drova::rule_define poly_licon_encl     0.05   licon.8
 drova::rule_define poly_licon_encl_end 0.08   licon.8a
 drova::rule_define licon_gate_space    0.055  licon.11
@@ -46,6 +47,7 @@ drova::rule_define polycon_diff_space  0.19   licon.14
 drova::rule_define polycon_pdiff_space 0.235  licon.9+psdm.5a
 
 # --------------------------------------------------------------- li1 and mcon
+drova::rule_define li_space            0.17   li.3
 drova::rule_define li_licon_encl_end   0.08   li.5
 drova::rule_define mcon_size           0.17   ct.1
 drova::rule_define mcon_space          0.19   ct.2
@@ -53,6 +55,7 @@ drova::rule_define mcon_space          0.19   ct.2
 # --------------------------------------------------------------- met1 and via1
 drova::rule_define m1_space            0.14   m1.2
 drova::rule_define via_size            0.15   via.1a
+drova::rule_define via_space           0.17   via.2
 drova::rule_define m1_via_encl         0.055  via.4a
 drova::rule_define m1_via_encl_end     0.085  via.5a
 

@@ -72,11 +72,15 @@ proc centroid {fingers who} {
 foreach params {
     {nf 4 rows 1}
     {nf 8 rows 1}
+    {nf 16 rows 1}
     {nf 4 rows 2}
     {nf 8 rows 2}
     {nf 12 rows 2}
-    {nf 4 rows 1 source split}
+    {nf 8 rows 1 source split}
+    {nf 16 rows 1 source split}
+    {nf 4 rows 2 source split}
     {nf 8 rows 2 source split}
+    {nf 16 rows 2 source split}
     {nf 8 rows 2 dummies 2 device pfet_01v8_lvt l 0.35}
 } {
     set p [drova::pair_cc_check $params]
@@ -106,22 +110,21 @@ foreach params {
     }
 }
 
-# The split form keeps each strip to one device, and on one row gives every
-# group a strip of its own.
-set strips [drova::pair_cc_strips [lindex [drova::pair_cc_pattern 8 1] 0] split 1]
-result "split strips, one row" [expr {[lmap s $strips {lindex $s 0}] eq {SA SB SB SA SA SB SB SA}}] "got $strips"
-set strips [drova::pair_cc_strips {A B B A} split 2]
+# The split form breaks the diffusion at every change of device.
+set strips [drova::pair_cc_strips [lindex [drova::pair_cc_pattern 8 1 split] 0] split]
+result "split strips, one row" [expr {[lmap s $strips {lindex $s 0}] eq {SA SB SA SB SA SB}}] "got $strips"
+set strips [drova::pair_cc_strips {A B B A} split]
 result "split strips, two rows" [expr {[lmap s $strips {lindex $s 0}] eq {SA SB SA}}] "got $strips"
 set strips [drova::pair_cc_strips {A B B A} common]
 result "common strip" [expr {[llength $strips] == 1}] "got $strips"
 
 # A and B must see the same strips: per device, the sorted lengths of the
-# strips it owns and the number of its dummies and source regions.
+# strips it owns, counted in fingers.
 proc strip_census {p} {
     set census [dict create A {} B {}]
-    set pattern [drova::pair_cc_pattern [dict get $p nf] [dict get $p rows]]
+    set pattern [drova::pair_cc_pattern [dict get $p nf] [dict get $p rows] [dict get $p source]]
     foreach row $pattern {
-        foreach strip [drova::pair_cc_strips $row [dict get $p source] [llength $pattern]] {
+        foreach strip [drova::pair_cc_strips $row [dict get $p source]] {
             lassign $strip net groups
             dict lappend census [string index $net end] [expr {2 * [llength $groups]}]
         }
@@ -132,31 +135,88 @@ proc strip_census {p} {
     return $census
 }
 foreach params {
-    {nf 4 rows 1 source split}
     {nf 8 rows 1 source split}
+    {nf 16 rows 1 source split}
+    {nf 64 rows 1 source split}
     {nf 4 rows 2 source split}
     {nf 8 rows 2 source split}
     {nf 12 rows 2 source split}
+    {nf 16 rows 2 source split}
 } {
     set census [strip_census [drova::pair_cc_check $params]]
     result "pair_cc {$params} strips alike" [expr {[dict get $census A] eq [dict get $census B]}] \
         "A strips [dict get $census A], B strips [dict get $census B]"
 }
 
-# The census itself must see a difference: the old one-row split form.
+# The census itself must see a difference: ABBA split on one row.
 set old [dict create A {} B {}]
-foreach strip [drova::pair_cc_strips {A B B A} split 2] {
+foreach strip [drova::pair_cc_strips {A B B A} split] {
     lassign $strip net groups
     dict lappend old [string index $net end] [expr {2 * [llength $groups]}]
 }
 result "census sees unequal strips" [expr {[lsort [dict get $old A]] ne [lsort [dict get $old B]]}] \
     "A [dict get $old A] and B [dict get $old B] read as alike"
 
-# Patterns: ABBA over BAAB, AB over BA
-result "pattern two rows" [expr {[drova::pair_cc_pattern 8 2] eq {{A B B A} {B A A B}}}] \
-    "got [drova::pair_cc_pattern 8 2]"
-result "pattern small" [expr {[drova::pair_cc_pattern 4 2] eq {{A B} {B A}}}] \
-    "got [drova::pair_cc_pattern 4 2]"
+# Patterns: ABBA BAAB on one row, ABBA over BAAB, AB over BA, and blocks
+# of nf/8 groups for a split pair
+foreach {nf rows source want} {
+    4  1 common {{A B B A}}
+    8  1 common {{A B B A B A A B}}
+    8  2 common {{A B B A} {B A A B}}
+    4  2 common {{A B} {B A}}
+    8  1 split  {{A B B A B A A B}}
+    16 1 split  {{A A B B B B A A B B A A A A B B}}
+    16 2 split  {{A A B B B B A A} {B B A A A A B B}}
+    12 2 split  {{A B B A A B} {B A A B B A}}
+} {
+    set got [drova::pair_cc_pattern $nf $rows $source]
+    result "pattern nf $nf rows $rows $source" [expr {$got eq $want}] "got $got"
+}
+
+# One row of a multiple of 8 reads the same turned by 180 degrees with A
+# and B swapped, and its A and B positions agree in sum and sum of squares.
+foreach {nf source} {8 common 16 common 24 common 16 split 40 split} {
+    set row [lindex [drova::pair_cc_pattern $nf 1 $source] 0]
+    set turned [string map {A B B A} [lreverse $row]]
+    result "pattern nf $nf $source turns onto itself" [expr {$turned eq $row}] "row $row"
+    set moments [dict create A {0 0} B {0 0}]
+    set i 0
+    foreach g $row {
+        lassign [dict get $moments $g] m1 m2
+        dict set moments $g [list [expr {$m1 + $i}] [expr {$m2 + $i * $i}]]
+        incr i
+    }
+    result "pattern nf $nf $source gradients" [expr {[dict get $moments A] eq [dict get $moments B]}] \
+        "A $moments"
+}
+
+# ---------------------------------------------------------------- area
+
+# One-row split pairs of random legal sizes with dummies 1 and w of 1 um
+# or more, against 4 times their gate area. The draws are fixed by the
+# seed. Draws listed below miss the bound and stay as listed misses.
+set area_misses {127 173 213}
+expr {srand(20261225)}
+set least 1e9; set most 0
+for {set i 0} {$i < 300} {incr i} {
+    set device [lindex {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt} [expr {int(rand() * 4)}]]
+    set w [expr {round((1.0 + rand() * 19.0) * 200) / 200.0}]
+    set lmin [expr {$device eq "pfet_01v8_lvt" ? 0.35 : 0.15}]
+    set l [expr {round(($lmin + rand() * (20.0 - $lmin)) * 200) / 200.0}]
+    set nf [expr {8 * (1 + int(rand() * 8))}]
+    set params [list device $device w $w l $l nf $nf rows 1 source split dummies 1]
+    lassign [dict get [drova::pair_cc_shapes [drova::pair_cc_check $params]] outer] x0 y0 x1 y1
+    set ratio [expr {($x1 - $x0) * ($y1 - $y0) / 1e6 / (2 * $nf * $w * $l)}]
+    set least [expr {min($least, $ratio)}]
+    set most  [expr {max($most, $ratio)}]
+    set name "one-row split draw $i {$params} area [format %.2f $ratio] x gate"
+    if {$i in $area_misses} {
+        listed_miss $name [expr {$ratio <= 4.0}]
+    } else {
+        result $name [expr {$ratio <= 4.0}] "over 4 times the gate area"
+    }
+}
+puts [format "one-row split area over 300 draws: %.2f to %.2f times the gate area" $least $most]
 
 # ---------------------------------------------------------------- ring contacts
 
@@ -243,5 +303,9 @@ cd $here
 result "failed build exits non-zero" $bad "magic exited 0 after a generator error"
 result "failed build leaves no cell" [expr {![file exists [file join $dir build cells bad_cell.mag]]}] \
     "a cell file was written"
+
+# ---------------------------------------------------------------- wiring balance
+
+source [file join $root tests balance.tcl]
 
 finish

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pair_cc_nwide test instance: wide long fingers, one row, sources apart} -160 -200 0 0 0.3 0.3 {}
+T {pair_cc_nwide test instance: wide long fingers, one row in blocks, sources apart} -160 -200 0 0 0.3 0.3 {}
 N 20 -30 20 -80 {lab=DA}
 N -20 0 -80 0 {lab=GA}
 N 20 30 20 80 {lab=SA}
@@ -15,16 +15,16 @@ N 180 -30 180 -80 {lab=DB}
 N 220 0 280 0 {lab=GB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MA
 L=2
-W=32
-nf=8
+W=64
+nf=16
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 1 {name=MB
 L=2
-W=32
-nf=8
+W=64
+nf=16
 mult=1
 model=nfet_01v8
 spiceprefix=X
