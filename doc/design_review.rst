@@ -5,7 +5,7 @@ DROVA design review
 1 Scope
 =======
 
-This table carries every finding against the plan, with its failing case, severity, fix and the test or run that covers it. Findings DR1 to DR11 come from the review of the plan before any design work. Findings P1 and P2 were met while the first primitives were built, S1 to S3 are the cases of the second review of the plan, and CR1 onwards come from the review of the changes made since. A finding whose test is not built yet says so and names the issue part that will build it.
+This table carries every finding against the plan, with its failing case, severity, fix and the test or run that covers it. Findings DR1 to DR11 come from the review of the plan before any design work. Findings P1 and P2 were met while the first primitives were built, S1 to S3 are the cases of the second review of the plan, and CR1 onwards come from the review of the changes made since. W1 to W5 come from the review of the first signed-off primitives, AR1 to AR7 from the review of the X-stage change in the plan, and WR1 onwards from the review of the balanced pair wiring. A finding whose test is not built yet says so and names the issue part that will build it.
 
 2 Review of the plan
 ====================
@@ -45,7 +45,7 @@ The findings of the first review are listed below.
      - Magic writes the time of saving into every .mag, so a committed cell never equals a rebuilt one.
      - high
      - The cell build pins the timestamp line to 0 (drova::cell_save).
-     - tests/run.tcl builds every cell twice and compares the files byte for byte, and sign-off's rebuilt check passed for all four cells (run of 2026-12-25).
+     - tests/run.tcl builds every cell twice and compares the files byte for byte, and sign-off's rebuilt check passed for all seven cells (``signoff run signoff/primitives.toml`` at fcb41d8).
    * - DR6
      - Magic's comment layer has no GDS output, so array labels placed there vanish and a rule script relying on them fails on every layout.
      - high
@@ -55,7 +55,7 @@ The findings of the first review are listed below.
      - In a one-finger ABBA row both row ends are drains of A, so an end dummy is an extra device from the drain to the rail.
      - high
      - Rows are built of two-finger groups (AA BB BB AA) or on two rows, and every row ends on the source node. See P1 for the dummy's gate.
-     - LVS of pair_cc, pair_cc_p, pair_cc_split and guard_ring (2 devices matched in each, the dummies dropped), run of 2026-12-25.
+     - LVS of every pair test instance (2 devices matched in each, the dummies dropped), ``signoff run signoff/primitives.toml`` at fcb41d8.
    * - DR8
      - With the reference off, X sits clamped and stays within 5 mV of its final value from the start, so a block that never starts passes.
      - medium
@@ -95,7 +95,7 @@ The findings below were met while guard_ring and pair_cc were built.
      - The plan's MOS dummy has both diffusions on the row's source node and its gate on the rail. Sign-off drops a device as a shorted dummy only when its drain, gate and source share one net. The first pair_cc build, with the gates on the ring, failed LVS with a third nfet_01v8_lvt (the four dummies in parallel) on S and B.
      - high
      - Each dummy's gate is tied on li1 to the outermost source region of its strip, so all three terminals share the source node. The body stays on the ring. The dummy still draws no current, because its drain and source are one node.
-     - LVS of all four test instances, run of 2026-12-25. The rule script that checks the form (issue 5) must test for the gate on the source node, not on the rail.
+     - LVS of every test instance, ``signoff run signoff/primitives.toml`` at fcb41d8. The rule script that checks the form (issue 5) must test for the gate on the source node, not on the rail.
    * - P2
      - A generator error inside a cell script left Magic exiting 0, so a broken generator kept the old .mag and GDS and the build went on with them.
      - medium
@@ -117,15 +117,15 @@ The cases below were found by reading the plan, and each was checked by the shor
      - fix
      - covered by
    * - S1
-     - The block draws most at 125 C with resistors low, but the sign-off corners pair 125 C only with resistors high. A resistor-set reference at 50 uA at slow_hot draws about 67 uA with resistors low (1.15/0.85), over the 60 uA limit. Only the shortest bench runs at the crossings, no crossing joins 125 C with 1.98 V, and start-up at ss, -40 C and 1.62 V escapes the same way. The case holds for the plan by its own numbers.
+     - The block draws most at 125 C with resistors low, but the first sign-off corners paired 125 C only with resistors high. A resistor-set reference at 50 uA at slow_hot draws about 67 uA with resistors low (1.15/0.85), over the 60 uA limit. Only the shortest bench ran at the crossings, no crossing joined 125 C with 1.98 V, and start-up at ss, -40 C and 1.62 V escaped the same way. The case holds for the plan by its own numbers.
      - high
-     - The DDCC configuration adds a corner fast_hot_rlow (ff, 1.98 V, 125 C, resistors and capacitors low), every bench runs at every crossing, and a miss in the CACE grid is treated as a missed crossing (mended and added as a corner, or listed as pending).
-     - Not built yet. The DDCC configuration and benches (issue 7 part 2) and the crossing runs (issue 10 parts 1 and 2). Listed in signoff/pending under ddcc:spec:supply_current and ddcc:spec:startup.
+     - The lock now judges supply_current and startup at every corner also at -40 C and 125 C with 1.62 V and 1.98 V (its ``at`` key). At fast_cold this judges ff, 1.98 V, 125 C with resistors and capacitors low, and at slow_hot it judges start-up at ss, 1.62 V, -40 C. Every bench runs at every crossing, and a miss in the CACE grid is treated as a missed crossing.
+     - Not built yet. The supply_current and startup rows of the DDCC configuration (issue 7 part 2) and the crossing runs (issue 10 parts 1 and 2). The project's copy of the lock carries the ``at`` key (``signoff lock`` passes at fcb41d8). Listed in signoff/pending under ddcc:spec:supply_current and ddcc:spec:startup.
    * - S2
      - A common-source pair_cc joins the two sources that a degenerated input pair keeps apart, shorting its resistor and removing the degeneration that tracking rests on. A test instance with a common source passes LVS, so the conflict would surface only at DDCC assembly.
      - high
      - pair_cc has a split-source form (``source split``), with separate strips for A and B and end dummies on each strip's own source.
-     - LVS of pair_cc_split (SA and SB apart, 2 devices and 7 ports matched), run of 2026-12-25. Its area is 91.6 um2 against 57.9 um2 for the common form of the same devices (section 4.2 of the primitive reference).
+     - LVS of pair_cc_split (SA and SB apart, 2 devices and 7 ports matched), ``signoff run signoff/primitives.toml`` at fcb41d8. Its area is 101.7 um2 against 66.0 um2 for the common form of the same devices (section 4.2 of the primitive reference).
    * - S3
      - Each input pair has a 4 uA tail and must stay linear over 0.2 V, so its transconductance is at most about 20 uS, and 15 MHz of loop gain gives CC of 0.21 pF. With gm7 150 uS, CL 1.1 pF and C1 0.1 pF the plan's own pole formula gives 150e-6 x 0.21e-12 / (0.1e-12 x 1.1e-12 + 0.21e-12 x 1.2e-12) = 8.7e7 rad/s, about 14 MHz, where about 19 MHz is needed. The hand calculation confirms the case for the plan.
      - high
@@ -155,12 +155,12 @@ The changes made while building (the dummy form of P1, the split-source form of 
      - One pair_cc test instance cannot prove both source forms, and a common-source instance with S on the ring would pass the old dummy form as well.
      - medium
      - One test instance for each form, with S kept on its own pin.
-     - Already handled. pair_cc (common, S apart from B) and pair_cc_split (SA, SB) are separate instances with their own LVS, run of 2026-12-25. The planted fault drop_dummy is to go on pair_cc_split (issue 5), as its pending row says.
+     - Already handled. pair_cc (common, S apart from B) and pair_cc_split (SA, SB) are separate instances with their own LVS, ``signoff run signoff/primitives.toml`` at fcb41d8. The planted fault drop_dummy is to go on pair_cc_split (issue 5), as its pending row says.
    * - CR3
      - The one-row split form with nf = 4 gave strips AA, BBBB and AA, so A had both row-end strips, four dummies and more source regions, and B the long inner strip. The systematic offset has one sign in both DDCC pairs, and since the transfer adds them X ends near vY1 - vY2 + vY3 - 2 Vos. No mismatch sample shows it.
      - medium
-     - On one row the split form gives every two-finger group a strip of its own (AA, BB, BB, AA). On two rows the second row repeats the first's strips with the devices swapped, which is symmetric.
-     - Fixed. tests/run.tcl counts the strips each device owns in every split form (one row with nf 4 and 8, two rows with nf 4, 8 and 12) and requires A and B to match, and it shows that the count tells the old one-row form apart.
+     - On one row the split form first gave every two-finger group a strip of its own (AA, BB, BB, AA). On two rows the second row repeats the first's strips with the devices swapped, which is symmetric.
+     - Fixed, and since changed (W2). The split form grows each letter of its order to nf/8 groups and breaks the diffusion only where the device changes, and the one-row split form needs nf a multiple of 8. tests/run.tcl counts the strips each device owns in every split form (one row with nf 8, 16 and 64, two rows with nf 4, 8, 12 and 16) and requires A and B to match, and it shows that the count tells ABBA split on one row apart.
    * - CR4
      - The mirror's cascode devices share only their gate, so an interdigitated cascode row can share no diffusion, and every inner strip end lacks its dummy. Drawing dummies per strip for an ABCCBA row of 32/0.35 cascodes lengthens it from 16.7 um to 31.2 um, about 70 um2 the area plan does not carry.
      - medium
@@ -170,4 +170,94 @@ The changes made while building (the dummy form of P1, the split-source form of 
      - If the generator checked only the pitch against ring_gap_max, a 0.40 um pitch would give a 0.4045 um corner step, and a fixed 0.06 um corner offset would break licon.7 on a 0.26 um ring.
      - low
      - The corner offset is computed from licon.1 and licon.7 for the ring's width, and the check bounds the corner step, not the pitch. The rule script is to measure straight centre-to-centre distance.
-     - Already handled. tests/cases/params.txt accepts a 0.395 um pitch and refuses 0.40 um on a 0.29 um ring, and the test of ring contacts measures every nearest-neighbour distance. pair_cc_p's ring is 0.26 um wide and passed DRC in the run of 2026-12-25.
+     - Already handled. tests/cases/params.txt accepts a 0.395 um pitch and refuses 0.40 um on a 0.29 um ring, and the test of ring contacts measures every nearest-neighbour distance. pair_cc_p's ring is 0.26 um wide and passed DRC in ``signoff run signoff/primitives.toml`` at fcb41d8.
+
+6 Review of the first primitives
+================================
+
+The first signed-off primitives were reviewed by building forty random legal pair_cc parameter sets (Tcl ``expr srand(20261225)``) and signing them off. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 34
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The tracks were stacked from the B side with DA next to GB, and two rows shared one GB track between them while each had its own GA track. pfet_01v8_lvt 4.925/3.435, nf 8, one row, split, dummies 2 coupled DA-GB 18.6 fF against DB-GA 3.4 fF. Over the forty draws the DA and DB totals differed by up to 23 % and GA and GB by up to 38 %. Measured at ae255b2 with rules/balance.tcl, pair_cc had GA 6.71 fF against GB 4.21 fF (37.3 %) and pair_cc_nwide DA-GB 7.92 fF against DB-GA 1.88 fF.
+     - high
+     - Source and drain tracks centred on the diffusion (DB, S, DA from the bottom), GA and GB at equal distances above and below, every strap the same height, two rows the same way up with their own gate tracks, and jumpers in the same order at both ends. One row of a multiple of 8 fingers takes ABBA BAAB, which with these tracks makes the layout symmetric under a half turn with A and B exchanged. Dummies are barred away from the neighbouring gate bar.
+     - The rows net_balance and coupling_balance in signoff/primitives.toml, run by rules/balance.tcl on every pair test instance. At fcb41d8 the worst figures were 3.18 % (guard_ring, GA against GB) and 1.44 % (pair_cc_pmin), against 5 %. The measurement's own tests are in tests/balance.tcl, with a Magic extraction of four met2 strips compared with a hand calculation.
+   * - W2
+     - The one-row split form gave every group a strip with its own dummies, which cost 8 to 18 times its gate area in the sweep, with up to 419 um long rows.
+     - medium
+     - The split form grows each letter of its order to nf/8 groups (six strips on one row at any size), and the one-row split form is refused unless nf is a multiple of 8, with a message that names rows 2.
+     - tests/run.tcl draws 300 one-row split pairs with dummies 1 and w of 1 um or more (seed 20261225). They took 1.23 to 4.71 times their gate area, and the three draws above 4 (w 1.005 um, or l of 0.515 and 0.37 um at nf 8) stay as listed misses. tests/cases/params.txt refuses nf 4 and 12 on one row with split sources.
+   * - W3
+     - pair_cc_shapes was one procedure of 335 lines, whose rows, strips, dummies, straps and tracks the mirror would have to copy.
+     - low
+     - lib/mos_row.tcl draws one row from a list of strips and groups, and pair_cc_shapes chains named steps (rows, jumpers, ring, ports).
+     - Every pair test instance was rebuilt and passed DRC, LVS and the rebuilt check in ``signoff run signoff/primitives.toml`` at fcb41d8.
+   * - W4
+     - Figures in the documents named their run by its date alone.
+     - low
+     - Every figure names its command and the commit it ran at.
+     - doc/primitives.rst and this table.
+   * - W5
+     - A pair drawn with ring 0 fails DRC by itself (PMOS nwell.4 and LU.3, NMOS LU.2), and the primitive reference did not say that such a cell is not signed off alone.
+     - low
+     - The reference says that a ring-0 cell is a part of a ringed block, never signed off alone.
+     - doc/primitives.rst section 3.4. The guard_ring test instance signs off a ring-0 pair inside its rings.
+
+7 Review of the X-stage change
+==============================
+
+The plan's class-A X stage was replaced by a class-AB buffer with a floating control, a telescopic first stage with bleeds under the mirror, indirect compensation and regulated cascodes on the Z copies, and two corners were added to the lock. The findings of the review of that change are carried below. None is covered yet, because the DDCC has no sizing script, schematic or bench. Each names the test or run that will cover it and the issue part that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 34
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - AR1
+     - C1 was budgeted at 0.1 pF, but the mirror output carries the gates of M7, M8, M18 and through the class-AB control those of M11, M12 and M11's copy, about 0.13 pF. With gm 210 uS, CC 0.12 pF and CL 1.1 pF the second pole is 13.8 MHz, damping 0.42 and peaking 2.4 dB at slow_hot.
+     - high
+     - Indirect compensation from X to the cascode's source keeps the buffer's gates off the compensation node. The sizing script counts every gate and junction on both buffer nodes, and the Z- copies run at a fraction of the buffer current.
+     - Not built yet. The sizing script's predicted poles against an AC run at slow_hot and slow_hot_rlow (issue 6 part 3), and the bandwidth and peaking rows (issue 7 parts 1 and 2).
+   * - AR2
+     - With a MOS-only reference the buffer's gm does not follow the degeneration resistor, so at ss, 1.62 V, 125 C with resistors and capacitors low the loop's unity-gain frequency rises and the second study's design peaked 5.60 to 6.10 dB. With the degeneration restored, the MiM corner alone left 2.62 to 3.91 dB.
+     - high
+     - slow_hot_rlow is a locked corner. Gm1 and the buffer's gm are drawn from the same physics, and the sizing script checks damping of at least 0.45 at the lowest degeneration and 20 MHz at the highest.
+     - Not built yet. The peaking and bandwidth rows at slow_hot_rlow and slow_hot (issue 7 part 2, issue 9 part 1) and the sizing script's damping check (issue 6 part 3). The corner is in the project's copy of the lock at fcb41d8.
+   * - AR3
+     - The floating control devices see VDD - Vsg7 - Vgs11, which moves 0.36 V over the supply range, so at L 0.5 um the class-AB quiescent current rises 11 to 23 % from 1.62 V to 1.98 V, and five branches draw 60.6 to 65 uA.
+     - high
+     - Long control devices with replica bias stacks at the same Vds. The sizing script budgets current at 1.98 V against gm at 1.62 V and reports the quiescent current at both.
+     - Not built yet. The supply_current row at both supply ends of every corner, the lock's ``at`` key (issue 7 part 2), and the sizing report (issue 6 part 3).
+   * - AR4
+     - With a telescopic first stage R_X is under 20 ohm, and halving M7 gives only 24 ohm, so shrink_m7 would pass x_resistance and the fault check would fail.
+     - medium
+     - The fault shrinks M7 by the factor, computed by the sizing script, at which M7 cannot source iX of 8 uA within the mirror output's swing at slow_hot, so the loop opens at iX 8 uA. The design is not weakened.
+     - Not built yet. The shrink_m7 fault run (issue 7 part 3) with the predicted R_X in the sizing report (issue 6 part 3).
+   * - AR5
+     - A load mismatch e sets an input offset of e x 6 uA/Gm1, 7.6 mV at one sigma with 40/2 devices, 23 mV at 3 sigma, against the 10 mV stretch row.
+     - low
+     - M5/M6 sized for offset with their real area in the budget, and the expected stretch figure stated in the datasheet.
+     - Not built yet. The offset_3sigma stretch row, 30 samples in CI (issue 7 part 1, issue 9 part 3) and 300 at review (issue 10 part 3).
+   * - AR6
+     - At ff, 1.62 V, 125 C with resistors and capacitors low the mirror output sat 0.31 V below VDD, the load's cascode left saturation, and R_X was 866 to 1125 ohm with 4.4 dB of peaking.
+     - high
+     - fast_hot_low is a locked corner, and the sizing script checks the load's headroom there with the margin of the gm/Id tables.
+     - Not built yet. The x_resistance and peaking rows at fast_hot_low (issue 7 part 2) and the sizing script's headroom check (issue 6 part 3). The corner is in the project's copy of the lock at fcb41d8.
+   * - AR7
+     - The fourth study's 30-sample run at tt gave an X offset of sigma 32.1 mV and tracking slopes of 0.946 to 1.083, 10 of 30 inside the row, because with Gm1 near 13 uS every 1 % of current mismatch under the pairs moves X by about 2 mV.
+     - high
+     - The current sources under the pairs are sized and drawn for matching well under 1 % in large common-centroid devices, carried in the area budget, and the sizing script closes the offset and the tracking slope together under 3-sigma mismatch.
+     - Not built yet. The 30-sample voltage_tracking row (issue 7 parts 1 and 2), the 300-sample run on the schematic before layout (issue 7) and the sizing script's large-signal model (issue 6 part 3).

@@ -65,15 +65,36 @@ ring    met1 (li1 if strap li)  body of the enclosed devices
 3.1 Description
 ---------------
 
-Two matched MOS devices, A and B, in common centroid. Each device has ``nf`` fingers, drawn as two-finger groups that share their drain (S gA D gA S), so every group starts and ends on the source. One row holds the groups in the order ABBA (repeated for larger ``nf``). Two rows hold ABBA over BAAB, the second row being the complement of the first, and for ``nf`` = 4 AB over BA. ``nf`` is therefore a multiple of 4.
+Two matched MOS devices, A and B, in common centroid. Each device has ``nf`` fingers, drawn as two-finger groups that share their drain (S gA D gA S), so every group starts and ends on the source and ``nf`` is a multiple of 4. The group order on each row is listed below, one letter for each group.
 
-In the common-source form one diffusion strip holds each row. In the split-source form A and B never share a diffusion, so their sources (SA, SB) stay apart. This is the form for a source-degenerated pair, whose resistor sits between the two sources. On two rows the diffusion is broken wherever the device changes, so ABBA over BAAB becomes A, BB, A over B, AA, B, and the second row holds the same strips as the first with the devices swapped. On one row every group gets a strip of its own (A, B, B, A), because breaking only at device changes would give A both row-end strips and B the long inner one, a systematic offset that mismatch samples never show.
+=================  ===========================  ===============================================
+form               order                        example
+=================  ===========================  ===============================================
+one row            ABBA BAAB repeated           nf 8: ABBABAAB
+one row, nf 4k     ABBA repeated                nf 4: ABBA, nf 12: ABBAABBAABBA
+two rows           ABBA over its complement     nf 8: ABBA over BAAB, nf 4: AB over BA
+split source       as above, each letter nf/8   nf 16: AABBBBAA over BBAAAABB
+=================  ===========================  ===============================================
 
-Every strip ends in ``dummies`` dummy fingers at both ends. A dummy has its drain, source and gate all on the strip's source node, tied on li1 to the outermost source region, so that it draws no current and sign-off drops it as a shorted device. Its body is the ring. The schematic of a pair therefore holds no dummies.
+ABBA BAAB cancels linear and quadratic gradients along the row, and the row reads the same when it is turned by 180 degrees with A and B exchanged. With the track order of section 3.3 the whole layout then has that symmetry, and A and B see exactly the same wiring. Where nf is not a multiple of 8 the one-row form falls back to ABBA, whose A groups sit at the row ends, so the two gate nets differ by a few percent (section 3.5).
 
-Each source and drain region has a full-width contact column, an li1 strip and a met1 strap. The straps reach horizontal met2 tracks (DA, S or SA and SB, DB), which lie over the diffusion where the width allows. The two fingers of an A group are joined by a poly bar above the row, and those of a B group by one below it. Each bar is contacted at its middle and lifted through li1, mcon, met1 and via1 to a met2 gate track (GA above, GB below). End dummies are barred above the row, beside the A bars. On two rows the second row is drawn mirrored (its A side below), so the rows face each other across their B sides and both rows' B gates land on one GB track between them. The gap between the rows keeps each row's B bars 0.21 um (poly.2) from the other row's A endcaps. met1 jumpers at the row ends join the rows' other tracks (DA and S on the left, DB and GA on the right, or DA, SA and GA against DB and SB in the split form).
+In the common-source form one diffusion strip holds each row. In the split-source form A and B never share a diffusion, so their sources (SA, SB) stay apart. This is the form for a source-degenerated pair, whose resistor sits between the two sources. The diffusion is broken wherever the device changes, so every letter of the order costs a strip with its own dummies. The split form therefore grows each letter to nf/8 groups, which gives six strips on one row (A, BB, A, B, AA, B in units of nf/8 groups) and three on each of two rows, at any size. A and B own the same strip lengths in every split form. Where nf is not a multiple of 8 the two-row split form keeps single groups (nf 12: A, BB, AA, B over B, AA, BB, A), and the one-row split form is refused, because ABBA alone would give A both end strips and B the long inner one.
 
-3.2 Parameters
+Every strip ends in ``dummies`` dummy fingers at both ends. A dummy has its drain, source and gate all on the strip's source node, tied on li1 to the outermost source region, so that it draws no current and sign-off drops it as a shorted device. Its body is the ring. The dummy is barred on the side of the row away from the neighbouring group's bar, so that no dummy bar runs along a gate bar. The schematic of a pair therefore holds no dummies.
+
+3.2 Rows
+--------
+
+lib/mos_row.tcl draws one row of MOS fingers for pair_cc and for the generators that follow. A row is a list of strips, each with its source net and its groups, and each group names its drain net, its gate net and the side (top or bottom) on which its two fingers are barred. The helper places the strips from left to right, draws the fingers, the source and drain columns with their straps and vias, the gate bars with their stacks, the end dummies and their ties, and the met2 tracks across the row. ``mos_row_pitch`` gives the least distance at which a second, identical row clears the first on every layer.
+
+3.3 Wiring
+----------
+
+Each source and drain region has a full-width contact column, an li1 strip and a met1 strap. Every strap in a row spans the same height, centred on the diffusion. The source and drain tracks are centred on the diffusion as well, in the order DB, S, DA from the bottom (DB, SB, SA, DA in the split form), so each drain track lies at the same distance from the centre line. The two fingers of an A group are joined by a poly bar above the row and those of a B group by one below it, and each bar is lifted at its middle through li1, mcon, met1 and via1 to a gate track, GA above the row and GB below it at the same distance. A's wiring is therefore B's reflected about the centre line. Where a finger is too narrow for the tracks (under 1.06 um with three tracks, 1.46 um with four), the straps run past the diffusion by the same length on both sides.
+
+Two rows are drawn the same way up, the first above the second, each with its own tracks. met1 jumpers beyond the row ends join the rows' tracks. The A nets take the left end and the B nets the right end, in the same order outwards (DA, S, GA against DB, S, GB, or DA, SA, GA against DB, SB, GB), so each A jumper crosses and neighbours what its B partner does.
+
+3.4 Parameters
 --------------
 
 The parameters are listed below, with lengths in um.
@@ -84,8 +105,8 @@ name        default        range                                                
 device      nfet_01v8_lvt  nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt           device type
 w           1.0            0.42 to 20                                                  width of one finger
 l           0.5            0.15 to 20 (0.35 to 20 for pfet_01v8_lvt)                   gate length
-nf          4              4 to 64, a multiple of 4                                    fingers of each device
-rows        1              1, 2                                                        ABBA, or ABBA over BAAB
+nf          4              4 to 64, a multiple of 4 (of 8 on one row with split)       fingers of each device
+rows        1              1, 2                                                        one row or two
 dummies     1              0 to 4                                                      dummy fingers at each strip end
 source      common         common, split                                               shared or separate sources
 ring        1              0, 1                                                        guard ring of the device's type
@@ -93,14 +114,12 @@ ring_width  0.29           as guard_ring width                                  
 labels      1              0, 1                                                        port labels in the cell
 ==========  =============  ==========================================================  ===========================
 
-The drain and source tracks fit over the diffusion when a finger is at least 1.09 um wide in the common form (three tracks) or 1.49 um in the split form (four). Narrower fingers are drawn correctly, but their straps run on past the diffusion to reach the tracks, the row grows by the difference, and the straps of the higher tracks (DB, SB) are longer than those of DA, so the two drains carry slightly unequal wiring capacitance.
+A PMOS pair with a ring sits in the ring's n-well. Without a ring it gets an n-well 0.18 um beyond its diffusion, and an NMOS pair without a ring has no body contact of its own. A cell drawn with ``ring`` 0 is therefore a part of a ringed block and is never signed off alone. It fails DRC by itself (nwell.4 and LU.3 for PMOS, LU.2 for NMOS) until the level above draws the ring, as the guard_ring test instance does.
 
-A PMOS pair with a ring sits in the ring's n-well. Without a ring it gets an n-well 0.18 um beyond its diffusion, and an NMOS pair without a ring has no body contact of its own, so a ring drawn around it by the level above must supply one.
+3.5 Ports and wiring balance
+----------------------------
 
-3.3 Ports
----------
-
-The ports are labelled on the top row's tracks and on the ring, and are listed below.
+The ports are labelled on the first row's tracks and on the ring, and are listed below.
 
 =======  =====  ==================================================
 port     layer  net
@@ -111,6 +130,33 @@ S        met2   shared source (common form)
 SA, SB   met2   sources of A and B (split form)
 B        met1   body, on the ring (only with ``ring`` 1)
 =======  =====  ==================================================
+
+rules/balance.tcl reads the extracted netlist of every pair test instance and prints two figures, which two rows of the project's own in signoff/primitives.toml bound. They are listed below.
+
+==================  ============  ==============================================================================
+row                 figure        bound
+==================  ============  ==============================================================================
+net_balance         net_pct       wiring capacitance of DA against DB, GA against GB and SA against SB, within 5 % of the larger
+coupling_balance    coupling_pct  every coupling against its image with A and B exchanged (DA-GB against DB-GA), within 5 % or 0.5 fF, whichever is larger
+==================  ============  ==============================================================================
+
+coupling_pct is the difference in percent of the larger coupling or of 10 fF, whichever is larger, so one bound of 5 % covers both cases. The capacitance counted is the extracted wiring capacitance. Gate and junction capacitance come from the device models and are equal by construction, because A and B have the same fingers and the same source and drain regions.
+
+The figures from the extracted netlists of ``signoff run signoff/primitives.toml`` are listed below, before the change (at ae255b2) and after it (at fcb41d8). pair_cc_nwide had nf 8 before and nf 16 after, and pair_cc_tail is new.
+
+==============  ==================  ==================  ==================  =====================  ==================
+cell            DA/DB before        GA/GB before        DA/DB, GA/GB after  worst coupling before  worst coupling after
+==============  ==================  ==================  ==================  =====================  ==================
+guard_ring      0.11 %              5.30 %              0.09 %, 3.18 %      0.94 %                 0.60 %
+pair_cc         8.57 %              37.28 %             0.00 %, 0.00 %      19.16 %                0.00 %
+pair_cc_p       11.08 %             9.35 %              0.03 %, 2.21 %      4.84 %                 0.65 %
+pair_cc_split   7.98 %              42.08 %             0.00 %, 0.00 %      29.76 %                0.00 %
+pair_cc_pmin    18.08 %             56.95 %             0.03 %, 0.11 %      14.65 %                1.44 %
+pair_cc_nwide   20.68 %             20.32 %             0.00 %, 0.00 %      60.42 %                0.00 %
+pair_cc_tail    (new)               (new)               0.00 %, 0.00 %      (new)                  0.00 %
+==============  ==================  ==================  ==================  =====================  ==================
+
+The sources of the split forms moved from 3.05 % (pair_cc_split), 9.35 % (pair_cc_pmin) and 3.09 % (pair_cc_nwide) to 0.00 %, 2.66 % and 0.00 %. The forms that have the 180-degree symmetry of section 3.1 balance exactly. The residues belong to the ABBA rows of guard_ring and pair_cc_p (nf 4 on one row), whose end A bars lie nearer the ring, and to pair_cc_pmin, whose rows AB and BA are not palindromes.
 
 4 Test instances and area
 =========================
@@ -125,28 +171,34 @@ cell            contents
 ==============  ===================================================================================
 guard_ring      nfet_01v8 pair (0.84/0.3, 4 fingers each, no ring of its own) in a 0.29 um p-tap ring at 0.36 um pitch, inside a 0.48 um n-tap ring with ``fill`` 0 at 0.40 um pitch
 pair_cc         nfet_01v8_lvt, 1.0/0.5, 8 fingers each, two rows (ABBA over BAAB), p-tap ring
-pair_cc_p       pfet_01v8_lvt, 2.0/0.5, 4 fingers each, one row (AA BB BB AA), n-well with n-tap ring
+pair_cc_p       pfet_01v8_lvt, 2.0/0.5, 4 fingers each, one row (ABBA), n-well with n-tap ring
 pair_cc_split   as pair_cc, with split sources
 pair_cc_pmin    pfet_01v8 at least size, 0.42/0.15, 4 fingers each, two rows (AB over BA), split sources, two dummies at each strip end
-pair_cc_nwide   nfet_01v8, 4.0/2.0, 8 fingers each, one row, split sources (a strip for every group)
+pair_cc_nwide   nfet_01v8, 4.0/2.0, 16 fingers each, one row of split strips in blocks of two groups
+pair_cc_tail    nfet_01v8, 2.0/2.0, 8 fingers each, one row (ABBA BAAB), the form of a tail pair
 ==============  ===================================================================================
 
-The last two carry no part of a block. They are signed off so that the generator's extremes (least size, PMOS on two rows, two dummies, the one-row split form, drain tracks inside a wide diffusion) pass DRC and LVS as well.
+pair_cc_pmin and pair_cc_nwide carry no part of a block. They are signed off so that the generator's extremes (least size, PMOS on two rows, two dummies, the one-row split form, tracks inside a wide diffusion) pass DRC, LVS and the balance rows as well.
 
 4.2 Area against the kit generators
 -----------------------------------
 
-The own area is sign-off's CELL.area_um2, the bounding box of the whole GDS with implants, from ``signoff run signoff/primitives.toml`` (the whole run of 2026-12-25 after the mirrored two-row form, SIGNOFF OPEN with only the two layout-rule rows pending). The kit area is the sum of the bounding boxes of the same devices drawn by the kit's Magic device generators, each with its own default guard ring, and was computed in one run by doc/areas.tcl (``make areas``, which writes build/doc/areas.csv). The script also measures the own cells, and tests/areas.tcl holds its pair_cc figure to within 1 % of sign-off's (the run above gave 0.00 %). The figures are listed below.
+The own area is sign-off's CELL.area_um2, the bounding box of the whole GDS with implants, from ``signoff run signoff/primitives.toml`` at fcb41d8 (SIGNOFF OPEN with only the two layout-rule rows pending). The kit area is the sum of the bounding boxes of the same devices drawn by the kit's Magic device generators, each with its own default guard ring, computed in one run by doc/areas.tcl (``make areas`` at fcb41d8, which writes build/doc/areas.csv). The script also measures the own cells, and tests/areas.tcl holds its pair_cc figure to within 1 % of sign-off's (that run gave 0.00 %). The figures are listed below, with the own area before the change (at ae255b2) for comparison.
 
-==============  ===========  ===========  ======
-cell            own (um2)    kit (um2)    ratio
-==============  ===========  ===========  ======
-guard_ring      48.42        22.19        2.18
-pair_cc         57.94        47.12        1.23
-pair_cc_p       41.23        40.48        1.02
-pair_cc_split   91.59        47.12        1.94
-pair_cc_pmin    56.93        18.74        3.04
-pair_cc_nwide   496.31       238.16       2.08
-==============  ===========  ===========  ======
+==============  ===========  ===========  ===========  ======  ===========
+cell            before       own (um2)    kit (um2)    ratio   gate ratio
+==============  ===========  ===========  ===========  ======  ===========
+guard_ring      48.42        48.42        22.19        2.18    24.0
+pair_cc         57.94        65.96        47.12        1.40    8.2
+pair_cc_p       41.23        41.23        40.48        1.02    5.2
+pair_cc_split   91.59        101.68       47.12        2.16    12.7
+pair_cc_pmin    56.93        62.63        18.74        3.34    124
+pair_cc_nwide   496.31       661.88       457.64       1.45    2.6
+pair_cc_tail    (new)        177.11       158.64       1.12    2.8
+==============  ===========  ===========  ===========  ======  ===========
 
-The kit devices are bare. They carry their contacts but no wiring between fingers, sources or devices, while the own cells are wired and labelled on met2. The guard_ring figure compares unlike layouts, because its kit side has no outer n-tap ring. The one-row pair is within 2 % of the kit's two separate devices. The two-row pair costs 23 % more, mostly for the four met1 jumper columns that join the rows (about 1.3 um of width) and for each row's own GA and drain tracks. Before the second row was mirrored onto a shared GB track it took 63.95 um2 (ratio 1.36). The split form costs 58 % more than the common one, because each of its six strips ends in its own dummies and diffusion spacing. At least size the fixed cost of tracks, gate stacks, dummies and ring dominates (pair_cc_pmin, 3.04). The one-row split form gives every group its own strip, so it carries one dummy for each active finger, and with 2 um fingers that doubles the area (pair_cc_nwide, 2.08). A split pair should therefore be drawn on two rows where its shape allows. These costs are the library's main area weaknesses, and the area budget of the DDCC's input pairs must carry the split form's cost.
+The gate ratio is the own area over the gate area of both devices (2 nf w l). The kit devices are bare. They carry their contacts but no wiring between fingers, sources or devices, while the own cells are wired and labelled on met2. The guard_ring figure compares unlike layouts, because its kit side has no outer n-tap ring. pair_cc_nwide had 8 fingers each before (one strip for every group) and 16 now, so its two figures are not of the same devices. The guard_ring cell holds two rings, which is why its gate ratio is high.
+
+Balanced wiring costs area on two rows. Each row now carries its own GB track, and the six jumper columns replace four, so pair_cc grew by 14 % and pair_cc_split by 11 %. The one-row forms kept their area. At least size the fixed cost of tracks, gate stacks, dummies and ring dominates (pair_cc_pmin, 3.34 times the kit's devices).
+
+The one-row split form was drawn from 300 random legal parameter sets with dummies 1 and w of 1 um or more (tests/run.tcl, seed 20261225, nf 8 to 64). It took 1.23 to 4.71 times its gate area, and 3 of the 300 sets exceeded 4 times: w 1.005 um with l 10.645 um (4.54), where the four tracks and two gate stacks are three times the finger width, and l 0.515 um and 0.37 um at nf 8 (4.46 and 4.71), where the contact columns and twelve dummies dominate. These three stay in the test as listed misses. The common form on one row exceeds 4 times its gate area at such short fingers as well.

@@ -6,12 +6,12 @@ The first block is a CMOS differential difference current conveyor (DDCC), used 
 
 ## 1 Commands
 
-Two commands build and check everything. Both install what they need first (`make deps`), so a fresh machine needs nothing else.
+Two commands build and check everything. Both first run `make deps`, which installs the four pinned Debian packages of section 3 (tcl8.6, tcllib, make and patch) where the installed version differs, and checks that Magic, Netgen, KLayout, xschem, ngspice and signoff are on the PATH. Nothing is installed from PyPI.
 
 | command | action |
 |---|---|
 | `make` | builds every layout, netlist and testbench deck, and runs `signoff run` on every configuration |
-| `make test` | runs the unit tests, then `signoff run` on every configuration, then the area comparison, and prints signoff/pending |
+| `make test` | runs the unit tests, then `signoff run` on every configuration, then the area comparison, prints signoff/pending, and closes on the count of listed misses and the total of passed and failed tests |
 
 The further targets are listed below.
 
@@ -28,7 +28,9 @@ CI runs `.ci/run`, which installs the pinned packages, sets an empty HOME and ca
 
 The sign-off command `signoff` judges the built views. It runs the kit's DRC (KLayout deck and Magic's full rules), Magic extraction with Netgen LVS, parasitic extraction, the project's testbenches on the extracted netlists over corners and mismatch, the committed-view comparison and the planted faults. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, signoff/pending, which `make test` prints and which must be empty before a release.
 
-The configurations are signoff/primitives.toml (the primitives' test instances) and, later, signoff/ddcc.toml. Each includes its locked limits file, which is copied unchanged from the specification's lock.
+The configurations are signoff/primitives.toml (the primitives' test instances) and, later, signoff/ddcc.toml. Each includes its locked limits file, which is copied unchanged from the specification's lock. signoff/primitives.toml adds two rows of the project's own, net_balance and coupling_balance, which hold the wiring of every matched pair to 5 % (doc/primitives.rst section 3.5).
+
+A unit test that is known to fail stays in as a listed miss. It is printed with MISS, counted on its own line, and does not fail CI; it fails once it passes, so that the list is kept current.
 
 ## 3 Tools
 
@@ -44,7 +46,7 @@ The project needs the tools below. All but the Debian packages come with the mac
 | signoff | the project's sign-off |
 | tclsh 8.6, tcllib, make, patch | Debian packages, pinned in .ci/deps |
 
-The plan names a Python virtual environment with pinned CACE and pytest. Nothing in the project imports either yet (the unit tests are Tcl), so none is installed. The environment arrives with the CACE datasheet of the DDCC.
+A Python virtual environment with pinned CACE and pytest is to come with the CACE datasheet of the DDCC. Nothing in the project imports either yet (the unit tests and the wiring-balance script are Tcl), so neither is installed.
 
 ## 4 Layout of the repository
 
@@ -52,9 +54,10 @@ The repository is organised by design view.
 
 | folder | contents |
 |---|---|
-| lib/ | the generators (`package require drova`), one Tcl file each, common helpers, and rules.tcl with the kit rule values |
+| lib/ | the generators (`package require drova`), one Tcl file each, common helpers, the MOS row helper (mos_row.tcl), and rules.tcl with the kit rule values |
 | cells/ | each test instance's script and its generated, committed .mag |
 | xschem/ | schematics of the test instances |
+| rules/ | the project's own layout measurements (balance.tcl, the wiring balance of matched pairs) |
 | signoff/ | sign-off configurations, the locked limits files and the pending list |
 | tests/ | unit tests (tests/run.tcl), their inputs in tests/cases |
 | doc/ | the primitive reference, the area script and the project's design review |
