@@ -11,7 +11,7 @@ set instances {
     pair_cc        {{nfet_01v8_lvt 1.0  0.5 8} {nfet_01v8_lvt 1.0  0.5 8}}
     pair_cc_p      {{pfet_01v8_lvt 2.0  0.5 4} {pfet_01v8_lvt 2.0  0.5 4}}
     pair_cc_split  {{nfet_01v8_lvt 1.0  0.5 8} {nfet_01v8_lvt 1.0  0.5 8}}
-    pair_cc_pmin   {{pfet_01v8     0.42 0.15 4} {pfet_01v8     0.42 0.15 4}}
+    pair_cc_pmin   {{pfet_01v8     0.42 0.15 8} {pfet_01v8     0.42 0.15 8}}
     pair_cc_nwide  {{nfet_01v8     4.0  2.0 16} {nfet_01v8    4.0  2.0 16}}
     pair_cc_tail   {{nfet_01v8     2.0  2.0 8} {nfet_01v8     2.0  2.0 8}}
 }

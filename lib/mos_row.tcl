@@ -53,6 +53,9 @@ proc drova::mos_metrics {device w l} {
 # tracks sit at equal distances above and below.
 proc drova::mos_row_tracks {m sdnets} {
     dict with m {}
+    if {[llength [lsort -unique $sdnets]] != [llength $sdnets]} {
+        error "drova: a net appears twice among the source and drain tracks: $sdnets"
+    }
     set n    [llength $sdnets]
     set span [expr {($n - 1) * $track + $via}]
     set tb   [snap_down [expr {($w - $span) / 2}]]
@@ -271,7 +274,8 @@ proc drova::mos_dummy_tie {m side bx0 bx1 cx ox} {
 # A row of strips side by side from x = 0, diffusion from y = 0 to w. The
 # row dictionary holds strips ({source groups} each), dummies, sd (source
 # and drain nets from the bottom track up), top and bottom (gate nets).
-# Returns shapes, fingers, the x end, and each track as net -> {y0 y1}.
+# Returns shapes, fingers, the x end, and the tracks as net -> list of
+# {y0 y1}, since a net may have a track on both sides of the row.
 proc drova::mos_row {m row} {
     dict with m {}
     set tracks [mos_row_tracks $m [dict get $row sd]]
@@ -290,15 +294,17 @@ proc drova::mos_row {m row} {
     # Tracks across the row, met2 past the end vias by their enclosure
     set spans [dict create]
     dict for {net ty} [dict get $tracks sd] {
-        dict set spans $net [list $ty [expr {$ty + $via}]]
+        dict lappend spans $net [list $ty [expr {$ty + $via}]]
     }
     foreach side {top bottom} {
         set sy [dict get $tracks $side]
-        dict set spans [dict get $row $side] [list [expr {$sy - $hv}] [expr {$sy + $hv}]]
+        dict lappend spans [dict get $row $side] [list [expr {$sy - $hv}] [expr {$sy + $hv}]]
     }
-    dict for {net span} $spans {
-        lassign $span a b
-        lappend shapes [box_shape m2 -$over $a [expr {$x1 + $over}] $b]
+    dict for {net list} $spans {
+        foreach span $list {
+            lassign $span a b
+            lappend shapes [box_shape m2 -$over $a [expr {$x1 + $over}] $b]
+        }
     }
     return [dict create shapes $shapes fingers $fingers x1 $x1 tracks $spans]
 }

@@ -46,9 +46,19 @@ proc drova::pair_cc_check {params} {
         error "drova::$prim: nf = $nf must be a multiple of 4, because every row is built\
                from two-finger groups in ABBA order so that each group ends on the source"
     }
-    if {[dict get $p rows] == 1 && [dict get $p source] eq "split" && $nf % 8} {
-        error "drova::$prim: nf = $nf on one row with split sources would give A and B unequal\
-               strips; use a multiple of 8, or rows 2"
+
+    # A split pair breaks its diffusion at every change of device, and is
+    # balanced only where its two rows turn onto each other with A and B
+    # exchanged.
+    if {[dict get $p source] eq "split"} {
+        if {[dict get $p rows] == 1} {
+            error "drova::$prim: source split is drawn on rows 2 only; on one row every change\
+                   of device costs a strip with its own dummies"
+        }
+        if {$nf % 8} {
+            error "drova::$prim: nf = $nf with source split must be a multiple of 8, so that\
+                   A and B see the same wiring"
+        }
     }
     set rw [dict get [guard_ring_check [list width [dict get $p ring_width]]] width]
     dict set p ring_width $rw
@@ -61,7 +71,7 @@ proc drova::pair_cc_check {params} {
 # or ABBA where nf is not a multiple of 8. Two rows take the first half of
 # the ABBA order over its complement. A split pair breaks its diffusion at
 # every change of device, so it takes the same orders with each letter
-# grown to nf/8 groups, which keeps six strips at any size.
+# grown to nf/8 groups, which keeps three strips a row at any size.
 proc drova::pair_cc_pattern {nf rows {source common}} {
     set block 1
     if {$source eq "split" && $nf % 8 == 0} {
@@ -84,8 +94,8 @@ proc drova::pair_cc_pattern {nf rows {source common}} {
 }
 
 # Split a row's groups into diffusion strips. A split source breaks the
-# diffusion wherever the device changes, and on two rows the second row's
-# strips are the first's with A and B swapped, so both own the same strips.
+# diffusion wherever the device changes, and the second row's strips are
+# the first's with A and B swapped, so both own the same strips.
 proc drova::pair_cc_strips {row source} {
     if {$source eq "common"} {
         return [list [list S $row]]
@@ -142,9 +152,11 @@ proc drova::pair_cc_rows {p m} {
             lappend fingers [list $who $fx [expr {$fy + $dy}] $r]
         }
         set placed [dict create]
-        dict for {net span} [dict get $row tracks] {
-            lassign $span a b
-            dict set placed $net [list [expr {$a + $dy}] [expr {$b + $dy}]]
+        dict for {net spans} [dict get $row tracks] {
+            foreach span $spans {
+                lassign $span a b
+                dict lappend placed $net [list [expr {$a + $dy}] [expr {$b + $dy}]]
+            }
         }
         lappend tracks $placed
     }
@@ -180,11 +192,13 @@ proc drova::pair_cc_jumpers {p m rows} {
         lassign $column net jx
         set ys {}
         foreach placed [dict get $rows tracks] {
-            lassign [dict get $placed $net] a b
-            lappend ys $a $b
-            lappend shapes [box_shape via1 [expr {$jx - $hv}] $a [expr {$jx + $hv}] $b]
-            lappend shapes [box_shape m2 [min -$over [expr {$jx - $hv - $over}]] $a \
-                                [max [expr {$x1 + $over}] [expr {$jx + $hv + $over}]] $b]
+            foreach span [dict get $placed $net] {
+                lassign $span a b
+                lappend ys $a $b
+                lappend shapes [box_shape via1 [expr {$jx - $hv}] $a [expr {$jx + $hv}] $b]
+                lappend shapes [box_shape m2 [min -$over [expr {$jx - $hv - $over}]] $a \
+                                    [max [expr {$x1 + $over}] [expr {$jx + $hv + $over}]] $b]
+            }
         }
         lappend shapes [box_shape m1 [expr {$jx - $hv}] [expr {[min {*}$ys] - $ext}] \
                             [expr {$jx + $hv}] [expr {[max {*}$ys] + $ext}]]
@@ -228,8 +242,8 @@ proc drova::pair_cc_ring {p m shapes jumpers x1} {
 proc drova::pair_cc_ports {p m rows jumpers} {
     dict with m {}
     set ports [dict create]
-    dict for {net span} [lindex [dict get $rows tracks] 0] {
-        lassign $span a b
+    dict for {net spans} [lindex [dict get $rows tracks] 0] {
+        lassign [lindex $spans 0] a b
         set px -$over
         foreach column [dict get $jumpers columns] {
             lassign $column name x

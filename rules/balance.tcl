@@ -53,6 +53,9 @@ proc balance::read_netlist {path} {
             if {$cell eq ""} {
                 error "$path:$n: .subckt without a name"
             }
+            if {[dict exists $cells $cell]} {
+                error "$path:$n: .subckt $cell is defined twice"
+            }
             dict set cells $cell [dict create ports [lrange $words 2 end] caps {}]
             continue
         }

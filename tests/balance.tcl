@@ -50,6 +50,10 @@ foreach {cell want} {small_over 5.10 small_under 4.90 large_over 5.213 large_und
     }
     result "balance $cell coupling_pct" [near $worst $want] "got $worst, want $want"
 }
+# Totals add every capacitor on a net: DA-GB and DA-S in small_over
+set text [join [lmap item [balance::cell_figures small_over [dict get $cells small_over]] {lindex $item 0}] \n]
+result "balance total of two capacitors" [regexp {DA +38\.510 fF +DB +38\.510 fF} $text] $text
+
 result "balance 0.5 fF floor" [expr {[balance::percent 0.49 0.0 10.0] < 5 && [balance::percent 0.0 0.51 10.0] > 5}]
 result "balance percent both orders" [expr {[balance::percent 10.0 10.53] == [balance::percent 10.53 10.0]}]
 
@@ -71,6 +75,7 @@ foreach {file word} {
     no_gates    "not a pair"
     bare_net    "no capacitance"
     empty       "no .subckt"
+    twice       "defined twice"
     missing     "no such file"
 } {
     lassign [balance_run [file join $balance_cases $file.spice]] bad figures out

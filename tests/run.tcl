@@ -76,11 +76,9 @@ foreach params {
     {nf 4 rows 2}
     {nf 8 rows 2}
     {nf 12 rows 2}
-    {nf 8 rows 1 source split}
-    {nf 16 rows 1 source split}
-    {nf 4 rows 2 source split}
     {nf 8 rows 2 source split}
     {nf 16 rows 2 source split}
+    {nf 24 rows 2 source split}
     {nf 8 rows 2 dummies 2 device pfet_01v8_lvt l 0.35}
 } {
     set p [drova::pair_cc_check $params]
@@ -111,10 +109,10 @@ foreach params {
 }
 
 # The split form breaks the diffusion at every change of device.
-set strips [drova::pair_cc_strips [lindex [drova::pair_cc_pattern 8 1 split] 0] split]
-result "split strips, one row" [expr {[lmap s $strips {lindex $s 0}] eq {SA SB SA SB SA SB}}] "got $strips"
+set strips [drova::pair_cc_strips [lindex [drova::pair_cc_pattern 16 2 split] 0] split]
+result "split strips in blocks" [expr {[lmap s $strips {lindex $s 0}] eq {SA SB SA}}] "got $strips"
 set strips [drova::pair_cc_strips {A B B A} split]
-result "split strips, two rows" [expr {[lmap s $strips {lindex $s 0}] eq {SA SB SA}}] "got $strips"
+result "split strips, one group each" [expr {[lmap s $strips {lindex $s 0}] eq {SA SB SA}}] "got $strips"
 set strips [drova::pair_cc_strips {A B B A} common]
 result "common strip" [expr {[llength $strips] == 1}] "got $strips"
 
@@ -135,13 +133,10 @@ proc strip_census {p} {
     return $census
 }
 foreach params {
-    {nf 8 rows 1 source split}
-    {nf 16 rows 1 source split}
-    {nf 64 rows 1 source split}
-    {nf 4 rows 2 source split}
     {nf 8 rows 2 source split}
-    {nf 12 rows 2 source split}
     {nf 16 rows 2 source split}
+    {nf 24 rows 2 source split}
+    {nf 64 rows 2 source split}
 } {
     set census [strip_census [drova::pair_cc_check $params]]
     result "pair_cc {$params} strips alike" [expr {[dict get $census A] eq [dict get $census B]}] \
@@ -164,10 +159,8 @@ foreach {nf rows source want} {
     8  1 common {{A B B A B A A B}}
     8  2 common {{A B B A} {B A A B}}
     4  2 common {{A B} {B A}}
-    8  1 split  {{A B B A B A A B}}
-    16 1 split  {{A A B B B B A A B B A A A A B B}}
+    8  2 split  {{A B B A} {B A A B}}
     16 2 split  {{A A B B B B A A} {B B A A A A B B}}
-    12 2 split  {{A B B A A B} {B A A B B A}}
 } {
     set got [drova::pair_cc_pattern $nf $rows $source]
     result "pattern nf $nf rows $rows $source" [expr {$got eq $want}] "got $got"
@@ -175,10 +168,10 @@ foreach {nf rows source want} {
 
 # One row of a multiple of 8 reads the same turned by 180 degrees with A
 # and B swapped, and its A and B positions agree in sum and sum of squares.
-foreach {nf source} {8 common 16 common 24 common 16 split 40 split} {
-    set row [lindex [drova::pair_cc_pattern $nf 1 $source] 0]
+foreach nf {8 16 24} {
+    set row [lindex [drova::pair_cc_pattern $nf 1] 0]
     set turned [string map {A B B A} [lreverse $row]]
-    result "pattern nf $nf $source turns onto itself" [expr {$turned eq $row}] "row $row"
+    result "pattern nf $nf turns onto itself" [expr {$turned eq $row}] "row $row"
     set moments [dict create A {0 0} B {0 0}]
     set i 0
     foreach g $row {
@@ -186,37 +179,40 @@ foreach {nf source} {8 common 16 common 24 common 16 split 40 split} {
         dict set moments $g [list [expr {$m1 + $i}] [expr {$m2 + $i * $i}]]
         incr i
     }
-    result "pattern nf $nf $source gradients" [expr {[dict get $moments A] eq [dict get $moments B]}] \
-        "A $moments"
+    result "pattern nf $nf gradients" [expr {[dict get $moments A] eq [dict get $moments B]}] "$moments"
 }
 
-# ---------------------------------------------------------------- area
+# ---------------------------------------------------------------- symmetry
 
-# One-row split pairs of random legal sizes with dummies 1 and w of 1 um
-# or more, against 4 times their gate area. The draws are fixed by the
-# seed. Draws listed below miss the bound and stay as listed misses.
-set area_misses {127 173 213}
-expr {srand(20261225)}
-set least 1e9; set most 0
-for {set i 0} {$i < 300} {incr i} {
-    set device [lindex {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt} [expr {int(rand() * 4)}]]
-    set w [expr {round((1.0 + rand() * 19.0) * 200) / 200.0}]
-    set lmin [expr {$device eq "pfet_01v8_lvt" ? 0.35 : 0.15}]
-    set l [expr {round(($lmin + rand() * (20.0 - $lmin)) * 200) / 200.0}]
-    set nf [expr {8 * (1 + int(rand() * 8))}]
-    set params [list device $device w $w l $l nf $nf rows 1 source split dummies 1]
-    lassign [dict get [drova::pair_cc_shapes [drova::pair_cc_check $params]] outer] x0 y0 x1 y1
-    set ratio [expr {($x1 - $x0) * ($y1 - $y0) / 1e6 / (2 * $nf * $w * $l)}]
-    set least [expr {min($least, $ratio)}]
-    set most  [expr {max($most, $ratio)}]
-    set name "one-row split draw $i {$params} area [format %.2f $ratio] x gate"
-    if {$i in $area_misses} {
-        listed_miss $name [expr {$ratio <= 4.0}]
-    } else {
-        result $name [expr {$ratio <= 4.0}] "over 4 times the gate area"
+# The balanced forms draw the same shapes when turned by 180 degrees about
+# the centre of the layout. With the patterns above that turn also maps
+# A's fingers, tracks and vias onto B's, so A and B see the same wiring.
+proc turned_alike {params} {
+    set g [drova::pair_cc_shapes [drova::pair_cc_check $params]]
+    set boxes [lsearch -all -inline -not -index 0 [dict get $g shapes] label]
+    lassign [drova::bbox $boxes] x0 y0 x1 y1
+    set turned {}
+    foreach box $boxes {
+        lassign $box layer a b c d
+        lappend turned [list $layer [expr {$x0 + $x1 - $c}] [expr {$y0 + $y1 - $d}] \
+                            [expr {$x0 + $x1 - $a}] [expr {$y0 + $y1 - $b}]]
     }
+    return [expr {[lsort $boxes] eq [lsort $turned]}]
 }
-puts [format "one-row split area over 300 draws: %.2f to %.2f times the gate area" $least $most]
+foreach params {
+    {nf 8 rows 1}
+    {nf 16 rows 1 dummies 3 w 0.6}
+    {nf 8 rows 2}
+    {nf 16 rows 2 device pfet_01v8_lvt w 2.5 l 0.35}
+    {nf 8 rows 2 source split}
+    {nf 24 rows 2 source split w 3.1 dummies 2}
+    {nf 8 rows 2 source split device pfet_01v8 w 0.42 l 0.15 dummies 2 ring_width 0.26}
+} {
+    result "pair_cc {$params} turns onto itself" [turned_alike $params]
+}
+
+# The comparison must see a difference: ABBA on one row is not symmetric.
+result "symmetry test sees ABBA" [expr {![turned_alike {nf 4 rows 1}]}] "ABBA read as symmetric"
 
 # ---------------------------------------------------------------- ring contacts
 

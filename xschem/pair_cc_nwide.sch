@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pair_cc_nwide test instance: wide long fingers, one row in blocks, sources apart} -160 -200 0 0 0.3 0.3 {}
+T {pair_cc_nwide test instance: wide long fingers, two rows in blocks, sources apart} -160 -200 0 0 0.3 0.3 {}
 N 20 -30 20 -80 {lab=DA}
 N -20 0 -80 0 {lab=GA}
 N 20 30 20 80 {lab=SA}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pair_cc_pmin test instance: least size pfet_01v8, AB over BA, sources apart} -160 -200 0 0 0.3 0.3 {}
+T {pair_cc_pmin test instance: least size pfet_01v8, ABBA over BAAB, sources apart} -160 -200 0 0 0.3 0.3 {}
 N 20 -30 20 -80 {lab=SA}
 N 180 -30 180 -80 {lab=SB}
 N -20 0 -80 0 {lab=GA}
@@ -15,16 +15,16 @@ N 180 30 180 80 {lab=DB}
 N 220 0 280 0 {lab=GB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MA
 L=0.15
-W=1.68
-nf=4
+W=3.36
+nf=8
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 1 {name=MB
 L=0.15
-W=1.68
-nf=4
+W=3.36
+nf=8
 mult=1
 model=pfet_01v8
 spiceprefix=X
