@@ -45,7 +45,7 @@ The findings of the first review are listed below.
      - Magic writes the time of saving into every .mag, so a committed cell never equals a rebuilt one.
      - high
      - The cell build pins the timestamp line to 0 (drova::cell_save).
-     - tests/run.tcl builds every cell twice and compares the files byte for byte, and sign-off's rebuilt check passed for all seven cells (``signoff run signoff/primitives.toml`` at fcb41d8).
+     - tests/run.tcl builds every cell twice and compares the files byte for byte, and sign-off's rebuilt check passed for all seven cells (``signoff run signoff/primitives.toml`` at d95c91b).
    * - DR6
      - Magic's comment layer has no GDS output, so array labels placed there vanish and a rule script relying on them fails on every layout.
      - high
@@ -55,7 +55,7 @@ The findings of the first review are listed below.
      - In a one-finger ABBA row both row ends are drains of A, so an end dummy is an extra device from the drain to the rail.
      - high
      - Rows are built of two-finger groups (AA BB BB AA) or on two rows, and every row ends on the source node. See P1 for the dummy's gate.
-     - LVS of every pair test instance (2 devices matched in each, the dummies dropped), ``signoff run signoff/primitives.toml`` at fcb41d8.
+     - LVS of every pair test instance (2 devices matched in each, the dummies dropped), ``signoff run signoff/primitives.toml`` at d95c91b.
    * - DR8
      - With the reference off, X sits clamped and stays within 5 mV of its final value from the start, so a block that never starts passes.
      - medium
@@ -95,7 +95,7 @@ The findings below were met while guard_ring and pair_cc were built.
      - The plan's MOS dummy has both diffusions on the row's source node and its gate on the rail. Sign-off drops a device as a shorted dummy only when its drain, gate and source share one net. The first pair_cc build, with the gates on the ring, failed LVS with a third nfet_01v8_lvt (the four dummies in parallel) on S and B.
      - high
      - Each dummy's gate is tied on li1 to the outermost source region of its strip, so all three terminals share the source node. The body stays on the ring. The dummy still draws no current, because its drain and source are one node.
-     - LVS of every test instance, ``signoff run signoff/primitives.toml`` at fcb41d8. The rule script that checks the form (issue 5) must test for the gate on the source node, not on the rail.
+     - LVS of every test instance, ``signoff run signoff/primitives.toml`` at d95c91b. The rule script that checks the form (issue 5) must test for the gate on the source node, not on the rail.
    * - P2
      - A generator error inside a cell script left Magic exiting 0, so a broken generator kept the old .mag and GDS and the build went on with them.
      - medium
@@ -125,7 +125,7 @@ The cases below were found by reading the plan, and each was checked by the shor
      - A common-source pair_cc joins the two sources that a degenerated input pair keeps apart, shorting its resistor and removing the degeneration that tracking rests on. A test instance with a common source passes LVS, so the conflict would surface only at DDCC assembly.
      - high
      - pair_cc has a split-source form (``source split``), with separate strips for A and B and end dummies on each strip's own source.
-     - LVS of pair_cc_split (SA and SB apart, 2 devices and 7 ports matched), ``signoff run signoff/primitives.toml`` at fcb41d8. Its area is 101.7 um2 against 66.0 um2 for the common form of the same devices (section 4.2 of the primitive reference).
+     - LVS of pair_cc_split (SA and SB apart, 2 devices and 7 ports matched), ``signoff run signoff/primitives.toml`` at d95c91b. Its area is 101.7 um2 against 66.0 um2 for the common form of the same devices (section 4.2 of the primitive reference).
    * - S3
      - Each input pair has a 4 uA tail and must stay linear over 0.2 V, so its transconductance is at most about 20 uS, and 15 MHz of loop gain gives CC of 0.21 pF. With gm7 150 uS, CL 1.1 pF and C1 0.1 pF the plan's own pole formula gives 150e-6 x 0.21e-12 / (0.1e-12 x 1.1e-12 + 0.21e-12 x 1.2e-12) = 8.7e7 rad/s, about 14 MHz, where about 19 MHz is needed. The hand calculation confirms the case for the plan.
      - high
@@ -155,7 +155,7 @@ The changes made while building (the dummy form of P1, the split-source form of 
      - One pair_cc test instance cannot prove both source forms, and a common-source instance with S on the ring would pass the old dummy form as well.
      - medium
      - One test instance for each form, with S kept on its own pin.
-     - Already handled. pair_cc (common, S apart from B) and pair_cc_split (SA, SB) are separate instances with their own LVS, ``signoff run signoff/primitives.toml`` at fcb41d8. The planted fault drop_dummy is to go on pair_cc_split (issue 5), as its pending row says.
+     - Already handled. pair_cc (common, S apart from B) and pair_cc_split (SA, SB) are separate instances with their own LVS, ``signoff run signoff/primitives.toml`` at d95c91b. The planted fault drop_dummy is to go on pair_cc_split (issue 5), as its pending row says.
    * - CR3
      - The one-row split form with nf = 4 gave strips AA, BBBB and AA, so A had both row-end strips, four dummies and more source regions, and B the long inner strip. The systematic offset has one sign in both DDCC pairs, and since the transfer adds them X ends near vY1 - vY2 + vY3 - 2 Vos. No mismatch sample shows it.
      - medium
@@ -170,7 +170,7 @@ The changes made while building (the dummy form of P1, the split-source form of 
      - If the generator checked only the pitch against ring_gap_max, a 0.40 um pitch would give a 0.4045 um corner step, and a fixed 0.06 um corner offset would break licon.7 on a 0.26 um ring.
      - low
      - The corner offset is computed from licon.1 and licon.7 for the ring's width, and the check bounds the corner step, not the pitch. The rule script is to measure straight centre-to-centre distance.
-     - Already handled. tests/cases/params.txt accepts a 0.395 um pitch and refuses 0.40 um on a 0.29 um ring, and the test of ring contacts measures every nearest-neighbour distance. pair_cc_p's ring is 0.26 um wide and passed DRC in ``signoff run signoff/primitives.toml`` at fcb41d8.
+     - Already handled. tests/cases/params.txt accepts a 0.395 um pitch and refuses 0.40 um on a 0.29 um ring, and the test of ring contacts measures every nearest-neighbour distance. pair_cc_p's ring is 0.26 um wide and passed DRC in ``signoff run signoff/primitives.toml`` at d95c91b.
 
 6 Review of the first primitives
 ================================
@@ -190,17 +190,17 @@ The first signed-off primitives were reviewed by building forty random legal pai
      - The tracks were stacked from the B side with DA next to GB, and two rows shared one GB track between them while each had its own GA track. pfet_01v8_lvt 4.925/3.435, nf 8, one row, split, dummies 2 coupled DA-GB 18.6 fF against DB-GA 3.4 fF. Over the forty draws the DA and DB totals differed by up to 23 % and GA and GB by up to 38 %. Measured at ae255b2 with rules/balance.tcl, pair_cc had GA 6.71 fF against GB 4.21 fF (37.3 %) and pair_cc_nwide DA-GB 7.92 fF against DB-GA 1.88 fF.
      - high
      - Source and drain tracks centred on the diffusion (DB, S, DA from the bottom), GA and GB at equal distances above and below, every strap the same height, two rows the same way up with their own gate tracks, and jumpers in the same order at both ends. One row of a multiple of 8 fingers takes ABBA BAAB, which with these tracks makes the layout symmetric under a half turn with A and B exchanged. Dummies are barred away from the neighbouring gate bar.
-     - The rows net_balance and coupling_balance in signoff/primitives.toml, run by rules/balance.tcl on every pair test instance. At fcb41d8 the worst figures were 3.18 % (guard_ring, GA against GB) and 1.44 % (pair_cc_pmin), against 5 %. The measurement's own tests are in tests/balance.tcl, with a Magic extraction of four met2 strips compared with a hand calculation.
+     - The rows net_balance and coupling_balance in signoff/primitives.toml, run by rules/balance.tcl on every pair test instance. In ``signoff run signoff/primitives.toml`` at d95c91b the worst figures were 3.18 % on nets (guard_ring, GA against GB) and 0.65 % on couplings (pair_cc_p), against 5 %. tests/run.tcl checks that the drawn shapes of seven balanced forms turn onto themselves. The measurement's own tests are in tests/balance.tcl, with a Magic extraction of four met2 strips compared with a hand calculation.
    * - W2
      - The one-row split form gave every group a strip with its own dummies, which cost 8 to 18 times its gate area in the sweep, with up to 419 um long rows.
      - medium
-     - The split form grows each letter of its order to nf/8 groups (six strips on one row at any size), and the one-row split form is refused unless nf is a multiple of 8, with a message that names rows 2.
-     - tests/run.tcl draws 300 one-row split pairs with dummies 1 and w of 1 um or more (seed 20261225). They took 1.23 to 4.71 times their gate area, and the three draws above 4 (w 1.005 um, or l of 0.515 and 0.37 um at nf 8) stay as listed misses. tests/cases/params.txt refuses nf 4 and 12 on one row with split sources.
+     - The split form grows each letter of its order to nf/8 groups, three strips a row at any size, and is drawn on two rows only. The one-row split form is refused with a message that names rows 2 (WR1).
+     - tests/cases/params.txt refuses split sources on one row. Before the refusal, 300 one-row split pairs drawn with dummies 1 and w of 1 um or more (tests/run.tcl at fcb41d8, seed 20261225) took 1.23 to 4.71 times their gate area, with 3 above 4, and the same draws on two rows 1.21 to 5.65 (primitive reference section 4.2).
    * - W3
      - pair_cc_shapes was one procedure of 335 lines, whose rows, strips, dummies, straps and tracks the mirror would have to copy.
      - low
      - lib/mos_row.tcl draws one row from a list of strips and groups, and pair_cc_shapes chains named steps (rows, jumpers, ring, ports).
-     - Every pair test instance was rebuilt and passed DRC, LVS and the rebuilt check in ``signoff run signoff/primitives.toml`` at fcb41d8.
+     - Every pair test instance was rebuilt and passed DRC, LVS and the rebuilt check in ``signoff run signoff/primitives.toml`` at d95c91b.
    * - W4
      - Figures in the documents named their run by its date alone.
      - low
@@ -261,3 +261,43 @@ The plan's class-A X stage was replaced by a class-AB buffer with a floating con
      - high
      - The current sources under the pairs are sized and drawn for matching well under 1 % in large common-centroid devices, carried in the area budget, and the sizing script closes the offset and the tracking slope together under 3-sigma mismatch.
      - Not built yet. The 30-sample voltage_tracking row (issue 7 parts 1 and 2), the 300-sample run on the schematic before layout (issue 7) and the sizing script's large-signal model (issue 6 part 3).
+
+8 Review of the balanced pair wiring
+====================================
+
+The balanced wiring of W1 and W2, the row helper and the balance measurement were given, with the requirements alone, to a separate review that hunted for faults and built its own cells in a copy of the project. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 34
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - WR1
+     - The one-row split form was neither held to 4 times its gate area nor refused. On a grid of lengths down to 0.15 um, 105 of 270 legal sets exceeded 4 times (nfet_01v8 w 1 l 0.15 nf 8 took 23.9 times), and the unit test drew few short fingers and kept its three breaking draws as listed misses.
+     - high
+     - The one-row split form is refused with a message that names rows 2. On the same draws it saved little area against two rows.
+     - tests/cases/params.txt refuses split sources on one row at nf 4 and 8. The listed misses are gone with the form.
+   * - WR2
+     - Two-row split pairs with nf of 4 or 12 cannot turn onto themselves, because a first row such as AB does not read the same backwards. nfet_01v8 w 20 l 0.15 nf 4 rows 2 split coupled B-SA 3.545 fF against B-SB 4.196 fF (6.51 %), and nf 12 gave 6.36 %. The committed pair_cc_pmin (nf 4) showed the same pattern within the bound (2.66 %).
+     - high
+     - Split sources need nf a multiple of 8, and pair_cc_pmin moved to nf 8.
+     - tests/cases/params.txt refuses nf 4 and 12 with split sources. tests/run.tcl checks that the drawn shapes of the split forms turn onto themselves. pair_cc_pmin balances to 0.00 % in ``signoff run signoff/primitives.toml`` at d95c91b.
+   * - WR3
+     - One-row ABBA (nf 4 or 12, common source) is not symmetric, because its end dummies both sit beside A groups. nfet_01v8 w 0.42 l 0.15 nf 4 dummies 4 gave GA 2.131 fF against GB 2.056 fF (3.54 %).
+     - low
+     - Kept. No ABBA order of four groups both cancels a linear gradient and turns onto itself, and every case tried stayed within the bound. Rows of a multiple of 8 take ABBA BAAB, which is exact.
+     - The balance rows on guard_ring (3.18 %) and pair_cc_p (2.21 %) at d95c91b, and a scratch sign-off run of extreme nf 4 and 12 common forms (within 3.6 % on nets, primitive reference section 3.5). A pair whose gate balance matters more should use nf a multiple of 8.
+   * - WR4
+     - mos_row kept its tracks in a dictionary by net, so a row whose top and bottom gate nets are one net (a mirror's shared gate) lost its top track, and A's gate via was left open without an error.
+     - medium
+     - Each net keeps a list of track spans, and a net named twice among the source and drain tracks is refused.
+     - tests/run.tcl draws such a row and requires two G tracks and five met2 tracks, and refuses DA S DA.
+   * - WR5
+     - rules/balance.tcl overwrote a subcircuit defined twice, and its hand calculation covered only nets with one capacitor.
+     - low
+     - A second definition is refused. A test requires the total of a net with two capacitors. A first line that is not a comment is still refused, because sign-off's netlists begin with one and an unread line must fail. A netlist with wire resistance splits its nets into pieces and is refused as a net without capacitance, which the primitives avoid by extracting capacitance only.
+     - tests/balance.tcl (twice.spice, and the total of DA in small_over).

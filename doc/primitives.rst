@@ -73,12 +73,12 @@ form               order                        example
 one row            ABBA BAAB repeated           nf 8: ABBABAAB
 one row, nf 4k     ABBA repeated                nf 4: ABBA, nf 12: ABBAABBAABBA
 two rows           ABBA over its complement     nf 8: ABBA over BAAB, nf 4: AB over BA
-split source       as above, each letter nf/8   nf 16: AABBBBAA over BBAAAABB
+split source       two rows, each letter nf/8   nf 16: AABBBBAA over BBAAAABB
 =================  ===========================  ===============================================
 
-ABBA BAAB cancels linear and quadratic gradients along the row, and the row reads the same when it is turned by 180 degrees with A and B exchanged. With the track order of section 3.3 the whole layout then has that symmetry, and A and B see exactly the same wiring. Where nf is not a multiple of 8 the one-row form falls back to ABBA, whose A groups sit at the row ends, so the two gate nets differ by a few percent (section 3.5).
+ABBA BAAB cancels linear and quadratic gradients along the row, and the row reads the same when it is turned by 180 degrees with A and B exchanged. Two rows have the same property where the first row reads the same backwards (ABBA). With the wiring of section 3.3 the whole layout then turns onto itself, and A and B see exactly the same wiring. Where nf is not a multiple of 8 the common-source forms fall back to ABBA on one row or AB-type rows on two, whose A and B groups sit differently against the row ends and the ring, so their nets differ by up to a few percent (section 3.5).
 
-In the common-source form one diffusion strip holds each row. In the split-source form A and B never share a diffusion, so their sources (SA, SB) stay apart. This is the form for a source-degenerated pair, whose resistor sits between the two sources. The diffusion is broken wherever the device changes, so every letter of the order costs a strip with its own dummies. The split form therefore grows each letter to nf/8 groups, which gives six strips on one row (A, BB, A, B, AA, B in units of nf/8 groups) and three on each of two rows, at any size. A and B own the same strip lengths in every split form. Where nf is not a multiple of 8 the two-row split form keeps single groups (nf 12: A, BB, AA, B over B, AA, BB, A), and the one-row split form is refused, because ABBA alone would give A both end strips and B the long inner one.
+In the common-source form one diffusion strip holds each row. In the split-source form A and B never share a diffusion, so their sources (SA, SB) stay apart. This is the form for a source-degenerated pair, whose resistor sits between the two sources. The diffusion is broken wherever the device changes, so every letter of the order costs a strip with its own dummies. The split form therefore grows each letter to nf/8 groups, which gives three strips on each of its two rows (A, BB, A over B, AA, B in units of nf/8 groups) at any size, and A and B own the same strip lengths. The split form is drawn on two rows with nf a multiple of 8 only. On one row it needs six strips, which cost over 4 times the gate area for short or narrow fingers, and with nf of 4 or 12 its rows cannot turn onto each other, which left the sources' couplings to the ring 6.5 % apart (design review WR2).
 
 Every strip ends in ``dummies`` dummy fingers at both ends. A dummy has its drain, source and gate all on the strip's source node, tied on li1 to the outermost source region, so that it draws no current and sign-off drops it as a shorted device. Its body is the ring. The dummy is barred on the side of the row away from the neighbouring group's bar, so that no dummy bar runs along a gate bar. The schematic of a pair therefore holds no dummies.
 
@@ -92,7 +92,7 @@ lib/mos_row.tcl draws one row of MOS fingers for pair_cc and for the generators 
 
 Each source and drain region has a full-width contact column, an li1 strip and a met1 strap. Every strap in a row spans the same height, centred on the diffusion. The source and drain tracks are centred on the diffusion as well, in the order DB, S, DA from the bottom (DB, SB, SA, DA in the split form), so each drain track lies at the same distance from the centre line. The two fingers of an A group are joined by a poly bar above the row and those of a B group by one below it, and each bar is lifted at its middle through li1, mcon, met1 and via1 to a gate track, GA above the row and GB below it at the same distance. A's wiring is therefore B's reflected about the centre line. Where a finger is too narrow for the tracks (under 1.06 um with three tracks, 1.46 um with four), the straps run past the diffusion by the same length on both sides.
 
-Two rows are drawn the same way up, the first above the second, each with its own tracks. met1 jumpers beyond the row ends join the rows' tracks. The A nets take the left end and the B nets the right end, in the same order outwards (DA, S, GA against DB, S, GB, or DA, SA, GA against DB, SB, GB), so each A jumper crosses and neighbours what its B partner does.
+Two rows are drawn the same way up, the first above the second, each with its own tracks. A net may have a track on both sides of a row (a shared gate), and the helper keeps both. met1 jumpers beyond the row ends join the rows' tracks. The A nets take the left end and the B nets the right end, in the same order outwards (DA, S, GA against DB, S, GB, or DA, SA, GA against DB, SB, GB), so each A jumper crosses and neighbours what its B partner does.
 
 3.4 Parameters
 --------------
@@ -105,8 +105,8 @@ name        default        range                                                
 device      nfet_01v8_lvt  nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt           device type
 w           1.0            0.42 to 20                                                  width of one finger
 l           0.5            0.15 to 20 (0.35 to 20 for pfet_01v8_lvt)                   gate length
-nf          4              4 to 64, a multiple of 4 (of 8 on one row with split)       fingers of each device
-rows        1              1, 2                                                        one row or two
+nf          4              4 to 64, a multiple of 4 (of 8 with split sources)          fingers of each device
+rows        1              1, 2 (2 with split sources)                                 one row or two
 dummies     1              0 to 4                                                      dummy fingers at each strip end
 source      common         common, split                                               shared or separate sources
 ring        1              0, 1                                                        guard ring of the device's type
@@ -142,7 +142,7 @@ coupling_balance    coupling_pct  every coupling against its image with A and B 
 
 coupling_pct is the difference in percent of the larger coupling or of 10 fF, whichever is larger, so one bound of 5 % covers both cases. The capacitance counted is the extracted wiring capacitance. Gate and junction capacitance come from the device models and are equal by construction, because A and B have the same fingers and the same source and drain regions.
 
-The figures from the extracted netlists of ``signoff run signoff/primitives.toml`` are listed below, before the change (at ae255b2) and after it (at fcb41d8). pair_cc_nwide had nf 8 before and nf 16 after, and pair_cc_tail is new.
+The figures from the extracted netlists of ``signoff run signoff/primitives.toml`` are listed below, before the change (at ae255b2) and after it (at d95c91b). pair_cc_pmin had nf 4 before and nf 8 after, pair_cc_nwide nf 8 on one row before and nf 16 on two rows after, and pair_cc_tail is new.
 
 ==============  ==================  ==================  ==================  =====================  ==================
 cell            DA/DB before        GA/GB before        DA/DB, GA/GB after  worst coupling before  worst coupling after
@@ -151,12 +151,12 @@ guard_ring      0.11 %              5.30 %              0.09 %, 3.18 %      0.94
 pair_cc         8.57 %              37.28 %             0.00 %, 0.00 %      19.16 %                0.00 %
 pair_cc_p       11.08 %             9.35 %              0.03 %, 2.21 %      4.84 %                 0.65 %
 pair_cc_split   7.98 %              42.08 %             0.00 %, 0.00 %      29.76 %                0.00 %
-pair_cc_pmin    18.08 %             56.95 %             0.03 %, 0.11 %      14.65 %                1.44 %
+pair_cc_pmin    18.08 %             56.95 %             0.00 %, 0.00 %      14.65 %                0.00 %
 pair_cc_nwide   20.68 %             20.32 %             0.00 %, 0.00 %      60.42 %                0.00 %
 pair_cc_tail    (new)               (new)               0.00 %, 0.00 %      (new)                  0.00 %
 ==============  ==================  ==================  ==================  =====================  ==================
 
-The sources of the split forms moved from 3.05 % (pair_cc_split), 9.35 % (pair_cc_pmin) and 3.09 % (pair_cc_nwide) to 0.00 %, 2.66 % and 0.00 %. The forms that have the 180-degree symmetry of section 3.1 balance exactly. The residues belong to the ABBA rows of guard_ring and pair_cc_p (nf 4 on one row), whose end A bars lie nearer the ring, and to pair_cc_pmin, whose rows AB and BA are not palindromes.
+The sources of the split forms moved from 3.05 % (pair_cc_split), 9.35 % (pair_cc_pmin) and 3.09 % (pair_cc_nwide) to 0.00 %. Every form that turns onto itself balances exactly, and tests/run.tcl checks that turn on the drawn shapes of seven such forms. The residues belong to the ABBA rows of guard_ring and pair_cc_p (nf 4 on one row), whose end A bars lie nearer the ring. Extra cells at the extremes of the nf 4 and 12 common forms (w 20 um and l 0.15 um on one and two rows, w 0.42 um with four dummies) stayed within 3.6 % on nets and 0.8 % on couplings in a scratch sign-off run of the generator at fcb41d8, and they are not test instances.
 
 4 Test instances and area
 =========================
@@ -173,17 +173,17 @@ guard_ring      nfet_01v8 pair (0.84/0.3, 4 fingers each, no ring of its own) in
 pair_cc         nfet_01v8_lvt, 1.0/0.5, 8 fingers each, two rows (ABBA over BAAB), p-tap ring
 pair_cc_p       pfet_01v8_lvt, 2.0/0.5, 4 fingers each, one row (ABBA), n-well with n-tap ring
 pair_cc_split   as pair_cc, with split sources
-pair_cc_pmin    pfet_01v8 at least size, 0.42/0.15, 4 fingers each, two rows (AB over BA), split sources, two dummies at each strip end
-pair_cc_nwide   nfet_01v8, 4.0/2.0, 16 fingers each, one row of split strips in blocks of two groups
+pair_cc_pmin    pfet_01v8 at least size, 0.42/0.15, 8 fingers each, two rows (ABBA over BAAB), split sources, two dummies at each strip end
+pair_cc_nwide   nfet_01v8, 4.0/2.0, 16 fingers each, two rows of split strips in blocks of two groups
 pair_cc_tail    nfet_01v8, 2.0/2.0, 8 fingers each, one row (ABBA BAAB), the form of a tail pair
 ==============  ===================================================================================
 
-pair_cc_pmin and pair_cc_nwide carry no part of a block. They are signed off so that the generator's extremes (least size, PMOS on two rows, two dummies, the one-row split form, tracks inside a wide diffusion) pass DRC, LVS and the balance rows as well.
+pair_cc_pmin and pair_cc_nwide carry no part of a block. They are signed off so that the generator's extremes (least size, PMOS on two rows, two dummies, split strips in blocks, tracks inside a wide diffusion) pass DRC, LVS and the balance rows as well.
 
 4.2 Area against the kit generators
 -----------------------------------
 
-The own area is sign-off's CELL.area_um2, the bounding box of the whole GDS with implants, from ``signoff run signoff/primitives.toml`` at fcb41d8 (SIGNOFF OPEN with only the two layout-rule rows pending). The kit area is the sum of the bounding boxes of the same devices drawn by the kit's Magic device generators, each with its own default guard ring, computed in one run by doc/areas.tcl (``make areas`` at fcb41d8, which writes build/doc/areas.csv). The script also measures the own cells, and tests/areas.tcl holds its pair_cc figure to within 1 % of sign-off's (that run gave 0.00 %). The figures are listed below, with the own area before the change (at ae255b2) for comparison.
+The own area is sign-off's CELL.area_um2, the bounding box of the whole GDS with implants, from ``signoff run signoff/primitives.toml`` at d95c91b (SIGNOFF OPEN with only the two layout-rule rows pending). The kit area is the sum of the bounding boxes of the same devices drawn by the kit's Magic device generators, each with its own default guard ring, computed in one run by doc/areas.tcl (``make areas`` at d95c91b, which writes build/doc/areas.csv). The script also measures the own cells, and tests/areas.tcl holds its pair_cc figure to within 1 % of sign-off's (that run gave 0.00 %). The figures are listed below, with the own area before the change (at ae255b2) for comparison.
 
 ==============  ===========  ===========  ===========  ======  ===========
 cell            before       own (um2)    kit (um2)    ratio   gate ratio
@@ -192,13 +192,13 @@ guard_ring      48.42        48.42        22.19        2.18    24.0
 pair_cc         57.94        65.96        47.12        1.40    8.2
 pair_cc_p       41.23        41.23        40.48        1.02    5.2
 pair_cc_split   91.59        101.68       47.12        2.16    12.7
-pair_cc_pmin    56.93        62.63        18.74        3.34    124
-pair_cc_nwide   496.31       661.88       457.64       1.45    2.6
+pair_cc_pmin    56.93        88.01        28.76        3.06    87.3
+pair_cc_nwide   496.31       628.01       457.64       1.37    2.5
 pair_cc_tail    (new)        177.11       158.64       1.12    2.8
 ==============  ===========  ===========  ===========  ======  ===========
 
-The gate ratio is the own area over the gate area of both devices (2 nf w l). The kit devices are bare. They carry their contacts but no wiring between fingers, sources or devices, while the own cells are wired and labelled on met2. The guard_ring figure compares unlike layouts, because its kit side has no outer n-tap ring. pair_cc_nwide had 8 fingers each before (one strip for every group) and 16 now, so its two figures are not of the same devices. The guard_ring cell holds two rings, which is why its gate ratio is high.
+The gate ratio is the own area over the gate area of both devices (2 nf w l). The kit devices are bare. They carry their contacts but no wiring between fingers, sources or devices, while the own cells are wired and labelled on met2. The guard_ring figure compares unlike layouts, because its kit side has no outer n-tap ring, and that cell holds two rings, which is why its gate ratio is high. pair_cc_pmin and pair_cc_nwide have twice the fingers they had before, so their two figures are not of the same devices.
 
-Balanced wiring costs area on two rows. Each row now carries its own GB track, and the six jumper columns replace four, so pair_cc grew by 14 % and pair_cc_split by 11 %. The one-row forms kept their area. At least size the fixed cost of tracks, gate stacks, dummies and ring dominates (pair_cc_pmin, 3.34 times the kit's devices).
+Balanced wiring costs area on two rows. Each row now carries its own GB track, and six jumper columns replace four, so pair_cc grew by 14 % and pair_cc_split by 11 %. The one-row forms kept their area. At least size the fixed cost of tracks, gate stacks, dummies and ring dominates (pair_cc_pmin, 3.06 times the kit's devices).
 
-The one-row split form was drawn from 300 random legal parameter sets with dummies 1 and w of 1 um or more (tests/run.tcl, seed 20261225, nf 8 to 64). It took 1.23 to 4.71 times its gate area, and 3 of the 300 sets exceeded 4 times: w 1.005 um with l 10.645 um (4.54), where the four tracks and two gate stacks are three times the finger width, and l 0.515 um and 0.37 um at nf 8 (4.46 and 4.71), where the contact columns and twelve dummies dominate. These three stay in the test as listed misses. The common form on one row exceeds 4 times its gate area at such short fingers as well.
+Before the one-row split form was refused, it was drawn from 300 random legal parameter sets with dummies 1 and w of 1 um or more (tests/run.tcl at fcb41d8, seed 20261225, nf 8 to 64). In six strips it took 1.23 to 4.71 times its gate area, and 3 of the 300 sets exceeded 4 times: w 1.005 um with l 10.645 um (4.54), where four tracks and two gate stacks are three times the finger width, and l of 0.515 um and 0.37 um at nf 8 (4.46 and 4.71), where the contact columns and twelve dummies dominate. The same 300 draws on two rows, computed with pair_cc_shapes of the generator at fcb41d8, took 1.21 to 5.65 times their gate area (median 1.52 against 1.56), and one row was the smaller in 30 of them. The one-row form therefore saved little area and was dropped rather than bounded.

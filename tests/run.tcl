@@ -214,6 +214,18 @@ foreach params {
 # The comparison must see a difference: ABBA on one row is not symmetric.
 result "symmetry test sees ABBA" [expr {![turned_alike {nf 4 rows 1}]}] "ABBA read as symmetric"
 
+# ---------------------------------------------------------------- row helper
+
+# A row whose top and bottom gate tracks carry one net (a mirror's shared
+# gate) keeps both tracks.
+set m [drova::mos_metrics nfet_01v8 1.0 0.5]
+set row [drova::mos_row $m {strips {{S {{A DA G top} {B DB G bottom}}}} dummies 1 sd {DB S DA} top G bottom G}]
+set m2 [llength [lsearch -all -index 0 [dict get $row shapes] m2]]
+result "mos_row shared gate keeps two tracks" \
+    [expr {[llength [dict get $row tracks G]] == 2 && $m2 == 5}] "G spans [dict get $row tracks G], $m2 met2 tracks"
+result "mos_row refuses a net twice among the tracks" \
+    [catch {drova::mos_row_tracks $m {DA S DA}}]
+
 # ---------------------------------------------------------------- ring contacts
 
 # Licon centres of a ring, from its shapes
