@@ -175,7 +175,7 @@ The changes made while building (the dummy form of P1, the split-source form of 
 6 Review of the first primitives
 ================================
 
-The first signed-off primitives were reviewed by building forty random legal pair_cc parameter sets (Tcl ``expr srand(20261225)``) and signing them off. Its findings are listed below.
+The findings below come from a review of the first signed-off primitives that built forty random legal pair_cc parameter sets (Tcl ``expr srand(20261225)``) and signed them off. That sweep was not repeated here, and the figures measured here are named with each finding.
 
 .. list-table::
    :header-rows: 1
