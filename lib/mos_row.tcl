@@ -89,11 +89,10 @@ proc drova::mos_strip_fingers {groups nd} {
 
 # Diffusion regions between fingers, as {x node}. The two fingers of a
 # group share its drain, and every other region is the strip's source.
-proc drova::mos_strip_regions {m xs flist snet groups} {
+proc drova::mos_strip_regions {m xs xe flist snet groups} {
     dict with m {}
     set n [llength $flist]
     set lgs [rule licon_gate_space]
-    set xe [expr {$xs + 2 * $outer + $n * $l + ($n - 1) * $inner}]
     set regions {}
     for {set k 0} {$k <= $n} {incr k} {
         if {$k == 0} {
@@ -176,7 +175,7 @@ proc drova::mos_strip_shapes {m tracks xs snet groups nd} {
     }
 
     # Source and drain columns, each strapped over the same height
-    set regions [mos_strip_regions $m $xs $flist $snet $groups]
+    set regions [mos_strip_regions $m $xs $xe $flist $snet $groups]
     set sd [dict get $tracks sd]
     set s0 [dict get $tracks strap_lo]
     set s1 [dict get $tracks strap_hi]
@@ -250,9 +249,8 @@ proc drova::mos_gate_stack {m tracks side bx0 bx1 cx} {
         [box_shape via1 [expr {$cx - $hv}] [expr {$sy - $hv}] [expr {$cx + $hv}] [expr {$sy + $hv}]]]
 }
 
-# End dummies are barred on both sides and tied on li to the outer source
-# column, so that all three of their terminals share one net and the two
-# sides of the row stay alike.
+# End dummies are tied on li to the outer source column, so that all three
+# of their terminals share one net.
 proc drova::mos_dummy_tie {m side bx0 bx1 cx ox} {
     dict with m {}
     lassign [mos_bar_spans $m $side] b0 b1 c0 c1

@@ -215,7 +215,7 @@ proc drova::pair_cc_ring {p m shapes jumpers x1} {
     foreach column [dict get $jumpers columns] {
         lappend jx [lindex $column 1]
     }
-    lassign [bbox $shapes {poly pc li mcon m1}] bx0 ylo bx1 yhi
+    lassign [bbox $shapes {poly pc li mcon m1}] - ylo - yhi
     set ix0 [min [expr {-[rule tap_diff_space]}] [expr {[min {*}$jx] - $hv - [rule m1_space]}]]
     set ix1 [max [expr {$x1 + [rule tap_diff_space]}] [expr {[max {*}$jx] + $hv + [rule m1_space]}]]
     set iy0 [expr {$ylo - [rule m1_space]}]

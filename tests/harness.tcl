@@ -4,7 +4,6 @@
 
 set passed 0
 set failed 0
-set missed 0
 
 proc result {name ok {why ""}} {
     global passed failed
@@ -16,22 +15,9 @@ proc result {name ok {why ""}} {
     }
 }
 
-# A case known to fail is printed and counted apart, and fails CI only
-# once it passes, so that the list of misses is kept current.
-proc listed_miss {name ok} {
-    global missed
-    if {$ok} {
-        result $name 0 "listed as a miss but passes; take it off the list"
-    } else {
-        incr missed
-        puts "MISS $name"
-    }
-}
-
-# Closing lines in the form CI reads, and the exit status that goes with them
+# Closing line in the form CI reads, and the exit status that goes with it
 proc finish {} {
-    global passed failed missed
-    puts "$missed listed misses"
+    global passed failed
     puts "$passed passed, $failed failed"
     exit [expr {$failed > 0}]
 }

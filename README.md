@@ -11,7 +11,7 @@ Two commands build and check everything. Both first run `make deps`, which insta
 | command | action |
 |---|---|
 | `make` | builds every layout, netlist and testbench deck, and runs `signoff run` on every configuration |
-| `make test` | runs the unit tests, then `signoff run` on every configuration, then the area comparison, prints signoff/pending, and closes on the count of listed misses and the total of passed and failed tests |
+| `make test` | runs the unit tests, then `signoff run` on every configuration, then the area comparison, and prints signoff/pending |
 
 The further targets are listed below.
 
@@ -29,8 +29,6 @@ CI runs `.ci/run`, which installs the pinned packages, sets an empty HOME and ca
 The sign-off command `signoff` judges the built views. It runs the kit's DRC (KLayout deck and Magic's full rules), Magic extraction with Netgen LVS, parasitic extraction, the project's testbenches on the extracted netlists over corners and mismatch, the committed-view comparison and the planted faults. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, signoff/pending, which `make test` prints and which must be empty before a release.
 
 The configurations are signoff/primitives.toml (the primitives' test instances) and, later, signoff/ddcc.toml. Each includes its locked limits file, which is copied unchanged from the specification's lock. signoff/primitives.toml adds two rows of the project's own, net_balance and coupling_balance, which hold the wiring of every matched pair to 5 % (doc/primitives.rst section 3.5).
-
-A unit test that is known to fail stays in as a listed miss. It is printed with MISS, counted on its own line, and does not fail CI; it fails once it passes, so that the list is kept current.
 
 ## 3 Tools
 
