@@ -5,15 +5,23 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out  [file join $root build doc]
 
-# Devices of each test instance as {device w l nf}, with w per finger
+# Devices of each test instance as {device parameters}, with w per finger
+# or segment, each drawn by the kit generator with its own guard ring
 set instances {
-    guard_ring     {{nfet_01v8     0.84 0.3 4} {nfet_01v8     0.84 0.3 4}}
-    pair_cc        {{nfet_01v8_lvt 1.0  0.5 8} {nfet_01v8_lvt 1.0  0.5 8}}
-    pair_cc_p      {{pfet_01v8_lvt 2.0  0.5 4} {pfet_01v8_lvt 2.0  0.5 4}}
-    pair_cc_split  {{nfet_01v8_lvt 1.0  0.5 8} {nfet_01v8_lvt 1.0  0.5 8}}
-    pair_cc_pmin   {{pfet_01v8     0.42 0.15 8} {pfet_01v8     0.42 0.15 8}}
-    pair_cc_nwide  {{nfet_01v8     4.0  2.0 16} {nfet_01v8    4.0  2.0 16}}
-    pair_cc_tail   {{nfet_01v8     2.0  2.0 8} {nfet_01v8     2.0  2.0 8}}
+    guard_ring     {{nfet_01v8     {w 0.84 l 0.3 nf 4}} {nfet_01v8     {w 0.84 l 0.3 nf 4}}}
+    pair_cc        {{nfet_01v8_lvt {w 1.0  l 0.5 nf 8}} {nfet_01v8_lvt {w 1.0  l 0.5 nf 8}}}
+    pair_cc_p      {{pfet_01v8_lvt {w 2.0  l 0.5 nf 4}} {pfet_01v8_lvt {w 2.0  l 0.5 nf 4}}}
+    pair_cc_split  {{nfet_01v8_lvt {w 1.0  l 0.5 nf 8}} {nfet_01v8_lvt {w 1.0  l 0.5 nf 8}}}
+    pair_cc_pmin   {{pfet_01v8     {w 0.42 l 0.15 nf 8}} {pfet_01v8    {w 0.42 l 0.15 nf 8}}}
+    pair_cc_nwide  {{nfet_01v8     {w 4.0  l 2.0 nf 16}} {nfet_01v8    {w 4.0  l 2.0 nf 16}}}
+    pair_cc_tail   {{nfet_01v8     {w 2.0  l 2.0 nf 8}} {nfet_01v8     {w 2.0  l 2.0 nf 8}}}
+    mirror         {{pfet_01v8_lvt {w 2.0  l 1.0 nf 4}} {pfet_01v8_lvt {w 2.0  l 1.0 nf 4}}
+                    {pfet_01v8_lvt {w 2.0  l 1.0 nf 4}} {pfet_01v8_lvt {w 2.0  l 0.5 nf 4}}
+                    {pfet_01v8_lvt {w 2.0  l 0.5 nf 4}} {pfet_01v8_lvt {w 2.0  l 0.5 nf 4}}}
+    mirror_nmin    {{nfet_01v8     {w 0.42 l 0.15 nf 2}} {nfet_01v8    {w 0.42 l 0.15 nf 4}}}
+    res_array      {{res_xhigh_po_0p69 {w 0.69 l 4.0 nx 4}} {res_xhigh_po_0p69 {w 0.69 l 4.0 nx 4}}}
+    res_array_min  {{res_xhigh_po_0p35 {w 0.35 l 0.51 nx 3}} {res_xhigh_po_0p35 {w 0.35 l 0.51 nx 6}}}
+    res_array_wide {{res_xhigh_po_5p73 {w 5.73 l 2.0 nx 2}} {res_xhigh_po_5p73 {w 5.73 l 2.0 nx 1}}}
 }
 
 # ---------------------------------------------------------------- measuring
@@ -39,9 +47,8 @@ print(layout.cell(sys.argv[2]).dbbox().area())
 
 # The kit check clamps a value it refuses and only warns, so any change
 # to w, l or nf is taken as a generator failure.
-proc draw_kit {cell device w l nf} {
+proc draw_kit {cell device asked} {
     set kit sky130::sky130_fd_pr__$device
-    set asked [list w $w l $l nf $nf]
     set params [${kit}_check [dict merge [${kit}_defaults] $asked]]
     dict for {key value} $asked {
         if {[dict get $params $key] != $value} {

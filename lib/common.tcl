@@ -133,8 +133,8 @@ proc drova::bbox {shapes {layers {}}} {
 # Paint order matters in Magic: wells and diffusion first, then transistor
 # gates over them, then contacts, so that no later paint erases a device.
 proc drova::paint_shapes {shapes} {
-    set order {nwell ndiff pdiff psd nsd poly nmos nmoslvt pmos pmoslvt
-               ndc pdc psc nsc pc li mcon m1 via1 m2}
+    set order {nwell ndiff pdiff psd nsd poly uhrpoly nmos nmoslvt pmos pmoslvt
+               ndc pdc psc nsc pc xpc li mcon m1 via1 m2}
     foreach s $shapes {
         set layer [lindex $s 0]
         if {$layer ne "label" && [lsearch -exact $order $layer] < 0} {
@@ -218,4 +218,33 @@ proc drova::cell_build {name script body} {
         exit 1
     }
     quit -noprompt
+}
+
+# ---------------------------------------------------------------- placement
+
+# Order of units along a line so that every member's centroid lies at the
+# centre: half of each member's units spread evenly over the first half,
+# the one odd unit in the middle, and the first half mirrored. counts holds
+# each member's unit count, and the result lists member indices. Ties go to
+# the higher index first, so that member 0 (a mirror's reference) sits
+# nearest the middle.
+proc drova::centre_order {counts} {
+    set odd {}
+    set keys {}
+    set i 0
+    foreach n $counts {
+        if {$n % 2} {
+            lappend odd $i
+        }
+        set half [expr {$n / 2}]
+        for {set j 0} {$j < $half} {incr j} {
+            lappend keys [list [expr {($j + 0.5) / $half}] [expr {-$i}] $i]
+        }
+        incr i
+    }
+    if {[llength $odd] > 1} {
+        error "drova: members [join $odd {, }] have odd unit counts ($counts); at most one may"
+    }
+    set first [lmap key [lsort -real -index 0 [lsort -integer -index 1 $keys]] {lindex $key 2}]
+    return [concat $first $odd [lreverse $first]]
 }

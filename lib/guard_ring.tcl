@@ -182,3 +182,46 @@ proc drova::guard_ring_draw {p} {
 proc drova::guard_ring {{params {}}} {
     return [guard_ring_draw [guard_ring_check $params]]
 }
+
+# ---------------------------------------------------------------- ring around a primitive
+
+# Ring of the devices' type around shapes, each layer kept its rule's
+# distance from the tap, li1 and met1 of the ring. Without a ring a PMOS
+# primitive gets its n-well alone. Returns shapes, outer box and port.
+proc drova::ring_around {shapes pmos ring width label} {
+    set space [dict create \
+        ndiff [rule tap_diff_space] pdiff [rule tap_diff_space] \
+        poly [rule poly_diff_space] pc [rule li_space] li [rule li_space] \
+        mcon [rule m1_space] m1 [rule m1_space] \
+        xpc [rule res_diff_space] uhrpoly [rule res_diff_space]]
+    set inner {}
+    dict for {layer gap} $space {
+        set bx [bbox $shapes [list $layer]]
+        if {$bx eq {}} { continue }
+        lassign $bx x0 y0 x1 y1
+        set grown [list [expr {$x0 - $gap}] [expr {$y0 - $gap}] [expr {$x1 + $gap}] [expr {$y1 + $gap}]]
+        if {$inner eq {}} {
+            set inner $grown
+        } else {
+            lassign $inner a b c d
+            set inner [list [min $a [lindex $grown 0]] [min $b [lindex $grown 1]] \
+                           [max $c [lindex $grown 2]] [max $d [lindex $grown 3]]]
+        }
+    }
+
+    if {!$ring} {
+        set out {}
+        if {$pmos} {
+            set e [rule nwell_pdiff_encl]
+            lassign [bbox $shapes pdiff] a b c d
+            lappend out [box_shape nwell [expr {$a - $e}] [expr {$b - $e}] [expr {$c + $e}] [expr {$d + $e}]]
+        }
+        return [dict create shapes $out outer $inner port {}]
+    }
+    lassign $inner x0 y0 x1 y1
+    set rp [guard_ring_check [list inner [list [um $x0] [um $y0] [um $x1] [um $y1]] \
+                type [expr {$pmos ? "n" : "p"}] width $width label $label]]
+    set g [guard_ring_shapes $rp]
+    return [dict create shapes [dict get $g shapes] outer [dict get $g outer] \
+                port [dict get [dict get $g ports] ring]]
+}

@@ -34,6 +34,15 @@ drova::rule_define nwell_width         0.84   nwell.1
 # --------------------------------------------------------------- poly
 drova::rule_define poly_space          0.21   poly.2
 drova::rule_define poly_endcap         0.13   poly.8
+drova::rule_define poly_diff_space     0.075  poly.4
+
+# --------------------------------------------------------------- poly resistor
+drova::rule_define res_diff_space      0.48   poly.9
+drova::rule_define res_space           0.21   poly.2
+drova::rule_define res_head_length     2.16   licon.1c+li.5
+drova::rule_define res_slot_border     0.08   licon.1b
+drova::rule_define res_body_min        0.35   poly.1a
+drova::rule_define res_length_extra    0.16   {extraction of res_xhigh_po in sky130A.tech}
 
 # --------------------------------------------------------------- licon
 drova::rule_define licon_size          0.17   licon.1

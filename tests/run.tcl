@@ -226,6 +226,145 @@ result "mos_row shared gate keeps two tracks" \
 result "mos_row refuses a net twice among the tracks" \
     [catch {drova::mos_row_tracks $m {DA S DA}}]
 
+# ---------------------------------------------------------------- mirror placement
+
+# Every device's fingers centre on the middle of its row, for unequal
+# ratios in both orders, and every row ends in its dummies.
+proc row_centre {fingers row} {
+    set xs {}
+    foreach f $fingers {
+        if {[lindex $f 3] == $row} { lappend xs [lindex $f 1] }
+    }
+    return [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+}
+
+foreach params {
+    {ratio {1 2} fpu 2}
+    {ratio {2 1} fpu 2}
+    {ratio {1 1 2} fpu 4}
+    {ratio {2 1 1} fpu 4}
+    {ratio {1 3} fpu 4 cascode 1}
+    {ratio {3 1} fpu 4 cascode 1 dummies 2}
+    {ratio {1 1 1} fpu 4 cascode 1 device nfet_01v8 l 0.5 lc 0.15}
+} {
+    set p [drova::mirror_check $params]
+    set fingers [dict get [drova::mirror_shapes $p] fingers]
+    set centre [row_centre $fingers 0]
+    set i 0
+    foreach r [dict get $p ratio] {
+        set want [expr {$r * [dict get $p fpu]}]
+        lassign [centroid $fingers M$i] n x y
+        result "mirror {$params} M$i fingers" [expr {$n == $want}] "$n fingers, want $want"
+        result "mirror {$params} M$i centroid" [expr {abs($x - $centre) < 5}] "at $x nm, centre $centre nm"
+        if {[dict get $p cascode]} {
+            lassign [centroid $fingers C$i] n
+            result "mirror {$params} C$i fingers" [expr {$n == $want}] "$n fingers, want $want"
+        }
+        incr i
+    }
+    set names [lmap f [lsort -integer -index 1 [lsearch -all -inline -index 3 $fingers 0]] {lindex $f 0}]
+    set nd [dict get $p dummies]
+    result "mirror {$params} row ends" \
+        [expr {[lrange $names 0 [expr {$nd - 1}]] eq [lrepeat $nd dummy] && [lrange $names end-[expr {$nd - 1}] end] eq [lrepeat $nd dummy]}] \
+        "row reads $names"
+}
+
+# A centroid that is off must be seen: ABB about its own middle.
+set off [list {A 0 0 0} {B 1000 0 0} {B 2000 0 0}]
+result "centroid test sees an offset" [expr {abs([lindex [centroid $off A] 1] - [row_centre $off 0]) >= 5}]
+
+# The order helper itself, for unequal counts in both orders
+foreach {counts want} {
+    {1 2}   {1 0 1}
+    {2 1}   {0 1 0}
+    {2 2 4} {2 1 0 2 2 0 1 2}
+    {4 2 2} {0 2 1 0 0 1 2 0}
+} {
+    result "centre_order {$counts}" [expr {[drova::centre_order $counts] eq $want}] \
+        "got [drova::centre_order $counts]"
+}
+result "centre_order refuses two odd counts" [catch {drova::centre_order {1 1 2}}]
+
+# Each cascode is a strip of its own, the reference's in the middle.
+result "cascode order of 3" [expr {[drova::mirror_cascode_order 3] eq {2 0 1}}] \
+    "got [drova::mirror_cascode_order 3]"
+result "cascode order of 4" [expr {[drova::mirror_cascode_order 4] eq {2 0 1 3}}] \
+    "got [drova::mirror_cascode_order 4]"
+
+# ---------------------------------------------------------------- res_array placement
+
+foreach params {
+    {ratio {1 2} segments 2}
+    {ratio {2 1} segments 2}
+    {ratio {1 1 2} segments 2}
+    {ratio {2 1 1} segments 2}
+    {ratio {1 2} segments 3 connect parallel dummies 2}
+} {
+    set p [drova::res_array_check $params]
+    set segments [dict get [drova::res_array_layout $p] segments]
+    set xs [lmap s $segments {lindex $s 1}]
+    set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set i 0
+    foreach r [dict get $p ratio] {
+        set want [expr {$r * [dict get $p segments]}]
+        lassign [centroid [lmap s $segments {concat $s 0}] R$i] n x
+        result "res_array {$params} R$i segments" [expr {$n == $want}] "$n segments, want $want"
+        result "res_array {$params} R$i centroid" [expr {abs($x - $centre) < 5}] "at $x nm, centre $centre nm"
+        incr i
+    }
+    set names [lmap s $segments {lindex $s 0}]
+    set nd [dict get $p dummies]
+    result "res_array {$params} row ends" \
+        [expr {[lrange $names 0 [expr {$nd - 1}]] eq [lrepeat $nd dummy] && [lrange $names end-[expr {$nd - 1}] end] eq [lrepeat $nd dummy]}] \
+        "row reads $names"
+}
+
+# Each resistor's segments, followed head to head, run from Pi to Ni
+# through every one of its segments once (series), or all lie between
+# Pi and Ni (parallel).
+proc chain_ok {p} {
+    set order [drova::centre_order [drova::res_array_counts $p]]
+    set heads [drova::res_array_heads $p $order]
+    set i 0
+    foreach n [drova::res_array_counts $p] {
+        set mine {}
+        foreach r $order h $heads {
+            if {$r == $i} { lappend mine $h }
+        }
+        if {[dict get $p connect] eq "parallel"} {
+            foreach h $mine {
+                if {[lsort $h] ne [lsort [list P$i N$i]]} { return 0 }
+            }
+        } else {
+            set at P$i
+            set left $mine
+            for {set k 0} {$k < $n} {incr k} {
+                set hit [lsearch -index 0 $left $at]
+                set far 1
+                if {$hit < 0} {
+                    set hit [lsearch -index 1 $left $at]
+                    set far 0
+                }
+                if {$hit < 0} { return 0 }
+                set at [lindex $left $hit $far]
+                set left [lreplace $left $hit $hit]
+            }
+            if {$at ne "N$i"} { return 0 }
+        }
+        incr i
+    }
+    return 1
+}
+foreach params {
+    {}
+    {segments 3 ratio {1 2}}
+    {segments 1 ratio {2 1}}
+    {segments 5 ratio {1}}
+    {segments 2 ratio {1 1 1} connect parallel}
+} {
+    result "res_array {$params} chain" [chain_ok [drova::res_array_check $params]]
+}
+
 # ---------------------------------------------------------------- ring contacts
 
 # Licon centres of a ring, from its shapes

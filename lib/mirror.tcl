@@ -1,0 +1,332 @@
+# ---------------------------------------------------------------------------
+# mirror.tcl : MOS current mirror with optional cascode row
+# ---------------------------------------------------------------------------
+
+namespace eval drova {}
+
+proc drova::mirror_defaults {} {
+    return {
+        device      pfet_01v8_lvt
+        w           2.0
+        l           1.0
+        fpu         4
+        ratio       {1 1}
+        cascode     0
+        wc          2.0
+        lc          0.5
+        dummies     1
+        ring        1
+        ring_width  0.29
+        labels      1
+    }
+}
+
+proc drova::mirror_check {params} {
+    set p [merge_params mirror [mirror_defaults] $params]
+    set prim mirror
+
+    set device [dict get $p device]
+    need_choice $prim device  $device {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
+    need_choice $prim cascode [dict get $p cascode] {0 1}
+    need_choice $prim ring    [dict get $p ring]    {0 1}
+    need_choice $prim labels  [dict get $p labels]  {0 1}
+
+    set wmin [expr {[rule mos_width_min] / 1000.0}]
+    set wmax [expr {[rule wmax_mos] / 1000.0}]
+    set lmin [expr {[rule lmin_$device] / 1000.0}]
+    set lmax [expr {[rule lmax_mos] / 1000.0}]
+    foreach {wk lk} {w l wc lc} {
+        need_number $prim $wk [dict get $p $wk] $wmin $wmax
+        need_number $prim $lk [dict get $p $lk] $lmin $lmax
+        dict set p $wk [on_grid $prim $wk [dict get $p $wk]]
+        dict set p $lk [on_grid $prim $lk [dict get $p $lk]]
+    }
+
+    need_int $prim dummies [dict get $p dummies] 0 4
+    need_int $prim fpu     [dict get $p fpu]     2 32
+    if {[dict get $p fpu] % 2} {
+        error "drova::$prim: fpu = [dict get $p fpu] must be even, because every row is built\
+               from two-finger groups that end on the source"
+    }
+
+    # The first entry is the reference, the others its copies.
+    set ratio [dict get $p ratio]
+    if {[catch {llength $ratio} n] || $n < 2 || $n > 8} {
+        error "drova::$prim: ratio must list 2 to 8 whole numbers, reference first, got '$ratio'"
+    }
+    set total 0
+    foreach r $ratio {
+        need_int $prim ratio $r 1 16
+        incr total [expr {$r * [dict get $p fpu]}]
+    }
+    if {$total > 256} {
+        error "drova::$prim: $total fingers on one row is over 256"
+    }
+    set groups [mirror_groups $p]
+    set odd [lsearch -all -inline -not [lmap g $groups {expr {$g % 2}}] 0]
+    if {[llength $odd] > 1} {
+        error "drova::$prim: ratio $ratio with fpu [dict get $p fpu] gives [join $groups {, }] groups;\
+               at most one device may have an odd count to sit about the common centre,\
+               so double fpu"
+    }
+
+    set rw [dict get [guard_ring_check [list width [dict get $p ring_width]]] width]
+    dict set p ring_width $rw
+    return $p
+}
+
+# Two-finger groups of each device
+proc drova::mirror_groups {p} {
+    return [lmap r [dict get $p ratio] {expr {$r * [dict get $p fpu] / 2}}]
+}
+
+# ---------------------------------------------------------------- nets
+
+# Device i drains into Di. With a cascode its mirror device drains into Ni,
+# the cascode's source, and the cascode into Di.
+proc drova::mirror_drain {p i} {
+    return [expr {[dict get $p cascode] ? "N$i" : "D$i"}]
+}
+
+proc drova::mirror_ports {p} {
+    set k [llength [dict get $p ratio]]
+    set ports {S G}
+    for {set i 0} {$i < $k} {incr i} {
+        lappend ports D$i
+    }
+    if {[dict get $p cascode]} {
+        lappend ports GC
+        for {set i 0} {$i < $k} {incr i} {
+            lappend ports N$i
+        }
+    }
+    if {[dict get $p ring]} {
+        lappend ports B
+    }
+    return $ports
+}
+
+# ---------------------------------------------------------------- rows
+
+# The mirror row: one strip on the shared source, groups in common-centroid
+# order, bars alternately above and below so that both gate tracks carry G.
+# Drain tracks sit on both sides of the source track.
+proc drova::mirror_row {p} {
+    set k [llength [dict get $p ratio]]
+    set groups {}
+    set side top
+    foreach i [centre_order [mirror_groups $p]] {
+        lappend groups [list M$i [mirror_drain $p $i] G $side]
+        set side [expr {$side eq "top" ? "bottom" : "top"}]
+    }
+    set drains {}
+    for {set i 0} {$i < $k} {incr i} {
+        lappend drains [mirror_drain $p $i]
+    }
+    set half [expr {$k / 2}]
+    set sd [concat [lrange $drains 0 [expr {$half - 1}]] S [lrange $drains $half end]]
+    return [dict create strips [list [list S $groups]] dummies [dict get $p dummies] \
+                sd $sd top G bottom G]
+}
+
+# Strip order of the cascode row: the reference's in the middle, the
+# copies alternately right and left of it.
+proc drova::mirror_cascode_order {k} {
+    set order 0
+    for {set i 1} {$i < $k} {incr i} {
+        set order [expr {$i % 2 ? [concat $order $i] : [concat $i $order]}]
+    }
+    return $order
+}
+
+# The cascode row: one strip for each device on its own source Ni, so that
+# its end dummies sit on that source.
+proc drova::mirror_cascode_row {p} {
+    set groups [mirror_groups $p]
+    set strips {}
+    foreach i [mirror_cascode_order [llength $groups]] {
+        set list {}
+        set side top
+        for {set g 0} {$g < [lindex $groups $i]} {incr g} {
+            lappend list [list C$i D$i GC $side]
+            set side [expr {$side eq "top" ? "bottom" : "top"}]
+        }
+        lappend strips [list N$i $list]
+    }
+    set k [llength $groups]
+    set sd {}
+    for {set i 0} {$i < $k} {incr i} { lappend sd N$i }
+    for {set i 0} {$i < $k} {incr i} { lappend sd D$i }
+    return [dict create strips $strips dummies [dict get $p dummies] sd $sd top GC bottom GC]
+}
+
+# ---------------------------------------------------------------- stacking
+
+# Least rise from a lower row to an upper one so that every layer clears
+proc drova::mos_stack_pitch {lower upper} {
+    set space [dict create \
+        ndiff [rule diff_space] pdiff [rule diff_space] poly [rule poly_space] \
+        pc [rule licon_space] li [rule li_space] mcon [rule mcon_space] \
+        m1 [rule m1_space] via1 [rule via_space] m2 [rule m2_space]]
+    set rise 0
+    dict for {layer gap} $space {
+        set a [bbox $lower [list $layer]]
+        set b [bbox $upper [list $layer]]
+        if {$a eq {} || $b eq {}} { continue }
+        set rise [max $rise [expr {[lindex $a 3] + $gap - [lindex $b 1]}]]
+    }
+    return [snap_up $rise]
+}
+
+# Rows placed bottom to top, each centred on the widest. Returns shapes,
+# fingers {name x y row}, tracks (one dictionary a row, net -> spans) and
+# each row's x range.
+proc drova::mirror_rows {p} {
+    set built {}
+    set m [mos_metrics [dict get $p device] [dict get $p w] [dict get $p l]]
+    lappend built [mos_row $m [mirror_row $p]]
+    if {[dict get $p cascode]} {
+        set mc [mos_metrics [dict get $p device] [dict get $p wc] [dict get $p lc]]
+        lappend built [mos_row $mc [mirror_cascode_row $p]]
+    }
+    set wide [max {*}[lmap row $built {dict get $row x1}]]
+
+    set shapes {}
+    set fingers {}
+    set tracks {}
+    set spans {}
+    set dy 0
+    set r 0
+    foreach row $built {
+        set dx [snap_down [expr {($wide - [dict get $row x1]) / 2}]]
+        set moved [shift_shapes [dict get $row shapes] $dx 0]
+        if {$r > 0} {
+            set dy [mos_stack_pitch $shapes $moved]
+            set moved [shift_shapes $moved 0 $dy]
+        }
+        lappend shapes {*}$moved
+        foreach f [dict get $row fingers] {
+            lassign $f who fx fy
+            lappend fingers [list $who [expr {$fx + $dx}] [expr {$fy + $dy}] $r]
+        }
+        set placed [dict create]
+        dict for {net list} [dict get $row tracks] {
+            foreach span $list {
+                lassign $span a b
+                dict lappend placed $net [list [expr {$a + $dy}] [expr {$b + $dy}]]
+            }
+        }
+        lappend tracks $placed
+        lappend spans [list $dx [expr {$dx + [dict get $row x1]}]]
+        incr r
+    }
+    return [dict create shapes $shapes fingers $fingers tracks $tracks spans $spans x1 $wide]
+}
+
+# ---------------------------------------------------------------- jumpers
+
+# met1 columns beyond the row ends join the tracks of one net: G's two
+# tracks on the left, GC's on the right, and each Ni from the mirror row
+# to the cascode row, alternately left and right.
+proc drova::mirror_jumpers {p m rows} {
+    dict with m {}
+    set left G
+    set right {}
+    if {[dict get $p cascode]} {
+        set right GC
+        set k [llength [dict get $p ratio]]
+        for {set i 0} {$i < $k} {incr i} {
+            if {$i % 2} { lappend right N$i } else { lappend left N$i }
+        }
+    }
+    set x1 [dict get $rows x1]
+    set edge [expr {$outer - [rule licon_gate_space] - $hc - $hv}]
+    set step [expr {$via + [rule m1_space]}]
+    set columns {}
+    foreach side {left right} {
+        set i 0
+        foreach net [set $side] {
+            set d [expr {$edge - [rule m1_space] - $hv - $i * $step}]
+            lappend columns [list $net [expr {$side eq "left" ? $d : $x1 - $d}]]
+            incr i
+        }
+    }
+
+    set shapes {}
+    foreach column $columns {
+        lassign $column net jx
+        set ys {}
+        foreach placed [dict get $rows tracks] span [dict get $rows spans] {
+            if {![dict exists $placed $net]} { continue }
+            lassign $span rx0 rx1
+            foreach track [dict get $placed $net] {
+                lassign $track a b
+                lappend ys $a $b
+                lappend shapes [box_shape via1 [expr {$jx - $hv}] $a [expr {$jx + $hv}] $b]
+                lappend shapes [box_shape m2 [min [expr {$rx0 - $over}] [expr {$jx - $hv - $over}]] $a \
+                                    [max [expr {$rx1 + $over}] [expr {$jx + $hv + $over}]] $b]
+            }
+        }
+        lappend shapes [box_shape m1 [expr {$jx - $hv}] [expr {[min {*}$ys] - $ext}] \
+                            [expr {$jx + $hv}] [expr {[max {*}$ys] + $ext}]]
+    }
+    return [dict create shapes $shapes columns $columns]
+}
+
+# ---------------------------------------------------------------- assembly
+
+# Ports on each net's lowest track, at its left end
+proc drova::mirror_port_boxes {m rows shapes} {
+    dict with m {}
+    set ports [dict create]
+    foreach placed [dict get $rows tracks] {
+        dict for {net list} $placed {
+            if {[dict exists $ports $net]} { continue }
+            lassign [lindex [lsort -integer -index 0 $list] 0] a b
+            set px {}
+            foreach s $shapes {
+                lassign $s layer x0 y0 x1 y1
+                if {$layer eq "m2" && $y0 == $a && $y1 == $b} {
+                    set px [expr {$px eq {} ? $x0 : [min $px $x0]}]
+                }
+            }
+            dict set ports $net [list m2 $px $a [expr {$px + $via}] $b]
+        }
+    }
+    return $ports
+}
+
+# Geometry of a checked mirror, in nm, before the shift to the origin
+proc drova::mirror_shapes {p} {
+    set m [mos_metrics [dict get $p device] [dict get $p w] [dict get $p l]]
+    set rows    [mirror_rows $p]
+    set jumpers [mirror_jumpers $p $m $rows]
+    set shapes  [concat [dict get $rows shapes] [dict get $jumpers shapes]]
+    set ports   [mirror_port_boxes $m $rows $shapes]
+    set ring    [ring_around $shapes [dict get $m pmos] [dict get $p ring] \
+                     [dict get $p ring_width] [expr {[dict get $p labels] ? "B" : ""}]]
+    lappend shapes {*}[dict get $ring shapes]
+
+    if {[dict get $p ring]} {
+        dict set ports B [dict get $ring port]
+    }
+    if {[dict get $p labels]} {
+        dict for {net bx} $ports {
+            if {$net eq "B"} { continue }
+            lappend shapes [label_shape $net {*}$bx]
+        }
+    }
+    return [dict create shapes $shapes ports $ports outer [dict get $ring outer] \
+                fingers [dict get $rows fingers]]
+}
+
+proc drova::mirror_draw {p} {
+    set g [mirror_shapes $p]
+    lassign [dict get $g outer] ox0 oy0
+    paint_shapes [shift_shapes [dict get $g shapes] [expr {-$ox0}] [expr {-$oy0}]]
+    return [shift_ports [dict get $g ports] [expr {-$ox0}] [expr {-$oy0}]]
+}
+
+proc drova::mirror {{params {}}} {
+    return [mirror_draw [mirror_check $params]]
+}
