@@ -1430,6 +1430,7 @@ rect 0 1270 58 1308
 rect 0 1236 12 1270
 rect 46 1236 58 1270
 rect 0 1198 58 1236
+rect 627 1243 679 1287
 rect 0 1164 12 1198
 rect 46 1164 58 1198
 rect 0 1126 58 1164
@@ -1438,7 +1439,6 @@ rect 46 1092 58 1126
 rect 0 1054 58 1092
 rect 0 1020 12 1054
 rect 46 1020 58 1054
-rect 627 1243 679 1287
 rect 0 982 58 1020
 rect 0 948 12 982
 rect 46 948 58 982
@@ -1461,67 +1461,66 @@ rect 0 550 58 588
 rect 0 516 12 550
 rect 46 516 58 550
 rect 0 478 58 516
-rect 111 1041 163 1047
-rect 111 557 163 989
-rect 627 1041 636 1243
-rect 670 1041 679 1243
+rect 111 1201 163 1207
+rect 111 557 163 1149
+rect 627 1201 636 1243
+rect 670 1201 679 1243
 rect 111 499 163 505
-rect 191 881 243 887
+rect 191 1041 243 1047
 rect 0 444 12 478
 rect 46 444 58 478
 rect 0 406 58 444
 rect 0 372 12 406
 rect 46 372 58 406
 rect 0 334 58 372
-rect 0 300 12 334
-rect 46 300 58 334
-rect 0 262 58 300
-rect 0 228 12 262
-rect 46 228 58 262
-rect 191 317 243 829
-rect 627 867 636 989
-rect 670 867 679 989
+rect 191 397 243 989
+rect 627 867 636 1149
+rect 670 867 679 1149
 rect 627 823 679 867
 rect 783 1243 835 1287
-rect 783 1041 792 1243
-rect 826 1041 835 1243
-rect 783 867 792 989
-rect 826 867 835 989
+rect 783 1201 792 1243
+rect 826 1201 835 1243
+rect 783 867 792 1149
+rect 826 867 835 1149
 rect 783 823 835 867
 rect 939 1281 991 1287
 rect 939 867 948 1229
 rect 982 867 991 1229
 rect 939 823 991 867
 rect 1095 1243 1147 1287
-rect 1095 1041 1104 1243
-rect 1138 1041 1147 1243
-rect 1095 867 1104 989
-rect 1138 867 1147 989
+rect 1095 1201 1104 1243
+rect 1138 1201 1147 1243
+rect 1095 867 1104 1149
+rect 1138 867 1147 1149
 rect 1095 823 1147 867
 rect 1251 1281 1303 1287
 rect 1251 867 1260 1229
 rect 1294 867 1303 1229
 rect 1251 823 1303 867
 rect 1407 1243 1459 1287
-rect 1407 1041 1416 1243
-rect 1450 1041 1459 1243
-rect 1407 867 1416 989
-rect 1450 867 1459 989
+rect 1407 1201 1416 1243
+rect 1450 1201 1459 1243
+rect 1407 867 1416 1149
+rect 1450 867 1459 1149
 rect 1407 823 1459 867
 rect 1563 1243 1615 1287
-rect 1563 1041 1572 1243
-rect 1606 1041 1615 1243
-rect 1563 867 1572 989
-rect 1606 867 1615 989
+rect 1563 1201 1572 1243
+rect 1606 1201 1615 1243
+rect 1563 867 1572 1149
+rect 1606 867 1615 1149
 rect 1563 823 1615 867
 rect 1675 1243 1727 1287
-rect 1675 881 1684 1243
-rect 1718 881 1727 1243
-rect 1675 823 1727 829
+rect 1675 1041 1684 1243
+rect 1718 1041 1727 1243
+rect 1675 867 1684 989
+rect 1718 867 1727 989
+rect 1675 823 1727 867
 rect 1831 1243 1883 1287
-rect 1831 881 1840 1243
-rect 1874 881 1883 1243
-rect 1831 823 1883 829
+rect 1831 1041 1840 1243
+rect 1874 1041 1883 1243
+rect 1831 867 1840 989
+rect 1874 867 1883 989
+rect 1831 823 1883 867
 rect 1987 1243 2039 1287
 rect 1987 1121 1996 1243
 rect 2030 1121 2039 1243
@@ -1529,9 +1528,11 @@ rect 1987 867 1996 1069
 rect 2030 867 2039 1069
 rect 1987 823 2039 867
 rect 2143 1243 2195 1287
-rect 2143 881 2152 1243
-rect 2186 881 2195 1243
-rect 2143 823 2195 829
+rect 2143 1041 2152 1243
+rect 2186 1041 2195 1243
+rect 2143 867 2152 989
+rect 2186 867 2195 989
+rect 2143 823 2195 867
 rect 2299 1243 2351 1287
 rect 2299 1121 2308 1243
 rect 2342 1121 2351 1243
@@ -1539,13 +1540,17 @@ rect 2299 867 2308 1069
 rect 2342 867 2351 1069
 rect 2299 823 2351 867
 rect 2455 1243 2507 1287
-rect 2455 881 2464 1243
-rect 2498 881 2507 1243
-rect 2455 823 2507 829
+rect 2455 1041 2464 1243
+rect 2498 1041 2507 1243
+rect 2455 867 2464 989
+rect 2498 867 2507 989
+rect 2455 823 2507 867
 rect 2611 1243 2663 1287
-rect 2611 881 2620 1243
-rect 2654 881 2663 1243
-rect 2611 823 2663 829
+rect 2611 1041 2620 1243
+rect 2654 1041 2663 1243
+rect 2611 867 2620 989
+rect 2654 867 2663 989
+rect 2611 823 2663 867
 rect 2723 1243 2775 1287
 rect 2723 961 2732 1243
 rect 2766 961 2775 1243
@@ -1559,11 +1564,9 @@ rect 2879 867 2888 909
 rect 2922 867 2931 909
 rect 2879 823 2931 867
 rect 3035 1243 3087 1287
-rect 3035 1201 3044 1243
-rect 3078 1201 3087 1243
-rect 3035 867 3044 1149
-rect 3078 867 3087 1149
-rect 3035 823 3087 867
+rect 3035 881 3044 1243
+rect 3078 881 3087 1243
+rect 3035 823 3087 829
 rect 3191 1243 3243 1287
 rect 3191 961 3200 1243
 rect 3234 961 3243 1243
@@ -1571,11 +1574,9 @@ rect 3191 867 3200 909
 rect 3234 867 3243 909
 rect 3191 823 3243 867
 rect 3347 1243 3399 1287
-rect 3347 1201 3356 1243
-rect 3390 1201 3399 1243
-rect 3347 867 3356 1149
-rect 3390 867 3399 1149
-rect 3347 823 3399 867
+rect 3347 881 3356 1243
+rect 3390 881 3399 1243
+rect 3347 823 3399 829
 rect 3503 1243 3555 1287
 rect 3503 961 3512 1243
 rect 3546 961 3555 1243
@@ -1613,8 +1614,13 @@ rect 4246 1020 4258 1054
 rect 4200 982 4258 1020
 rect 4015 731 4067 737
 rect 4095 961 4147 967
-rect 191 259 243 265
+rect 191 339 243 345
 rect 271 697 323 703
+rect 0 300 12 334
+rect 46 300 58 334
+rect 0 262 58 300
+rect 0 228 12 262
+rect 46 228 58 262
 rect 0 190 58 228
 rect 0 156 12 190
 rect 46 156 58 190
@@ -1627,16 +1633,16 @@ rect 1887 639 1939 645
 rect 2911 697 2963 703
 rect 2911 639 2963 645
 rect 351 599 403 611
-rect 351 397 360 599
-rect 394 397 403 599
-rect 351 223 360 345
-rect 394 223 403 345
+rect 351 477 360 599
+rect 394 477 403 599
+rect 351 223 360 425
+rect 394 223 403 425
 rect 351 211 403 223
 rect 607 599 659 611
-rect 607 397 616 599
-rect 650 397 659 599
-rect 607 223 616 345
-rect 650 223 659 345
+rect 607 477 616 599
+rect 650 477 659 599
+rect 607 223 616 425
+rect 650 223 659 425
 rect 607 211 659 223
 rect 863 599 915 611
 rect 863 557 872 599
@@ -1645,58 +1651,58 @@ rect 863 223 872 505
 rect 906 223 915 505
 rect 863 211 915 223
 rect 1119 599 1171 611
-rect 1119 397 1128 599
-rect 1162 397 1171 599
-rect 1119 223 1128 345
-rect 1162 223 1171 345
+rect 1119 477 1128 599
+rect 1162 477 1171 599
+rect 1119 223 1128 425
+rect 1162 223 1171 425
 rect 1119 211 1171 223
 rect 1375 599 1427 611
-rect 1375 477 1384 599
-rect 1418 477 1427 599
-rect 1375 223 1384 425
-rect 1418 223 1427 425
+rect 1375 317 1384 599
+rect 1418 317 1427 599
+rect 1375 223 1384 265
+rect 1418 223 1427 265
 rect 1375 211 1427 223
 rect 1631 599 1683 611
-rect 1631 397 1640 599
-rect 1674 397 1683 599
-rect 1631 223 1640 345
-rect 1674 223 1683 345
+rect 1631 477 1640 599
+rect 1674 477 1683 599
+rect 1631 223 1640 425
+rect 1674 223 1683 425
 rect 1631 211 1683 223
 rect 1887 599 1939 611
-rect 1887 317 1896 599
-rect 1930 317 1939 599
-rect 1887 223 1896 265
-rect 1930 223 1939 265
+rect 1887 397 1896 599
+rect 1930 397 1939 599
+rect 1887 223 1896 345
+rect 1930 223 1939 345
 rect 1887 211 1939 223
 rect 2143 599 2195 611
-rect 2143 397 2152 599
-rect 2186 397 2195 599
-rect 2143 223 2152 345
-rect 2186 223 2195 345
+rect 2143 477 2152 599
+rect 2186 477 2195 599
+rect 2143 223 2152 425
+rect 2186 223 2195 425
 rect 2143 211 2195 223
 rect 2399 599 2451 611
-rect 2399 317 2408 599
-rect 2442 317 2451 599
-rect 2399 223 2408 265
-rect 2442 223 2451 265
+rect 2399 397 2408 599
+rect 2442 397 2451 599
+rect 2399 223 2408 345
+rect 2442 223 2451 345
 rect 2399 211 2451 223
 rect 2655 599 2707 611
-rect 2655 397 2664 599
-rect 2698 397 2707 599
-rect 2655 223 2664 345
-rect 2698 223 2707 345
+rect 2655 477 2664 599
+rect 2698 477 2707 599
+rect 2655 223 2664 425
+rect 2698 223 2707 425
 rect 2655 211 2707 223
 rect 2911 599 2963 611
-rect 2911 477 2920 599
-rect 2954 477 2963 599
-rect 2911 223 2920 425
-rect 2954 223 2963 425
+rect 2911 317 2920 599
+rect 2954 317 2963 599
+rect 2911 223 2920 265
+rect 2954 223 2963 265
 rect 2911 211 2963 223
 rect 3167 599 3219 611
-rect 3167 397 3176 599
-rect 3210 397 3219 599
-rect 3167 223 3176 345
-rect 3210 223 3219 345
+rect 3167 477 3176 599
+rect 3210 477 3219 599
+rect 3167 223 3176 425
+rect 3210 223 3219 425
 rect 3167 211 3219 223
 rect 3423 599 3475 611
 rect 3423 557 3432 599
@@ -1705,16 +1711,18 @@ rect 3423 223 3432 505
 rect 3466 223 3475 505
 rect 3423 211 3475 223
 rect 3679 599 3731 611
-rect 3679 397 3688 599
-rect 3722 397 3731 599
-rect 3679 223 3688 345
-rect 3722 223 3731 345
+rect 3679 477 3688 599
+rect 3722 477 3731 599
+rect 3679 223 3688 425
+rect 3722 223 3731 425
 rect 3679 211 3731 223
 rect 3935 599 3987 611
-rect 3935 397 3944 599
-rect 3978 397 3987 599
-rect 4095 477 4147 909
-rect 4095 419 4147 425
+rect 3935 477 3944 599
+rect 3978 477 3987 599
+rect 3935 223 3944 425
+rect 3978 223 3987 425
+rect 4095 317 4147 909
+rect 4095 259 4147 265
 rect 4200 948 4212 982
 rect 4246 948 4258 982
 rect 4200 910 4258 948
@@ -1738,9 +1746,6 @@ rect 4246 516 4258 550
 rect 4200 478 4258 516
 rect 4200 444 4212 478
 rect 4246 444 4258 478
-rect 3935 223 3944 345
-rect 3978 223 3987 345
-rect 3935 211 3987 223
 rect 4200 406 4258 444
 rect 4200 372 4212 406
 rect 4246 372 4258 406
@@ -1748,6 +1753,7 @@ rect 4200 334 4258 372
 rect 4200 300 4212 334
 rect 4246 300 4258 334
 rect 4200 262 4258 300
+rect 3935 211 3987 223
 rect 4200 228 4212 262
 rect 4246 228 4258 262
 rect 4200 190 4258 228
@@ -1846,73 +1852,70 @@ rect 3044 1330 3078 1364
 rect 3078 1330 3087 1364
 rect 3035 1321 3087 1330
 rect 4015 1321 4067 1373
-rect 111 989 163 1041
-rect 627 989 636 1041
-rect 636 989 670 1041
-rect 670 989 679 1041
+rect 111 1149 163 1201
+rect 627 1149 636 1201
+rect 636 1149 670 1201
+rect 670 1149 679 1201
 rect 111 505 163 557
-rect 191 829 243 881
-rect 783 989 792 1041
-rect 792 989 826 1041
-rect 826 989 835 1041
+rect 191 989 243 1041
+rect 783 1149 792 1201
+rect 792 1149 826 1201
+rect 826 1149 835 1201
 rect 939 1243 991 1281
 rect 939 1229 948 1243
 rect 948 1229 982 1243
 rect 982 1229 991 1243
-rect 1095 989 1104 1041
-rect 1104 989 1138 1041
-rect 1138 989 1147 1041
+rect 1095 1149 1104 1201
+rect 1104 1149 1138 1201
+rect 1138 1149 1147 1201
 rect 1251 1243 1303 1281
 rect 1251 1229 1260 1243
 rect 1260 1229 1294 1243
 rect 1294 1229 1303 1243
-rect 1407 989 1416 1041
-rect 1416 989 1450 1041
-rect 1450 989 1459 1041
-rect 1563 989 1572 1041
-rect 1572 989 1606 1041
-rect 1606 989 1615 1041
-rect 1675 867 1684 881
-rect 1684 867 1718 881
-rect 1718 867 1727 881
-rect 1675 829 1727 867
-rect 1831 867 1840 881
-rect 1840 867 1874 881
-rect 1874 867 1883 881
-rect 1831 829 1883 867
+rect 1407 1149 1416 1201
+rect 1416 1149 1450 1201
+rect 1450 1149 1459 1201
+rect 1563 1149 1572 1201
+rect 1572 1149 1606 1201
+rect 1606 1149 1615 1201
+rect 1675 989 1684 1041
+rect 1684 989 1718 1041
+rect 1718 989 1727 1041
+rect 1831 989 1840 1041
+rect 1840 989 1874 1041
+rect 1874 989 1883 1041
 rect 1987 1069 1996 1121
 rect 1996 1069 2030 1121
 rect 2030 1069 2039 1121
-rect 2143 867 2152 881
-rect 2152 867 2186 881
-rect 2186 867 2195 881
-rect 2143 829 2195 867
+rect 2143 989 2152 1041
+rect 2152 989 2186 1041
+rect 2186 989 2195 1041
 rect 2299 1069 2308 1121
 rect 2308 1069 2342 1121
 rect 2342 1069 2351 1121
-rect 2455 867 2464 881
-rect 2464 867 2498 881
-rect 2498 867 2507 881
-rect 2455 829 2507 867
-rect 2611 867 2620 881
-rect 2620 867 2654 881
-rect 2654 867 2663 881
-rect 2611 829 2663 867
+rect 2455 989 2464 1041
+rect 2464 989 2498 1041
+rect 2498 989 2507 1041
+rect 2611 989 2620 1041
+rect 2620 989 2654 1041
+rect 2654 989 2663 1041
 rect 2723 909 2732 961
 rect 2732 909 2766 961
 rect 2766 909 2775 961
 rect 2879 909 2888 961
 rect 2888 909 2922 961
 rect 2922 909 2931 961
-rect 3035 1149 3044 1201
-rect 3044 1149 3078 1201
-rect 3078 1149 3087 1201
+rect 3035 867 3044 881
+rect 3044 867 3078 881
+rect 3078 867 3087 881
+rect 3035 829 3087 867
 rect 3191 909 3200 961
 rect 3200 909 3234 961
 rect 3234 909 3243 961
-rect 3347 1149 3356 1201
-rect 3356 1149 3390 1201
-rect 3390 1149 3399 1201
+rect 3347 867 3356 881
+rect 3356 867 3390 881
+rect 3390 867 3399 881
+rect 3347 829 3399 867
 rect 3503 909 3512 961
 rect 3512 909 3546 961
 rect 3546 909 3555 961
@@ -1936,7 +1939,7 @@ rect 3390 746 3399 780
 rect 3347 737 3399 746
 rect 4015 737 4067 789
 rect 4095 909 4147 961
-rect 191 265 243 317
+rect 191 345 243 397
 rect 271 645 323 697
 rect 863 688 915 697
 rect 863 654 872 688
@@ -1953,52 +1956,52 @@ rect 2911 654 2920 688
 rect 2920 654 2954 688
 rect 2954 654 2963 688
 rect 2911 645 2963 654
-rect 351 345 360 397
-rect 360 345 394 397
-rect 394 345 403 397
-rect 607 345 616 397
-rect 616 345 650 397
-rect 650 345 659 397
+rect 351 425 360 477
+rect 360 425 394 477
+rect 394 425 403 477
+rect 607 425 616 477
+rect 616 425 650 477
+rect 650 425 659 477
 rect 863 505 872 557
 rect 872 505 906 557
 rect 906 505 915 557
-rect 1119 345 1128 397
-rect 1128 345 1162 397
-rect 1162 345 1171 397
-rect 1375 425 1384 477
-rect 1384 425 1418 477
-rect 1418 425 1427 477
-rect 1631 345 1640 397
-rect 1640 345 1674 397
-rect 1674 345 1683 397
-rect 1887 265 1896 317
-rect 1896 265 1930 317
-rect 1930 265 1939 317
-rect 2143 345 2152 397
-rect 2152 345 2186 397
-rect 2186 345 2195 397
-rect 2399 265 2408 317
-rect 2408 265 2442 317
-rect 2442 265 2451 317
-rect 2655 345 2664 397
-rect 2664 345 2698 397
-rect 2698 345 2707 397
-rect 2911 425 2920 477
-rect 2920 425 2954 477
-rect 2954 425 2963 477
-rect 3167 345 3176 397
-rect 3176 345 3210 397
-rect 3210 345 3219 397
+rect 1119 425 1128 477
+rect 1128 425 1162 477
+rect 1162 425 1171 477
+rect 1375 265 1384 317
+rect 1384 265 1418 317
+rect 1418 265 1427 317
+rect 1631 425 1640 477
+rect 1640 425 1674 477
+rect 1674 425 1683 477
+rect 1887 345 1896 397
+rect 1896 345 1930 397
+rect 1930 345 1939 397
+rect 2143 425 2152 477
+rect 2152 425 2186 477
+rect 2186 425 2195 477
+rect 2399 345 2408 397
+rect 2408 345 2442 397
+rect 2442 345 2451 397
+rect 2655 425 2664 477
+rect 2664 425 2698 477
+rect 2698 425 2707 477
+rect 2911 265 2920 317
+rect 2920 265 2954 317
+rect 2954 265 2963 317
+rect 3167 425 3176 477
+rect 3176 425 3210 477
+rect 3210 425 3219 477
 rect 3423 505 3432 557
 rect 3432 505 3466 557
 rect 3466 505 3475 557
-rect 3679 345 3688 397
-rect 3688 345 3722 397
-rect 3722 345 3731 397
-rect 4095 425 4147 477
-rect 3935 345 3944 397
-rect 3944 345 3978 397
-rect 3978 345 3987 397
+rect 3679 425 3688 477
+rect 3688 425 3722 477
+rect 3722 425 3731 477
+rect 3935 425 3944 477
+rect 3944 425 3978 477
+rect 3978 425 3987 477
+rect 4095 265 4147 317
 rect 271 125 323 177
 rect 1375 168 1427 177
 rect 1375 134 1384 168
@@ -2024,19 +2027,23 @@ rect 4067 1321 4073 1373
 rect 618 1229 939 1281
 rect 991 1229 1251 1281
 rect 1303 1229 3720 1281
-rect 618 1149 3035 1201
-rect 3087 1149 3347 1201
-rect 3399 1149 3720 1201
+rect 105 1149 111 1201
+rect 163 1149 627 1201
+rect 679 1149 783 1201
+rect 835 1149 1095 1201
+rect 1147 1149 1407 1201
+rect 1459 1149 1563 1201
+rect 1615 1149 3720 1201
 rect 618 1069 1987 1121
 rect 2039 1069 2299 1121
 rect 2351 1069 3720 1121
-rect 105 989 111 1041
-rect 163 989 627 1041
-rect 679 989 783 1041
-rect 835 989 1095 1041
-rect 1147 989 1407 1041
-rect 1459 989 1563 1041
-rect 1615 989 3720 1041
+rect 185 989 191 1041
+rect 243 989 1675 1041
+rect 1727 989 1831 1041
+rect 1883 989 2143 1041
+rect 2195 989 2455 1041
+rect 2507 989 2611 1041
+rect 2663 989 3720 1041
 rect 618 909 2723 961
 rect 2775 909 2879 961
 rect 2931 909 3191 961
@@ -2044,13 +2051,9 @@ rect 3243 909 3503 961
 rect 3555 909 3659 961
 rect 3711 909 4095 961
 rect 4147 909 4153 961
-rect 185 829 191 881
-rect 243 829 1675 881
-rect 1727 829 1831 881
-rect 1883 829 2143 881
-rect 2195 829 2455 881
-rect 2507 829 2611 881
-rect 2663 829 3720 881
+rect 618 829 3035 881
+rect 3087 829 3347 881
+rect 3399 829 3720 881
 rect 618 737 1251 789
 rect 1303 737 2299 789
 rect 2351 737 3347 789
@@ -2065,24 +2068,24 @@ rect 105 505 111 557
 rect 163 505 863 557
 rect 915 505 3423 557
 rect 3475 505 3996 557
-rect 342 425 1375 477
-rect 1427 425 2911 477
-rect 2963 425 4095 477
-rect 4147 425 4153 477
-rect 342 345 351 397
-rect 403 345 607 397
-rect 659 345 1119 397
-rect 1171 345 1631 397
-rect 1683 345 2143 397
-rect 2195 345 2655 397
-rect 2707 345 3167 397
-rect 3219 345 3679 397
-rect 3731 345 3935 397
-rect 3987 345 3996 397
-rect 185 265 191 317
-rect 243 265 1887 317
-rect 1939 265 2399 317
-rect 2451 265 3996 317
+rect 342 425 351 477
+rect 403 425 607 477
+rect 659 425 1119 477
+rect 1171 425 1631 477
+rect 1683 425 2143 477
+rect 2195 425 2655 477
+rect 2707 425 3167 477
+rect 3219 425 3679 477
+rect 3731 425 3935 477
+rect 3987 425 3996 477
+rect 185 345 191 397
+rect 243 345 1887 397
+rect 1939 345 2399 397
+rect 2451 345 3996 397
+rect 342 265 1375 317
+rect 1427 265 2911 317
+rect 2963 265 4095 317
+rect 4147 265 4153 317
 rect 265 125 271 177
 rect 323 125 1375 177
 rect 1427 125 2399 177
@@ -2091,19 +2094,19 @@ rect 3475 125 3996 177
 << labels >>
 flabel metal1 0 0 4258 58 0 FreeSans 160 0 0 0 B
 port 1 nsew
-flabel metal2 185 265 237 317 0 FreeSans 160 0 0 0 N0
+flabel metal2 342 265 394 317 0 FreeSans 160 0 0 0 N1
 port 2 nsew
-flabel metal2 342 345 394 397 0 FreeSans 160 0 0 0 S
+flabel metal2 185 345 237 397 0 FreeSans 160 0 0 0 N0
 port 3 nsew
-flabel metal2 342 425 394 477 0 FreeSans 160 0 0 0 N1
+flabel metal2 342 425 394 477 0 FreeSans 160 0 0 0 S
 port 4 nsew
 flabel metal2 105 505 157 557 0 FreeSans 160 0 0 0 N2
 port 5 nsew
 flabel metal2 265 125 317 177 0 FreeSans 160 0 0 0 G
 port 6 nsew
-flabel metal2 618 1069 670 1121 0 FreeSans 160 0 0 0 D0
+flabel metal2 618 829 670 881 0 FreeSans 160 0 0 0 D1
 port 7 nsew
-flabel metal2 618 1149 670 1201 0 FreeSans 160 0 0 0 D1
+flabel metal2 618 1069 670 1121 0 FreeSans 160 0 0 0 D0
 port 8 nsew
 flabel metal2 618 1229 670 1281 0 FreeSans 160 0 0 0 D2
 port 9 nsew

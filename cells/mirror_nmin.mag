@@ -490,68 +490,61 @@ rect 1222 516 1234 550
 rect 1176 478 1234 516
 rect 1176 444 1188 478
 rect 1222 444 1234 478
-rect 186 347 238 429
-rect 186 343 195 347
-rect 229 343 238 347
-rect 186 287 195 291
-rect 229 287 238 291
+rect 186 423 238 429
+rect 186 347 238 371
+rect 186 287 195 347
+rect 229 287 238 347
 rect 186 205 238 287
-rect 272 347 324 429
-rect 272 343 281 347
-rect 315 343 324 347
-rect 272 287 281 291
-rect 315 287 324 291
+rect 272 423 324 429
+rect 272 347 324 371
+rect 272 287 281 347
+rect 315 287 324 347
 rect 272 205 324 287
-rect 358 347 410 429
-rect 358 343 367 347
-rect 401 343 410 347
-rect 358 287 367 291
-rect 401 287 410 291
+rect 358 423 410 429
+rect 358 347 410 371
+rect 358 287 367 347
+rect 401 287 410 347
 rect 358 205 410 287
-rect 444 423 496 429
-rect 444 347 496 371
+rect 444 347 496 429
 rect 444 287 453 347
 rect 487 287 496 347
-rect 444 205 496 287
-rect 530 347 582 429
-rect 530 343 539 347
-rect 573 343 582 347
-rect 530 287 539 291
-rect 573 287 582 291
+rect 444 263 496 287
+rect 444 205 496 211
+rect 530 423 582 429
+rect 530 347 582 371
+rect 530 287 539 347
+rect 573 287 582 347
 rect 530 205 582 287
 rect 616 347 668 429
-rect 616 287 625 347
-rect 659 287 668 347
-rect 616 263 668 287
-rect 616 205 668 211
-rect 702 347 754 429
-rect 702 343 711 347
-rect 745 343 754 347
-rect 702 287 711 291
-rect 745 287 754 291
+rect 616 343 625 347
+rect 659 343 668 347
+rect 616 287 625 291
+rect 659 287 668 291
+rect 616 205 668 287
+rect 702 423 754 429
+rect 702 347 754 371
+rect 702 287 711 347
+rect 745 287 754 347
 rect 702 205 754 287
-rect 788 423 840 429
-rect 788 347 840 371
+rect 788 347 840 429
 rect 788 287 797 347
 rect 831 287 840 347
-rect 788 205 840 287
-rect 874 347 926 429
-rect 874 343 883 347
-rect 917 343 926 347
-rect 874 287 883 291
-rect 917 287 926 291
+rect 788 263 840 287
+rect 788 205 840 211
+rect 874 423 926 429
+rect 874 347 926 371
+rect 874 287 883 347
+rect 917 287 926 347
 rect 874 205 926 287
-rect 960 347 1012 429
-rect 960 343 969 347
-rect 1003 343 1012 347
-rect 960 287 969 291
-rect 1003 287 1012 291
+rect 960 423 1012 429
+rect 960 347 1012 371
+rect 960 287 969 347
+rect 1003 287 1012 347
 rect 960 205 1012 287
-rect 1046 347 1098 429
-rect 1046 343 1055 347
-rect 1089 343 1098 347
-rect 1046 287 1055 291
-rect 1089 287 1098 291
+rect 1046 423 1098 429
+rect 1046 347 1098 371
+rect 1046 287 1055 347
+rect 1089 287 1098 347
 rect 1046 205 1098 287
 rect 1176 406 1234 444
 rect 1176 372 1188 406
@@ -605,33 +598,19 @@ rect 788 472 797 506
 rect 797 472 831 506
 rect 831 472 840 506
 rect 788 463 840 472
-rect 186 291 195 343
-rect 195 291 229 343
-rect 229 291 238 343
-rect 272 291 281 343
-rect 281 291 315 343
-rect 315 291 324 343
-rect 358 291 367 343
-rect 367 291 401 343
-rect 401 291 410 343
-rect 444 371 496 423
-rect 530 291 539 343
-rect 539 291 573 343
-rect 573 291 582 343
-rect 616 211 668 263
-rect 702 291 711 343
-rect 711 291 745 343
-rect 745 291 754 343
-rect 788 371 840 423
-rect 874 291 883 343
-rect 883 291 917 343
-rect 917 291 926 343
-rect 960 291 969 343
-rect 969 291 1003 343
-rect 1003 291 1012 343
-rect 1046 291 1055 343
-rect 1055 291 1089 343
-rect 1089 291 1098 343
+rect 186 371 238 423
+rect 272 371 324 423
+rect 358 371 410 423
+rect 444 211 496 263
+rect 530 371 582 423
+rect 616 291 625 343
+rect 625 291 659 343
+rect 659 291 668 343
+rect 702 371 754 423
+rect 788 211 840 263
+rect 874 371 926 423
+rect 960 371 1012 423
+rect 1046 371 1098 423
 rect 106 119 158 171
 rect 616 162 668 171
 rect 616 128 625 162
@@ -643,31 +622,31 @@ rect 100 463 106 515
 rect 158 463 444 515
 rect 496 463 788 515
 rect 840 463 1107 515
-rect 177 371 444 423
-rect 496 371 788 423
-rect 840 371 1107 423
-rect 177 291 186 343
-rect 238 291 272 343
-rect 324 291 358 343
-rect 410 291 530 343
-rect 582 291 702 343
-rect 754 291 874 343
-rect 926 291 960 343
-rect 1012 291 1046 343
-rect 1098 291 1107 343
-rect 177 211 616 263
-rect 668 211 1107 263
+rect 177 371 186 423
+rect 238 371 272 423
+rect 324 371 358 423
+rect 410 371 530 423
+rect 582 371 702 423
+rect 754 371 874 423
+rect 926 371 960 423
+rect 1012 371 1046 423
+rect 1098 371 1107 423
+rect 177 291 616 343
+rect 668 291 1107 343
+rect 177 211 444 263
+rect 496 211 788 263
+rect 840 211 1107 263
 rect 100 119 106 171
 rect 158 119 616 171
 rect 668 119 1107 171
 << labels >>
 flabel metal1 0 0 1234 58 0 FreeSans 160 0 0 0 B
 port 1 nsew
-flabel metal2 177 211 229 263 0 FreeSans 160 0 0 0 D0
+flabel metal2 177 211 229 263 0 FreeSans 160 0 0 0 D1
 port 2 nsew
-flabel metal2 177 291 229 343 0 FreeSans 160 0 0 0 S
+flabel metal2 177 291 229 343 0 FreeSans 160 0 0 0 D0
 port 3 nsew
-flabel metal2 177 371 229 423 0 FreeSans 160 0 0 0 D1
+flabel metal2 177 371 229 423 0 FreeSans 160 0 0 0 S
 port 4 nsew
 flabel metal2 100 119 152 171 0 FreeSans 160 0 0 0 G
 port 5 nsew

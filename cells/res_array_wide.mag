@@ -523,22 +523,22 @@ rect 6072 12 6106 46
 rect 6144 12 6178 46
 rect 6216 12 6250 46
 << xpolycontact >>
-rect 188 969 1334 1401
-rect 188 169 1334 601
-rect 1376 969 2522 1401
-rect 1376 169 2522 601
+rect 160 969 1306 1401
+rect 160 169 1306 601
+rect 1362 969 2508 1401
+rect 1362 169 2508 601
 rect 2564 969 3710 1401
 rect 2564 169 3710 601
-rect 3752 969 4898 1401
-rect 3752 169 4898 601
-rect 4940 969 6086 1401
-rect 4940 169 6086 601
+rect 3766 969 4912 1401
+rect 3766 169 4912 601
+rect 4968 969 6114 1401
+rect 4968 169 6114 601
 << xpolyres >>
-rect 188 601 1334 969
-rect 1376 601 2522 969
+rect 160 601 1306 969
+rect 1362 601 2508 969
 rect 2564 601 3710 969
-rect 3752 601 4898 969
-rect 4940 601 6086 969
+rect 3766 601 4912 969
+rect 4968 601 6114 969
 << locali >>
 rect 0 1558 6274 1570
 rect 0 1524 24 1558
@@ -939,11 +939,11 @@ rect 12 1164 46 1198
 rect 12 1092 46 1126
 rect 12 1020 46 1054
 rect 12 948 46 982
-rect 204 1279 1318 1385
-rect 1392 1279 2506 1385
+rect 176 1279 1290 1385
+rect 1378 1279 2492 1385
 rect 2580 1279 3694 1385
-rect 3768 1279 4882 1385
-rect 4956 1279 6070 1385
+rect 3782 1279 4896 1385
+rect 4984 1279 6098 1385
 rect 6228 1380 6262 1414
 rect 6228 1308 6262 1342
 rect 6228 1236 6262 1270
@@ -966,11 +966,11 @@ rect 12 372 46 406
 rect 12 300 46 334
 rect 12 228 46 262
 rect 12 156 46 190
-rect 204 185 1318 291
-rect 1392 185 2506 291
+rect 176 185 1290 291
+rect 1378 185 2492 291
 rect 2580 185 3694 291
-rect 3768 185 4882 291
-rect 4956 185 6070 291
+rect 3782 185 4896 291
+rect 4984 185 6098 291
 rect 6228 588 6262 622
 rect 6228 516 6262 550
 rect 6228 444 6262 478
@@ -1169,34 +1169,34 @@ rect 6216 1452 6228 1486
 rect 6262 1452 6274 1486
 rect 6216 1414 6274 1452
 rect 6216 1401 6228 1414
-rect 46 1385 1334 1401
-rect 46 1380 204 1385
-rect 0 1342 204 1380
+rect 46 1385 1306 1401
+rect 46 1380 176 1385
+rect 0 1342 176 1380
 rect 0 1308 12 1342
-rect 46 1308 204 1342
-rect 0 1279 204 1308
-rect 1318 1279 1334 1385
-rect 0 1270 1334 1279
+rect 46 1308 176 1342
+rect 0 1279 176 1308
+rect 1290 1279 1306 1385
+rect 0 1270 1306 1279
 rect 0 1236 12 1270
-rect 46 1236 1334 1270
-rect 0 1198 1334 1236
+rect 46 1236 1306 1270
+rect 0 1198 1306 1236
 rect 0 1164 12 1198
-rect 46 1164 1334 1198
-rect 0 1126 1334 1164
+rect 46 1164 1306 1198
+rect 0 1126 1306 1164
 rect 0 1092 12 1126
-rect 46 1092 1334 1126
-rect 0 1054 1334 1092
+rect 46 1092 1306 1126
+rect 0 1054 1306 1092
 rect 0 1020 12 1054
-rect 46 1020 1334 1054
-rect 0 982 1334 1020
+rect 46 1020 1306 1054
+rect 0 982 1306 1020
 rect 0 948 12 982
-rect 46 969 1334 982
-rect 1376 1385 2522 1401
-rect 1376 1279 1392 1385
-rect 2506 1279 2522 1385
-rect 1376 1021 2522 1279
-rect 1376 969 1923 1021
-rect 1975 969 2522 1021
+rect 46 969 1306 982
+rect 1362 1385 2508 1401
+rect 1362 1279 1378 1385
+rect 2492 1279 2508 1385
+rect 1362 1021 2508 1279
+rect 1362 969 1909 1021
+rect 1961 969 2508 1021
 rect 2564 1385 3710 1401
 rect 2564 1279 2580 1385
 rect 3694 1279 3710 1385
@@ -1204,34 +1204,34 @@ rect 2564 1101 3710 1279
 rect 2564 1049 3111 1101
 rect 3163 1049 3710 1101
 rect 2564 969 3710 1049
-rect 3752 1385 4898 1401
-rect 3752 1279 3768 1385
-rect 4882 1279 4898 1385
-rect 3752 1021 4898 1279
-rect 3752 969 4299 1021
-rect 4351 969 4898 1021
-rect 4940 1385 6228 1401
-rect 4940 1279 4956 1385
-rect 6070 1380 6228 1385
+rect 3766 1385 4912 1401
+rect 3766 1279 3782 1385
+rect 4896 1279 4912 1385
+rect 3766 1021 4912 1279
+rect 3766 969 4313 1021
+rect 4365 969 4912 1021
+rect 4968 1385 6228 1401
+rect 4968 1279 4984 1385
+rect 6098 1380 6228 1385
 rect 6262 1380 6274 1414
-rect 6070 1342 6274 1380
-rect 6070 1308 6228 1342
+rect 6098 1342 6274 1380
+rect 6098 1308 6228 1342
 rect 6262 1308 6274 1342
-rect 6070 1279 6274 1308
-rect 4940 1270 6274 1279
-rect 4940 1236 6228 1270
+rect 6098 1279 6274 1308
+rect 4968 1270 6274 1279
+rect 4968 1236 6228 1270
 rect 6262 1236 6274 1270
-rect 4940 1198 6274 1236
-rect 4940 1164 6228 1198
+rect 4968 1198 6274 1236
+rect 4968 1164 6228 1198
 rect 6262 1164 6274 1198
-rect 4940 1126 6274 1164
-rect 4940 1092 6228 1126
+rect 4968 1126 6274 1164
+rect 4968 1092 6228 1126
 rect 6262 1092 6274 1126
-rect 4940 1054 6274 1092
-rect 4940 1020 6228 1054
+rect 4968 1054 6274 1092
+rect 4968 1020 6228 1054
 rect 6262 1020 6274 1054
-rect 4940 982 6274 1020
-rect 4940 969 6228 982
+rect 4968 982 6274 1020
+rect 4968 969 6228 982
 rect 46 948 58 969
 rect 0 910 58 948
 rect 0 876 12 910
@@ -1264,34 +1264,34 @@ rect 6216 660 6228 694
 rect 6262 660 6274 694
 rect 6216 622 6274 660
 rect 6216 601 6228 622
-rect 46 588 1334 601
-rect 0 550 1334 588
+rect 46 588 1306 601
+rect 0 550 1306 588
 rect 0 516 12 550
-rect 46 516 1334 550
-rect 0 478 1334 516
+rect 46 516 1306 550
+rect 0 478 1306 516
 rect 0 444 12 478
-rect 46 444 1334 478
-rect 0 406 1334 444
+rect 46 444 1306 478
+rect 0 406 1306 444
 rect 0 372 12 406
-rect 46 372 1334 406
-rect 0 334 1334 372
+rect 46 372 1306 406
+rect 0 334 1306 372
 rect 0 300 12 334
-rect 46 300 1334 334
-rect 0 291 1334 300
-rect 0 262 204 291
+rect 46 300 1306 334
+rect 0 291 1306 300
+rect 0 262 176 291
 rect 0 228 12 262
-rect 46 228 204 262
-rect 0 190 204 228
+rect 46 228 176 262
+rect 0 190 176 228
 rect 0 156 12 190
-rect 46 185 204 190
-rect 1318 185 1334 291
-rect 46 169 1334 185
-rect 1376 549 1923 601
-rect 1975 549 2522 601
-rect 1376 291 2522 549
-rect 1376 185 1392 291
-rect 2506 185 2522 291
-rect 1376 169 2522 185
+rect 46 185 176 190
+rect 1290 185 1306 291
+rect 46 169 1306 185
+rect 1362 549 1909 601
+rect 1961 549 2508 601
+rect 1362 291 2508 549
+rect 1362 185 1378 291
+rect 2492 185 2508 291
+rect 1362 169 2508 185
 rect 2564 521 3710 601
 rect 2564 469 3111 521
 rect 3163 469 3710 521
@@ -1299,34 +1299,34 @@ rect 2564 291 3710 469
 rect 2564 185 2580 291
 rect 3694 185 3710 291
 rect 2564 169 3710 185
-rect 3752 549 4299 601
-rect 4351 549 4898 601
-rect 3752 291 4898 549
-rect 3752 185 3768 291
-rect 4882 185 4898 291
-rect 3752 169 4898 185
-rect 4940 588 6228 601
+rect 3766 549 4313 601
+rect 4365 549 4912 601
+rect 3766 291 4912 549
+rect 3766 185 3782 291
+rect 4896 185 4912 291
+rect 3766 169 4912 185
+rect 4968 588 6228 601
 rect 6262 588 6274 622
-rect 4940 550 6274 588
-rect 4940 516 6228 550
+rect 4968 550 6274 588
+rect 4968 516 6228 550
 rect 6262 516 6274 550
-rect 4940 478 6274 516
-rect 4940 444 6228 478
+rect 4968 478 6274 516
+rect 4968 444 6228 478
 rect 6262 444 6274 478
-rect 4940 406 6274 444
-rect 4940 372 6228 406
+rect 4968 406 6274 444
+rect 4968 372 6228 406
 rect 6262 372 6274 406
-rect 4940 334 6274 372
-rect 4940 300 6228 334
+rect 4968 334 6274 372
+rect 4968 300 6228 334
 rect 6262 300 6274 334
-rect 4940 291 6274 300
-rect 4940 185 4956 291
-rect 6070 262 6274 291
-rect 6070 228 6228 262
+rect 4968 291 6274 300
+rect 4968 185 4984 291
+rect 6098 262 6274 291
+rect 6098 228 6228 262
 rect 6262 228 6274 262
-rect 6070 190 6274 228
-rect 6070 185 6228 190
-rect 4940 169 6228 185
+rect 6098 190 6274 228
+rect 6098 185 6228 190
+rect 4968 169 6228 185
 rect 46 156 58 169
 rect 0 118 58 156
 rect 0 84 12 118
@@ -1429,34 +1429,34 @@ rect 6178 12 6216 46
 rect 6250 12 6274 46
 rect 0 0 6274 12
 << via1 >>
-rect 1923 969 1975 1021
+rect 1909 969 1961 1021
 rect 3111 1049 3163 1101
-rect 4299 969 4351 1021
-rect 1923 549 1975 601
+rect 4313 969 4365 1021
+rect 1909 549 1961 601
 rect 3111 469 3163 521
-rect 4299 549 4351 601
+rect 4313 549 4365 601
 << metal2 >>
 rect 3105 1049 3111 1101
-rect 3163 1049 6086 1101
-rect 1917 969 1923 1021
-rect 1975 969 4299 1021
-rect 4351 969 4357 1021
-rect 188 549 1923 601
-rect 1975 549 1981 601
-rect 4293 549 4299 601
-rect 4351 549 6086 601
-rect 188 469 3111 521
+rect 3163 1049 6114 1101
+rect 1903 969 1909 1021
+rect 1961 969 4313 1021
+rect 4365 969 4371 1021
+rect 160 549 1909 601
+rect 1961 549 1967 601
+rect 4307 549 4313 601
+rect 4365 549 6114 601
+rect 160 469 3111 521
 rect 3163 469 3169 521
 << labels >>
 flabel metal1 0 0 6274 58 0 FreeSans 160 0 0 0 B
 port 1 nsew
-flabel metal2 188 549 240 601 0 FreeSans 160 0 0 0 P0
+flabel metal2 160 549 212 601 0 FreeSans 160 0 0 0 P0
 port 2 nsew
-flabel metal2 6034 549 6086 601 0 FreeSans 160 0 0 0 N0
+flabel metal2 6062 549 6114 601 0 FreeSans 160 0 0 0 N0
 port 3 nsew
-flabel metal2 188 469 240 521 0 FreeSans 160 0 0 0 P1
+flabel metal2 160 469 212 521 0 FreeSans 160 0 0 0 P1
 port 4 nsew
-flabel metal2 6034 1049 6086 1101 0 FreeSans 160 0 0 0 N1
+flabel metal2 6062 1049 6114 1101 0 FreeSans 160 0 0 0 N1
 port 5 nsew
 << properties >>
 string GENERATED by cells/res_array_wide.tcl, do not edit

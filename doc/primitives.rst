@@ -158,10 +158,117 @@ pair_cc_tail    (new)               (new)               0.00 %, 0.00 %      (new
 
 The sources of the split forms moved from 3.05 % (pair_cc_split), 9.35 % (pair_cc_pmin) and 3.09 % (pair_cc_nwide) to 0.00 %. Every form that turns onto itself balances exactly, and tests/run.tcl checks that turn on the drawn shapes of seven such forms. The residues belong to the ABBA rows of guard_ring and pair_cc_p (nf 4 on one row), whose end A bars lie nearer the ring. Extra cells at the extremes of the nf 4 and 12 common forms (w 20 um and l 0.15 um on one and two rows, w 0.42 um with four dummies) stayed within 3.6 % on nets and 0.8 % on couplings in a scratch sign-off run of the generator at fcb41d8, and they are not test instances.
 
-4 Test instances and area
+4 mirror
+========
+
+4.1 Description
+---------------
+
+A MOS current mirror of a reference (device 0) and its copies, sized by a ratio list. Each unit of the list is ``fpu`` fingers, drawn as two-finger groups (S g D g S) on one diffusion strip that every device shares on the source S, with one gate net G. The group order puts half of each device's groups, spread evenly, into the first half of the row, the one device with an odd group count into the middle, and the first half mirrored after it. Every device's centroid therefore lies at the centre of the row, which cancels a linear gradient along it. A quadratic gradient is not cancelled in general. Ties place the reference nearest the middle. Examples are listed below, one digit for each group.
+
+=================  ======  =================
+ratio              fpu     order
+=================  ======  =================
+1:1:1              4       2 1 0 0 1 2
+1:2                2       1 0 1
+2:1                2       0 1 0
+1:1:2              4       2 1 0 2 2 0 1 2
+=================  ======  =================
+
+At most one device may have an odd group count, so 1:1:1 needs ``fpu`` 4 and the check refuses it at ``fpu`` 2. The bars alternate above and below the row, so both gate tracks carry G, and a met1 jumper joins them at the left end. The reference's drain track lies next to the source track in the middle of the row, and the copies' tracks alternate below and above them (N1, N0, S, N2 for 1:1:1 with cascodes), so that copies 1 and 2 each have the outermost track beside a gate track. Copies in a 1-D common-centroid row cannot be mirror images of each other (device 2 takes the outer groups of 2 1 0 0 1 2), so their wiring is close but not equal. In the extracted netlist of the mirror test instance N1 couples 2.104 fF to G against 2.138 fF for N2, and D1 and D2 couple 2.042 fF each to GC (``signoff run signoff/primitives.toml --only drc,lvs,pex`` in this change). No row bounds a mirror's wiring.
+
+With ``cascode`` 1 the cascodes stand on a second row above, with their own ``wc`` and ``lc`` and the finger count of their mirror device. A cascode shares only its gate GC with the others, so each is a strip of its own on its source Ni, with its end dummies on Ni, and the strips sit side by side (design review CR4). The reference's strip is in the middle and the copies' strips alternate right and left of it. The mirror device i drains into Ni, and met1 jumpers join each Ni from the first row to the second (N0, N2 and so on at the left end, N1, N3 and so on at the right, with GC). The narrower row is centred on the wider.
+
+The reference's diode connection is left to the level above, because it differs between a plain mirror (G to D0), a cascoded one and a regulated cascode, which needs the inner node Ni. Every node is therefore a port. End dummies take the form of pair_cc (section 3.1), on S in the first row and on Ni in the cascode row.
+
+4.2 Parameters
+--------------
+
+The parameters are listed below, with lengths in um.
+
+==========  =============  ==========================================================  ===========================
+name        default        range                                                       meaning
+==========  =============  ==========================================================  ===========================
+device      pfet_01v8_lvt  nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt           device type of both rows
+w, l        2.0, 1.0       as pair_cc                                                  finger of a mirror device
+fpu         4              2 to 32, even                                               fingers of one unit
+ratio       {1 1}          2 to 8 entries of 1 to 16, reference first                  units of each device
+cascode     0              0, 1                                                        cascode row
+wc, lc      2.0, 0.5       as w and l                                                  finger of a cascode
+dummies     1              0 to 4                                                      dummy fingers at each strip end
+ring        1              0, 1                                                        guard ring of the device's type
+ring_width  0.29           as guard_ring width                                         ring width
+labels      1              0, 1                                                        port labels in the cell
+==========  =============  ==========================================================  ===========================
+
+A row holds at most 256 fingers, and at most one device may have an odd number of groups (ratio times ``fpu`` over 2).
+
+4.3 Ports
+---------
+
+The ports are labelled on met2 at the left end of each net's lowest track, and are listed below.
+
+=========  =====  ==================================================
+port       layer  net
+=========  =====  ==================================================
+S          met2   shared source
+G          met2   shared gate of the mirror devices
+Di         met2   drain of device i (of its cascode with ``cascode`` 1)
+GC         met2   shared gate of the cascodes
+Ni         met2   inner node of device i (``cascode`` 1 only)
+B          met1   body, on the ring (only with ``ring`` 1)
+=========  =====  ==================================================
+
+5 res_array
+===========
+
+5.1 Description
+---------------
+
+Resistors of res_xhigh_po segments standing side by side, interleaved in common centroid. Resistor i has its ratio entry times ``segments`` segments, placed in the order of section 4.1, so every resistor's centroid lies at the centre of the row. A segment's body is drawn ``l`` less 0.16 um long, because extraction adds 0.16 um, so the extracted and the schematic L are ``l``. Each end carries a 2.16 um poly resistor contact (licon.1c with li.5), and the segments are 0.21 um apart (poly.2), where the kit's generator uses 0.48 um.
+
+In series the segments of one resistor are chained in their order along the row, turning at alternate ends, from Pi at the bottom of the first to Ni at the last. In parallel every top head is on Pi and every bottom head on Ni. The joins run on met2 tracks over the heads, each from a net's first head to its last, with Pi carried on to the left end of the row and Ni to the right end. Spans that clear each other share a track, so the test instance needs two tracks on each side. The tracks stay off an mcon window of two rows at the far end of each head, because Magic loses a via1 painted over mcon there (the first build of the test instance left every head open in LVS). Four tracks fit on a head before its window, and further ones continue beyond the head on longer met1.
+
+A dummy segment closes each end of the row (``dummies`` of them). Both its heads are joined on met1 to the p-tap ring, so that all three terminals are on the body net B and sign-off drops it (design review CR1). Without a ring the dummy heads are joined to a met1 bar beside each end of the row, and both bars are labelled B for the level above to join.
+
+5.2 Parameters
+--------------
+
+The parameters are listed below, with lengths in um.
+
+==========  =============  ==========================================================  ===========================
+name        default        range                                                       meaning
+==========  =============  ==========================================================  ===========================
+w           0.69           0.35, 0.69, 1.41, 2.85, 5.73                                segment width, one of the kit's models
+l           4.0            0.51 to 100                                                 segment length as extracted
+segments    4              1 to 16                                                     segments of one unit
+ratio       {1 1}          1 to 8 entries of 1 to 16                                   units of each resistor
+connect     series         series, parallel                                            joining of a resistor's segments
+dummies     1              0 to 4                                                      dummy segments at each end
+ring        1              0, 1                                                        p-tap guard ring
+ring_width  0.29           as guard_ring width                                         ring width
+labels      1              0, 1                                                        port labels in the cell
+==========  =============  ==========================================================  ===========================
+
+The least ``l`` keeps the drawn body 0.35 um long (P+ poly.1a). A row holds at most 128 segments, and at most one resistor may have an odd segment count.
+
+5.3 Ports
+---------
+
+The ports are listed below.
+
+=========  =====  ==================================================
+port       layer  net
+=========  =====  ==================================================
+Pi         met2   first terminal of resistor i, at the left end
+Ni         met2   second terminal of resistor i, at the right end
+B          met1   body and dummies, on the ring (on both bars without a ring)
+=========  =====  ==================================================
+
+6 Test instances and area
 =========================
 
-4.1 Test instances
+6.1 Test instances
 ------------------
 
 Each primitive has a test instance, built by its script in cells/ and committed there as a generated .mag with its timestamp pinned to 0. The test instances are listed below.
@@ -180,7 +287,7 @@ pair_cc_tail    nfet_01v8, 2.0/2.0, 8 fingers each, one row (ABBA BAAB), the for
 
 pair_cc_pmin and pair_cc_nwide carry no part of a block. They are signed off so that the generator's extremes (least size, PMOS on two rows, two dummies, split strips in blocks, tracks inside a wide diffusion) pass DRC, LVS and the balance rows as well.
 
-4.2 Area against the kit generators
+6.2 Area against the kit generators
 -----------------------------------
 
 The own area is sign-off's CELL.area_um2, the bounding box of the whole GDS with implants, from ``signoff run signoff/primitives.toml`` at d95c91b (SIGNOFF OPEN with only the two layout-rule rows pending). The kit area is the sum of the bounding boxes of the same devices drawn by the kit's Magic device generators, each with its own default guard ring, computed in one run by doc/areas.tcl (``make areas`` at d95c91b, which writes build/doc/areas.csv). The script also measures the own cells, and tests/areas.tcl holds its pair_cc figure to within 1 % of sign-off's (that run gave 0.00 %). The figures are listed below, with the own area before the change (at ae255b2) for comparison.

@@ -185,14 +185,32 @@ proc drova::guard_ring {{params {}}} {
 
 # ---------------------------------------------------------------- ring around a primitive
 
+# met1 gap between a ring and what it encloses. A ring strap or an inner
+# box wider than 3 um in both directions is wide metal, which m1.3b keeps
+# twice as far away.
+proc drova::ring_metal_gap {width shapes} {
+    set wide [rule m1_wide]
+    if {$width > $wide} {
+        return [rule m1_wide_space]
+    }
+    foreach s $shapes {
+        lassign $s layer x0 y0 x1 y1
+        if {$layer eq "m1" && $x1 - $x0 > $wide && $y1 - $y0 > $wide} {
+            return [rule m1_wide_space]
+        }
+    }
+    return [rule m1_space]
+}
+
 # Ring of the devices' type around shapes, each layer kept its rule's
 # distance from the tap, li1 and met1 of the ring. Without a ring a PMOS
 # primitive gets its n-well alone. Returns shapes, outer box and port.
 proc drova::ring_around {shapes pmos ring width label} {
+    set gap [ring_metal_gap [nm $width] $shapes]
     set space [dict create \
         ndiff [rule tap_diff_space] pdiff [rule tap_diff_space] \
         poly [rule poly_diff_space] pc [rule li_space] li [rule li_space] \
-        mcon [rule m1_space] m1 [rule m1_space] \
+        mcon $gap m1 $gap \
         xpc [rule res_diff_space] uhrpoly [rule res_diff_space]]
     set inner {}
     dict for {layer gap} $space {

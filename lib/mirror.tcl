@@ -42,7 +42,7 @@ proc drova::mirror_check {params} {
         dict set p $lk [on_grid $prim $lk [dict get $p $lk]]
     }
 
-    need_int $prim dummies [dict get $p dummies] 0 4
+    need_int $prim dummies [dict get $p dummies] 1 4
     need_int $prim fpu     [dict get $p fpu]     2 32
     if {[dict get $p fpu] % 2} {
         error "drova::$prim: fpu = [dict get $p fpu] must be even, because every row is built\
@@ -110,23 +110,43 @@ proc drova::mirror_ports {p} {
 
 # The mirror row: one strip on the shared source, groups in common-centroid
 # order, bars alternately above and below so that both gate tracks carry G.
-# Drain tracks sit on both sides of the source track.
 proc drova::mirror_row {p} {
-    set k [llength [dict get $p ratio]]
     set groups {}
     set side top
     foreach i [centre_order [mirror_groups $p]] {
         lappend groups [list M$i [mirror_drain $p $i] G $side]
         set side [expr {$side eq "top" ? "bottom" : "top"}]
     }
-    set drains {}
-    for {set i 0} {$i < $k} {incr i} {
-        lappend drains [mirror_drain $p $i]
-    }
-    set half [expr {$k / 2}]
-    set sd [concat [lrange $drains 0 [expr {$half - 1}]] S [lrange $drains $half end]]
+    set sd [mirror_tracks [list [mirror_drain $p 0] S] \
+                [lmap i [mirror_copies $p] {list [mirror_drain $p $i]}]]
     return [dict create strips [list [list S $groups]] dummies [dict get $p dummies] \
                 sd $sd top G bottom G]
+}
+
+proc drova::mirror_copies {p} {
+    set copies {}
+    for {set i 1} {$i < [llength [dict get $p ratio]]} {incr i} {
+        lappend copies $i
+    }
+    return $copies
+}
+
+# Source and drain tracks from the bottom: the reference's in the middle,
+# then the copies' alternately below and above it, so that copies 1 and 2
+# each have the outermost track beside a gate track. Each copy brings its
+# nets listed from the middle outwards.
+proc drova::mirror_tracks {middle copies} {
+    set sd $middle
+    set i 0
+    foreach nets $copies {
+        if {$i % 2} {
+            set sd [concat $sd $nets]
+        } else {
+            set sd [concat [lreverse $nets] $sd]
+        }
+        incr i
+    }
+    return $sd
 }
 
 # Strip order of the cascode row: the reference's in the middle, the
@@ -153,10 +173,7 @@ proc drova::mirror_cascode_row {p} {
         }
         lappend strips [list N$i $list]
     }
-    set k [llength $groups]
-    set sd {}
-    for {set i 0} {$i < $k} {incr i} { lappend sd N$i }
-    for {set i 0} {$i < $k} {incr i} { lappend sd D$i }
+    set sd [mirror_tracks {N0 D0} [lmap i [mirror_copies $p] {list N$i D$i}]]
     return [dict create strips $strips dummies [dict get $p dummies] sd $sd top GC bottom GC]
 }
 

@@ -39,7 +39,7 @@ proc drova::pair_cc_check {params} {
     dict set p l [on_grid $prim l [dict get $p l]]
 
     need_int $prim rows    [dict get $p rows]    1 2
-    need_int $prim dummies [dict get $p dummies] 0 4
+    need_int $prim dummies [dict get $p dummies] 1 4
     need_int $prim nf      [dict get $p nf]      4 64
     set nf [dict get $p nf]
     if {$nf % 4} {
@@ -216,10 +216,11 @@ proc drova::pair_cc_ring {p m shapes jumpers x1} {
         lappend jx [lindex $column 1]
     }
     lassign [bbox $shapes {poly pc li mcon m1}] - ylo - yhi
-    set ix0 [min [expr {-[rule tap_diff_space]}] [expr {[min {*}$jx] - $hv - [rule m1_space]}]]
-    set ix1 [max [expr {$x1 + [rule tap_diff_space]}] [expr {[max {*}$jx] + $hv + [rule m1_space]}]]
-    set iy0 [expr {$ylo - [rule m1_space]}]
-    set iy1 [expr {$yhi + [rule m1_space]}]
+    set gap [ring_metal_gap [nm [dict get $p ring_width]] $shapes]
+    set ix0 [min [expr {-[rule tap_diff_space]}] [expr {[min {*}$jx] - $hv - $gap}]]
+    set ix1 [max [expr {$x1 + [rule tap_diff_space]}] [expr {[max {*}$jx] + $hv + $gap}]]
+    set iy0 [expr {$ylo - $gap}]
+    set iy1 [expr {$yhi + $gap}]
 
     if {![dict get $p ring]} {
         set out {}

@@ -43,7 +43,7 @@ proc drova::res_array_check {params} {
     need_number $prim l [dict get $p l] $lmin 100.0
     dict set p l [on_grid $prim l [dict get $p l]]
     need_int $prim segments [dict get $p segments] 1 16
-    need_int $prim dummies  [dict get $p dummies]  0 4
+    need_int $prim dummies  [dict get $p dummies]  1 4
 
     # Resistor i has ratio_i times segments segments.
     set ratio [dict get $p ratio]
@@ -73,11 +73,6 @@ proc drova::res_array_check {params} {
 
 proc drova::res_array_counts {p} {
     return [lmap r [dict get $p ratio] {expr {$r * [dict get $p segments]}}]
-}
-
-# Model of one segment, named by its width
-proc drova::res_array_model {w} {
-    return sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $w]]
 }
 
 # ---------------------------------------------------------------- nets
@@ -146,13 +141,18 @@ proc drova::res_array_pack {nets xs left right} {
 
 # ---------------------------------------------------------------- geometry
 
-# Segments side by side from x = 0, bodies from y = 0 to the drawn length,
+# Segments, heads and tracks side by side from x = 0, bodies from y = 0 to the drawn length,
 # heads below and above. Dummies take both ends of the row.
-proc drova::res_array_shapes {p} {
+proc drova::res_array_core {p} {
     set w      [nm [dict get $p w]]
     set body   [expr {[nm [dict get $p l]] - [rule res_length_extra]}]
     set head   [rule res_head_length]
     set pitch  [expr {$w + [rule res_space]}]
+
+    # A head wider than 3 um becomes wide met1 once its tracks lengthen it.
+    if {$w > [rule m1_wide]} {
+        set pitch [expr {$w + [max [rule res_space] [rule m1_wide_space]]}]
+    }
     set inset  [rule res_slot_border]
     set window [expr {2 * [rule mcon_size] + [rule mcon_space]}]
     set via    [rule via_size]
@@ -239,8 +239,8 @@ proc drova::res_array_shapes {p} {
 
 # Dummy heads are joined on met1 to the ring beside them, or without a ring
 # to a met1 bar beside the row, so that both heads sit on the body net.
-proc drova::res_array_layout {p} {
-    set g [res_array_shapes $p]
+proc drova::res_array_shapes {p} {
+    set g [res_array_core $p]
     set shapes [dict get $g shapes]
     set ports  [dict get $g ports]
     lassign [dict get $g span] ylo yhi
@@ -248,23 +248,32 @@ proc drova::res_array_layout {p} {
     set w [nm [dict get $p w]]
     set label [expr {[dict get $p labels] ? "B" : ""}]
 
+    # Without a ring the dummies hang on a closed met1 frame round the row.
+    set frame {}
+    set bar   {}
+    if {![dict get $p ring] && [dict get $p dummies] > 0} {
+        set gap  [ring_metal_gap 0 $shapes]
+        set bw   [expr {[rule via_size] + 2 * [rule m1_via_encl]}]
+        set xend [dict get $g right]
+        set fx0 [expr {-$gap - $bw}]
+        set fx1 [expr {$xend + $gap + $bw}]
+        set fy0 [expr {$ylo - $gap - $bw}]
+        set fy1 [expr {$yhi + $gap + $bw}]
+        set frame [list \
+            [box_shape m1 $fx0 $fy0 [expr {$fx0 + $bw}] $fy1] \
+            [box_shape m1 [expr {$fx1 - $bw}] $fy0 $fx1 $fy1] \
+            [box_shape m1 $fx0 $fy0 $fx1 [expr {$fy0 + $bw}]] \
+            [box_shape m1 $fx0 [expr {$fy1 - $bw}] $fx1 $fy1]]
+        lappend shapes {*}$frame
+        set bar [list [expr {-$gap}] [expr {$xend + $gap}]]
+        dict set ports B [list m1 $fx0 $fy0 $fx1 [expr {$fy0 + $bw}]]
+    }
     set ring [ring_around $shapes 0 [dict get $p ring] [dict get $p ring_width] $label]
-    set rw [nm [dict get $p ring_width]]
     lassign [dict get $ring outer] ox0 oy0 ox1 oy1
     if {[dict get $p ring]} {
+        set rw [nm [dict get $p ring_width]]
         set bar [list [expr {$ox0 + $rw}] [expr {$ox1 - $rw}]]
-    } else {
-        set gap [rule m1_space]
-        set bw  [expr {[rule via_size] + 2 * [rule m1_via_encl]}]
-        set bar [list [expr {-$gap}] [expr {[dict get $g right] + $gap}]]
-        lappend shapes [box_shape m1 [expr {-$gap - $bw}] $ylo [expr {-$gap}] $yhi]
-        lappend shapes [box_shape m1 [expr {[dict get $g right] + $gap}] $ylo \
-                            [expr {[dict get $g right] + $gap + $bw}] $yhi]
-        if {$label ne ""} {
-            dict set ports B [list m1 [expr {-$gap - $bw}] $ylo [expr {-$gap}] [expr {$ylo + $bw}]]
-        }
-        set ox0 [expr {$ox0 - $gap - $bw}]
-        set ox1 [expr {$ox1 + $gap + $bw}]
+        dict set ports B [dict get $ring port]
     }
 
     lassign [dict get $g dummies] left right
@@ -279,13 +288,11 @@ proc drova::res_array_layout {p} {
     }
     lappend shapes {*}[dict get $ring shapes]
 
-    if {[dict get $p ring]} {
-        dict set ports B [dict get $ring port]
-    }
     if {[dict get $p labels]} {
         dict for {net bx} $ports {
-            if {$net eq "B" && [dict get $p ring]} { continue }
-            lappend shapes [label_shape $net {*}$bx]
+            if {$net ne "B" || ![dict get $p ring]} {
+                lappend shapes [label_shape $net {*}$bx]
+            }
         }
     }
     return [dict create shapes $shapes ports $ports outer [list $ox0 $oy0 $ox1 $oy1] \
@@ -293,7 +300,7 @@ proc drova::res_array_layout {p} {
 }
 
 proc drova::res_array_draw {p} {
-    set g [res_array_layout $p]
+    set g [res_array_shapes $p]
     lassign [dict get $g outer] ox0 oy0
     paint_shapes [shift_shapes [dict get $g shapes] [expr {-$ox0}] [expr {-$oy0}]]
     return [shift_ports [dict get $g ports] [expr {-$ox0}] [expr {-$oy0}]]

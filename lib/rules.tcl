@@ -63,6 +63,8 @@ drova::rule_define mcon_space          0.19   ct.2
 
 # --------------------------------------------------------------- met1 and via1
 drova::rule_define m1_space            0.14   m1.2
+drova::rule_define m1_wide             3.0    m1.3b
+drova::rule_define m1_wide_space       0.28   m1.3b
 drova::rule_define via_size            0.15   via.1a
 drova::rule_define via_space           0.17   via.2
 drova::rule_define m1_via_encl         0.055  via.4a

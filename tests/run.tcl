@@ -291,6 +291,14 @@ result "cascode order of 3" [expr {[drova::mirror_cascode_order 3] eq {2 0 1}}] 
 result "cascode order of 4" [expr {[drova::mirror_cascode_order 4] eq {2 0 1 3}}] \
     "got [drova::mirror_cascode_order 4]"
 
+# The copies' tracks sit alike on both sides of the reference's.
+set p [drova::mirror_check {ratio {1 1 1} cascode 1}]
+result "mirror tracks, first row" [expr {[dict get [drova::mirror_row $p] sd] eq {N1 N0 S N2}}] \
+    "got [dict get [drova::mirror_row $p] sd]"
+result "mirror tracks, cascode row" \
+    [expr {[dict get [drova::mirror_cascode_row $p] sd] eq {D1 N1 N0 D0 N2 D2}}] \
+    "got [dict get [drova::mirror_cascode_row $p] sd]"
+
 # ---------------------------------------------------------------- res_array placement
 
 foreach params {
@@ -301,7 +309,7 @@ foreach params {
     {ratio {1 2} segments 3 connect parallel dummies 2}
 } {
     set p [drova::res_array_check $params]
-    set segments [dict get [drova::res_array_layout $p] segments]
+    set segments [dict get [drova::res_array_shapes $p] segments]
     set xs [lmap s $segments {lindex $s 1}]
     set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set i 0
@@ -364,6 +372,86 @@ foreach params {
 } {
     result "res_array {$params} chain" [chain_ok [drova::res_array_check $params]]
 }
+
+# Every dummy head is joined on met1 to the body net: the ring, or
+# without one the frame that carries the B label. Boxes that overlap or
+# abut are one piece.
+proc m1_pieces {shapes} {
+    set boxes [lsearch -all -inline -index 0 $shapes m1]
+    set n [llength $boxes]
+    set root {}
+    for {set i 0} {$i < $n} {incr i} { lappend root $i }
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $boxes $i] - a0 b0 a1 b1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $boxes $j] - c0 d0 c1 d1
+            if {$a0 > $c1 || $c0 > $a1 || $b0 > $d1 || $d0 > $b1} { continue }
+            set ri $i
+            while {[lindex $root $ri] != $ri} { set ri [lindex $root $ri] }
+            set rj $j
+            while {[lindex $root $rj] != $rj} { set rj [lindex $root $rj] }
+            lset root $ri $rj
+        }
+    }
+    set piece {}
+    for {set i 0} {$i < $n} {incr i} {
+        set r $i
+        while {[lindex $root $r] != $r} { set r [lindex $root $r] }
+        lappend piece $r
+    }
+    return [list $boxes $piece]
+}
+
+# Piece of the m1 box that covers point x y
+proc m1_piece_at {pieces x y} {
+    lassign $pieces boxes piece
+    foreach box $boxes p $piece {
+        lassign $box - x0 y0 x1 y1
+        if {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} { return $p }
+    }
+    return -1
+}
+
+proc dummies_on_body {params} {
+    set p [drova::res_array_check $params]
+    set g [drova::res_array_shapes $p]
+    set pieces [m1_pieces [dict get $g shapes]]
+    lassign [dict get [dict get $g ports] B] - bx0 by0 bx1 by1
+    set body [m1_piece_at $pieces [expr {($bx0 + $bx1) / 2}] [expr {($by0 + $by1) / 2}]]
+    set length [expr {[drova::nm [dict get $p l]] - [drova::rule res_length_extra]}]
+    set bad 0
+    foreach s [dict get $g segments] {
+        lassign $s who x
+        set ends [list [m1_piece_at $pieces $x -100] [m1_piece_at $pieces $x [expr {$length + 100}]]]
+        if {$who eq "dummy" && $ends ne [list $body $body]} { incr bad }
+        if {$who ne "dummy" && $body in $ends} { incr bad }
+    }
+    return [expr {$body >= 0 && $bad == 0}]
+}
+foreach params {
+    {}
+    {ring 0}
+    {ring 0 dummies 2 w 5.73 l 2.0 segments 1 ratio {2 1}}
+    {dummies 3 w 0.35 l 0.51 connect parallel}
+} {
+    result "res_array {$params} dummies on the body net" [dummies_on_body $params]
+}
+
+# The check must see an open dummy: the frame's right side taken away.
+set p [drova::res_array_check {ring 0}]
+set g [drova::res_array_shapes $p]
+lassign [drova::bbox [dict get $g shapes] m1] - - fx1
+set side [expr {$fx1 - [drova::rule via_size] - 2 * [drova::rule m1_via_encl]}]
+set cut [lsearch -all -inline -not -regexp [dict get $g shapes] "^m1 $side \\S+ $fx1 "]
+result "open dummy cut takes one box" [expr {[llength $cut] == [llength [dict get $g shapes]] - 1}]
+set pieces [m1_pieces $cut]
+lassign [dict get [dict get $g ports] B] - bx0 by0 bx1 by1
+set body [m1_piece_at $pieces [expr {($bx0 + $bx1) / 2}] [expr {($by0 + $by1) / 2}]]
+set last [lindex [dict get $g segments] end 1]
+result "open dummy is seen" [expr {$body >= 0 && [m1_piece_at $pieces $last -100] != $body}]
+
+set g [drova::mirror_shapes [drova::mirror_check {ring 0}]]
+result "mirror without ring keeps its n-well" [expr {[llength [drova::bbox [dict get $g shapes] nwell]] == 4}]
 
 # ---------------------------------------------------------------- ring contacts
 
