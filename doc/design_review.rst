@@ -5,7 +5,7 @@ DROVA design review
 1 Scope
 =======
 
-This table carries every finding against the plan, with its failing case, severity, fix and the test or run that covers it. Findings DR1 to DR11 come from the review of the plan before any design work. Findings P1 and P2 were met while the first primitives were built, S1 to S3 are the cases of the second review of the plan, and CR1 onwards come from the review of the changes made since. W1 to W5 come from the review of the first signed-off primitives, AR1 to AR7 from the review of the X-stage change in the plan, and WR1 onwards from the review of the balanced pair wiring. A finding whose test is not built yet says so and names the issue part that will build it.
+This table carries every finding against the plan, with its failing case, severity, fix and the test or run that covers it. Findings DR1 to DR11 come from the review of the plan before any design work. Findings P1 and P2 were met while the first primitives were built, S1 to S3 are the cases of the second review of the plan, and CR1 onwards come from the review of the changes made since. W1 to W5 come from the review of the first signed-off primitives, AR1 to AR7 from the review of the X-stage change in the plan, WR1 onwards from the review of the balanced pair wiring, and MR1 onwards from the review of the mirror and res_array generators. A finding whose test is not built yet says so and names the issue part that will build it.
 
 2 Review of the plan
 ====================
@@ -150,7 +150,7 @@ The changes made while building (the dummy form of P1, the split-source form of 
      - The resistor, MiM and PNP dummy forms were not checked against the rule that sign-off drops a device only when its first three terminals share a net. A pnp_array dummy with its emitter tied to a base ring that has its own port extracts as (VSS, BASE, BASE) and is kept, so a 1:8 array in a 5 x 5 ring counts 25 devices against 9. A resistor dummy with its heads on VDD is kept as well.
      - medium
      - Every terminal of a dummy goes on one net. The resistor's heads go on its body net, and the PNP's emitter and base on the collector net. The mim_array test instance must show in LVS whether a unit with both plates on one net is dropped.
-     - Not built yet. LVS of the res_array, mim_array and pnp_array test instances (issues 3 and 4). The rule is written into their rows in signoff/pending.
+     - Partly covered. res_array joins both heads of every dummy segment to the ring on met1, and LVS of res_array, res_array_min and res_array_wide passes with the dummies dropped (``signoff run signoff/primitives.toml`` at 56899c9). tests/run.tcl follows the met1 from every dummy head to the ring, or without a ring to the frame labelled B, and sees a frame opened on one side. mim_array and pnp_array are not built yet (issue 4), and their rows in signoff/pending carry the rule.
    * - CR2
      - One pair_cc test instance cannot prove both source forms, and a common-source instance with S on the ring would pass the old dummy form as well.
      - medium
@@ -165,7 +165,7 @@ The changes made while building (the dummy form of P1, the split-source form of 
      - The mirror's cascode devices share only their gate, so an interdigitated cascode row can share no diffusion, and every inner strip end lacks its dummy. Drawing dummies per strip for an ABCCBA row of 32/0.35 cascodes lengthens it from 16.7 um to 31.2 um, about 70 um2 the area plan does not carry.
      - medium
      - Each cascode is drawn as one strip with end dummies on its own source, and the strips sit side by side, not interdigitated.
-     - Not built yet. LVS, missing_dummies and area of a cascoded mirror test instance with at least two outputs (issue 3). The rule is written into the library:mirror row of signoff/pending.
+     - Built. The mirror test instance (1:1:1, cascoded) has three cascode strips side by side, each with its dummies on its own Ni, and passes DRC and LVS in ``signoff run signoff/primitives.toml`` at 56899c9. Its area is 169.95 um2 against 146.57 um2 for the six bare kit devices (primitive reference section 6.2). tests/run.tcl checks that each cascode has its mirror device's finger count. missing_dummies waits for the rule script (issue 5).
    * - CR5
      - If the generator checked only the pitch against ring_gap_max, a 0.40 um pitch would give a 0.4045 um corner step, and a fixed 0.06 um corner offset would break licon.7 on a 0.26 um ring.
      - low
@@ -301,3 +301,45 @@ The balanced wiring of W1 and W2, the row helper and the balance measurement wer
      - low
      - A second definition is refused. A test requires the total of a net with two capacitors. A first line that is not a comment is still refused, because sign-off's netlists begin with one and an unread line must fail. A netlist with wire resistance splits its nets into pieces and is refused as a net without capacitance, which the primitives avoid by extracting capacitance only.
      - tests/balance.tcl (twice.spice, and the total of DA in small_over).
+
+9 Review of the mirror and res_array generators
+===============================================
+
+The mirror and res_array generators, with the requirements alone, were given to a separate review that built 31 extra instances in a copy of the project and drew 499 random parameter sets in tclsh. 22 of the extra instances passed DRC, LVS and PEX, and every shape of the random sets lay on the 5 nm grid. Its findings are listed below. The fixes were checked again in a scratch copy at 56899c9, where pair_cc and mirror with 3.01 um rings, a cascoded mirror with a 5.0 um ring, res_array with a 3.5 um ring and the two 5.73 um arrays below all passed DRC (``signoff run --only drc``). These cells are not test instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 34
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - MR1
+     - A ring wider than 3 um is wide met1, which must stand 0.28 um from other met1 (m1.3b), but the rings kept 0.14 um. mirror with ring_width 3.01 gave 27 Magic and 7 KLayout errors, ring_width 5.0 gave 22 and 6, and pair_cc with ring_width 3.01 gave 20 and 4.
+     - high
+     - The met1 gap between a ring and what it encloses is 0.28 um where the ring's strap or an inner met1 box is wider than 3 um in both directions, in ring_around and in pair_cc's ring.
+     - The scratch DRC run above. tests/cases/params.txt accepts ring_width 5.0 and refuses 5.01 for mirror and res_array. No test instance has a ring over 3 um.
+   * - MR2
+     - res_array with 5.73 um segments and seven or more tracks on one side lengthens the heads' met1 past 3 um, so the heads become wide met1 only 0.21 um apart. w 5.73 l 2.0 segments 2 with seven resistors in parallel gave 472 Magic and 30 KLayout errors, and eight resistors of l 100 in series 1930 and 70.
+     - high
+     - Segments wider than 3 um stand 0.28 um apart, and MR1 keeps such heads 0.28 um from the ring.
+     - The scratch DRC run above, on both failing sets. res_array_wide (5.73 um, fewer tracks) passes DRC and LVS at 56899c9.
+   * - MR3
+     - Without a ring the two met1 bars that held the dummies were never joined and only one was labelled, so the right dummy's heads floated. LVS still passed, because shorted dummies are dropped whatever their net, and no test looked at the dummies' net.
+     - medium
+     - The dummies hang on a closed met1 frame round the row, labelled B.
+     - tests/run.tcl follows the met1 of every dummy head to the ring or the frame for four parameter sets, requires every active head to stay off it, and sees a frame cut open on its right side. A check of the dummies' net in the extracted netlist is not written. Cells without a ring are never signed off alone.
+   * - MR4
+     - A mirror with ring 0 fails DRC alone (nwell.4 and LU.3 for PMOS, LU.2 for NMOS) and has no B port.
+     - low
+     - Kept, as for pair_cc. The primitive reference says that such a cell is signed off only inside its parent.
+     - Primitive reference sections 4.2 and 5.1. tests/run.tcl checks that a PMOS mirror without a ring keeps its n-well.
+   * - MR5
+     - Every generator accepted dummies 0, which draws an array without the dummy form, and w 1.41 l 2.0 segments 5 with dummies 0 passed sign-off with no dummy segment.
+     - low
+     - dummies runs from 1 to 4 in pair_cc, mirror and res_array. A missing dummy is planted as a patch (issue 5), never drawn by a parameter.
+     - tests/cases/params.txt refuses dummies 0 and accepts 1 for all three.
+
+The review also found the committed res_array's resistors unequal in wiring. R1 takes both row ends beside the dummies and the longer terminal tracks, with about 4.1 fF to B against 1.9 fF for R0, and 2.90 fF against 1.73 fF on its middle node. This does not touch DC matching, and with resistors near 46 kOhm it puts a pole near 0.9 GHz. No row bounds it, because the balance rows measure only the pairs. The review did not check antenna or density rules, simulation or corners.

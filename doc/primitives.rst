@@ -46,7 +46,7 @@ fill     1             0, 1                                                n-wel
 label    (none)        any net name                                        label put on the ring's bottom side
 =======  ============  ==================================================  =================================
 
-An n-tap ring with ``fill`` 0 must be at least 0.48 um wide, so that its n-well band meets nwell.1. The 0.26 um least width lets via1 land on the met1 strap.
+An n-tap ring with ``fill`` 0 must be at least 0.48 um wide, so that its n-well band meets nwell.1. The 0.26 um least width lets via1 land on the met1 strap. A primitive drawn with its ring keeps the met1 inside 0.14 um from the ring's strap, or 0.28 um where the strap or an inner met1 box is wider than 3 um in both directions (m1.3b, design review MR1).
 
 2.3 Ports
 ---------
@@ -107,7 +107,7 @@ w           1.0            0.42 to 20                                           
 l           0.5            0.15 to 20 (0.35 to 20 for pfet_01v8_lvt)                   gate length
 nf          4              4 to 64, a multiple of 4 (of 8 with split sources)          fingers of each device
 rows        1              1, 2 (2 with split sources)                                 one row or two
-dummies     1              0 to 4                                                      dummy fingers at each strip end
+dummies     1              1 to 4                                                      dummy fingers at each strip end
 source      common         common, split                                               shared or separate sources
 ring        1              0, 1                                                        guard ring of the device's type
 ring_width  0.29           as guard_ring width                                         ring width
@@ -175,7 +175,7 @@ ratio              fpu     order
 1:1:2              4       2 1 0 2 2 0 1 2
 =================  ======  =================
 
-At most one device may have an odd group count, so 1:1:1 needs ``fpu`` 4 and the check refuses it at ``fpu`` 2. The bars alternate above and below the row, so both gate tracks carry G, and a met1 jumper joins them at the left end. The reference's drain track lies next to the source track in the middle of the row, and the copies' tracks alternate below and above them (N1, N0, S, N2 for 1:1:1 with cascodes), so that copies 1 and 2 each have the outermost track beside a gate track. Copies in a 1-D common-centroid row cannot be mirror images of each other (device 2 takes the outer groups of 2 1 0 0 1 2), so their wiring is close but not equal. In the extracted netlist of the mirror test instance N1 couples 2.104 fF to G against 2.138 fF for N2, and D1 and D2 couple 2.042 fF each to GC (``signoff run signoff/primitives.toml --only drc,lvs,pex`` in this change). No row bounds a mirror's wiring.
+At most one device may have an odd group count, so 1:1:1 needs ``fpu`` 4 and the check refuses it at ``fpu`` 2. The bars alternate above and below the row, so both gate tracks carry G, and a met1 jumper joins them at the left end. The reference's drain track lies next to the source track in the middle of the row, and the copies' tracks alternate below and above them (N1, N0, S, N2 for 1:1:1 with cascodes), so that copies 1 and 2 each have the outermost track beside a gate track. Copies in a 1-D common-centroid row cannot be mirror images of each other (device 2 takes the outer groups of 2 1 0 0 1 2), so their wiring is close but not equal. In the extracted netlist of the mirror test instance N1 couples 2.104 fF to G against 2.138 fF for N2, and D1 and D2 couple 2.042 fF each to GC (``signoff run signoff/primitives.toml`` at 56899c9). No row bounds a mirror's wiring.
 
 With ``cascode`` 1 the cascodes stand on a second row above, with their own ``wc`` and ``lc`` and the finger count of their mirror device. A cascode shares only its gate GC with the others, so each is a strip of its own on its source Ni, with its end dummies on Ni, and the strips sit side by side (design review CR4). The reference's strip is in the middle and the copies' strips alternate right and left of it. The mirror device i drains into Ni, and met1 jumpers join each Ni from the first row to the second (N0, N2 and so on at the left end, N1, N3 and so on at the right, with GC). The narrower row is centred on the wider.
 
@@ -195,13 +195,13 @@ fpu         4              2 to 32, even                                        
 ratio       {1 1}          2 to 8 entries of 1 to 16, reference first                  units of each device
 cascode     0              0, 1                                                        cascode row
 wc, lc      2.0, 0.5       as w and l                                                  finger of a cascode
-dummies     1              0 to 4                                                      dummy fingers at each strip end
+dummies     1              1 to 4                                                      dummy fingers at each strip end
 ring        1              0, 1                                                        guard ring of the device's type
 ring_width  0.29           as guard_ring width                                         ring width
 labels      1              0, 1                                                        port labels in the cell
 ==========  =============  ==========================================================  ===========================
 
-A row holds at most 256 fingers, and at most one device may have an odd number of groups (ratio times ``fpu`` over 2).
+A row holds at most 256 fingers, and at most one device may have an odd number of groups (ratio times ``fpu`` over 2). A mirror drawn with ``ring`` 0 keeps its n-well (PMOS) but has no body contact, so, as for pair_cc, it fails DRC alone and is signed off only inside its parent.
 
 4.3 Ports
 ---------
@@ -225,11 +225,11 @@ B          met1   body, on the ring (only with ``ring`` 1)
 5.1 Description
 ---------------
 
-Resistors of res_xhigh_po segments standing side by side, interleaved in common centroid. Resistor i has its ratio entry times ``segments`` segments, placed in the order of section 4.1, so every resistor's centroid lies at the centre of the row. A segment's body is drawn ``l`` less 0.16 um long, because extraction adds 0.16 um, so the extracted and the schematic L are ``l``. Each end carries a 2.16 um poly resistor contact (licon.1c with li.5), and the segments are 0.21 um apart (poly.2), where the kit's generator uses 0.48 um.
+Resistors of res_xhigh_po segments standing side by side, interleaved in common centroid. Resistor i has its ratio entry times ``segments`` segments, placed in the order of section 4.1, so every resistor's centroid lies at the centre of the row. A segment's body is drawn ``l`` less 0.16 um long, because extraction adds 0.16 um, so the extracted and the schematic L are ``l``. Each end carries a 2.16 um poly resistor contact (licon.1c with li.5), and the segments are 0.21 um apart (poly.2), where the kit's generator uses 0.48 um. Segments of 5.73 um stand 0.28 um apart, because their heads become wide met1 once their tracks lengthen them past 3 um (m1.3b, design review MR2).
 
 In series the segments of one resistor are chained in their order along the row, turning at alternate ends, from Pi at the bottom of the first to Ni at the last. In parallel every top head is on Pi and every bottom head on Ni. The joins run on met2 tracks over the heads, each from a net's first head to its last, with Pi carried on to the left end of the row and Ni to the right end. Spans that clear each other share a track, so the test instance needs two tracks on each side. The tracks stay off an mcon window of two rows at the far end of each head, because Magic loses a via1 painted over mcon there (the first build of the test instance left every head open in LVS). Four tracks fit on a head before its window, and further ones continue beyond the head on longer met1.
 
-A dummy segment closes each end of the row (``dummies`` of them). Both its heads are joined on met1 to the p-tap ring, so that all three terminals are on the body net B and sign-off drops it (design review CR1). Without a ring the dummy heads are joined to a met1 bar beside each end of the row, and both bars are labelled B for the level above to join.
+A dummy segment closes each end of the row (``dummies`` of them). Both its heads are joined on met1 to the p-tap ring, so that all three terminals are on the body net B and sign-off drops it (design review CR1). Without a ring the dummy heads are joined to a closed met1 frame round the row, labelled B, which the level above joins to its ring. Such a cell fails DRC alone (LU.2) and is signed off only inside its parent, as for pair_cc (section 3.4).
 
 5.2 Parameters
 --------------
@@ -244,7 +244,7 @@ l           4.0            0.51 to 100                                          
 segments    4              1 to 16                                                     segments of one unit
 ratio       {1 1}          1 to 8 entries of 1 to 16                                   units of each resistor
 connect     series         series, parallel                                            joining of a resistor's segments
-dummies     1              0 to 4                                                      dummy segments at each end
+dummies     1              1 to 4                                                      dummy segments at each end
 ring        1              0, 1                                                        p-tap guard ring
 ring_width  0.29           as guard_ring width                                         ring width
 labels      1              0, 1                                                        port labels in the cell
@@ -283,18 +283,23 @@ pair_cc_split   as pair_cc, with split sources
 pair_cc_pmin    pfet_01v8 at least size, 0.42/0.15, 8 fingers each, two rows (ABBA over BAAB), split sources, two dummies at each strip end
 pair_cc_nwide   nfet_01v8, 4.0/2.0, 16 fingers each, two rows of split strips in blocks of two groups
 pair_cc_tail    nfet_01v8, 2.0/2.0, 8 fingers each, one row (ABBA BAAB), the form of a tail pair
+mirror          pfet_01v8_lvt 1:1:1, 2.0/1.0 with 4 fingers each, cascodes 2.0/0.5 with 4 fingers each, n-tap ring, the shape of the DDCC's X, Z+ and Z- copies
+mirror_nmin     nfet_01v8 1:2 at least size (0.42/0.15, 2 and 4 fingers), no cascode, two dummies at each end, p-tap ring
+res_array       two resistors of four 0.69/4.0 segments each in series, interleaved, one dummy segment at each end, p-tap ring
+res_array_min   0.35/0.51 segments, 3 and 6 in parallel (odd count in the middle), two dummy segments at each end
+res_array_wide  5.73/2.0 segments, 2 in series against 1, one dummy segment at each end
 ==============  ===================================================================================
 
-pair_cc_pmin and pair_cc_nwide carry no part of a block. They are signed off so that the generator's extremes (least size, PMOS on two rows, two dummies, split strips in blocks, tracks inside a wide diffusion) pass DRC, LVS and the balance rows as well.
+pair_cc_pmin, pair_cc_nwide, mirror_nmin, res_array_min and res_array_wide carry no part of a block. They are signed off so that the generators' extremes (least size, PMOS on two rows, two dummies, split strips in blocks, tracks inside a wide diffusion, an odd count in the middle of a row, parallel segments and the widest heads) pass DRC and LVS as well, and the pairs the balance rows.
 
 6.2 Area against the kit generators
 -----------------------------------
 
-The own area is sign-off's CELL.area_um2, the bounding box of the whole GDS with implants, from ``signoff run signoff/primitives.toml`` at d95c91b (SIGNOFF OPEN with only the two layout-rule rows pending). The kit area is the sum of the bounding boxes of the same devices drawn by the kit's Magic device generators, each with its own default guard ring, computed in one run by doc/areas.tcl (``make areas`` at d95c91b, which writes build/doc/areas.csv). The script also measures the own cells, and tests/areas.tcl holds its pair_cc figure to within 1 % of sign-off's (that run gave 0.00 %). The figures are listed below, with the own area before the change (at ae255b2) for comparison.
+The own area is sign-off's CELL.area_um2, the bounding box of the whole GDS with implants, from ``signoff run signoff/primitives.toml`` (SIGNOFF OPEN with only the two layout-rule rows pending). The kit area is the sum of the bounding boxes of the same devices drawn by the kit's Magic device generators, each with its own default guard ring, computed in one run by doc/areas.tcl (``make areas``, which writes build/doc/areas.csv). A resistor is drawn by the kit as one device of ``nx`` segments. The script also measures the own cells, and tests/areas.tcl holds its pair_cc figure to within 1 % of sign-off's. The pair figures come from both runs at d95c91b, where that comparison gave 0.00 %, and the mirror and res_array figures from both runs at 56899c9, which gave the same pair figures and 0.00 % again. They are listed below, with the own area before the balanced wiring (at ae255b2) for comparison.
 
-==============  ===========  ===========  ===========  ======  ===========
-cell            before       own (um2)    kit (um2)    ratio   gate ratio
-==============  ===========  ===========  ===========  ======  ===========
+==============  ===========  ===========  ===========  ======  ============
+cell            before       own (um2)    kit (um2)    ratio   device ratio
+==============  ===========  ===========  ===========  ======  ============
 guard_ring      48.42        48.42        22.19        2.18    24.0
 pair_cc         57.94        65.96        47.12        1.40    8.2
 pair_cc_p       41.23        41.23        40.48        1.02    5.2
@@ -302,9 +307,16 @@ pair_cc_split   91.59        101.68       47.12        2.16    12.7
 pair_cc_pmin    56.93        88.01        28.76        3.06    87.3
 pair_cc_nwide   496.31       628.01       457.64       1.37    2.5
 pair_cc_tail    (new)        177.11       158.64       1.12    2.8
-==============  ===========  ===========  ===========  ======  ===========
+mirror          (new)        169.95       146.57       1.16    4.7
+mirror_nmin     (new)        21.96        14.46        1.52    58.1
+res_array       (new)        110.19       111.67       0.99    5.0
+res_array_min   (new)        59.54        59.77        1.00    37.1
+res_array_wide  (new)        256.12       160.14       1.60    7.5
+==============  ===========  ===========  ===========  ======  ============
 
-The gate ratio is the own area over the gate area of both devices (2 nf w l). The kit devices are bare. They carry their contacts but no wiring between fingers, sources or devices, while the own cells are wired and labelled on met2. The guard_ring figure compares unlike layouts, because its kit side has no outer n-tap ring, and that cell holds two rings, which is why its gate ratio is high. pair_cc_pmin and pair_cc_nwide have twice the fingers they had before, so their two figures are not of the same devices.
+The device ratio is the own area over the device area, the sum of w l over every finger or segment (2 nf w l for a pair). The kit devices are bare. They carry their contacts but no wiring between fingers, sources or devices, while the own cells are wired and labelled on met2. The guard_ring figure compares unlike layouts, because its kit side has no outer n-tap ring, and that cell holds two rings, which is why its device ratio is high. pair_cc_pmin and pair_cc_nwide have twice the fingers they had before, so their two figures are not of the same devices.
+
+The cascoded mirror shares one ring among six devices, where the kit draws six, and so stays within 16 % of the bare kit devices with its dummies, tracks and jumpers. The resistor arrays break even with the kit, because the own segments stand 0.21 um apart against the kit's 0.48 um, which pays for the dummy segments and the tracks over the heads. res_array_wide is the exception, because its two 5.73 um dummy segments add two thirds to the width of its three active ones.
 
 Balanced wiring costs area on two rows. Each row now carries its own GB track, and six jumper columns replace four, so pair_cc grew by 14 % and pair_cc_split by 11 %. The one-row forms kept their area. At least size the fixed cost of tracks, gate stacks, dummies and ring dominates (pair_cc_pmin, 3.06 times the kit's devices).
 
