@@ -72,6 +72,33 @@ proc drova::need_choice {prim key value choices} {
     }
 }
 
+# A ratio list holds from least to 8 whole numbers of 1 to 16. Returns
+# each member's ratio times unit, refusing a total over most.
+proc drova::need_ratio {prim ratio least unit most noun} {
+    if {[catch {llength $ratio} n] || $n < $least || $n > 8} {
+        error "drova::$prim: ratio must list $least to 8 whole numbers, got '$ratio'"
+    }
+    set counts {}
+    foreach r $ratio {
+        need_int $prim ratio $r 1 16
+        lappend counts [expr {$r * $unit}]
+    }
+    set total [tcl::mathop::+ {*}$counts]
+    if {$total > $most} {
+        error "drova::$prim: $total $noun in one row is over $most"
+    }
+    return $counts
+}
+
+# Counts that centre_order can place about a common centre
+proc drova::need_centred {prim counts noun advice} {
+    set odd [lsearch -all -inline -not [lmap c $counts {expr {$c % 2}}] 0]
+    if {[llength $odd] > 1} {
+        error "drova::$prim: the ratio gives [join $counts {, }] $noun, and at most one member\
+               may have an odd count to sit about the common centre$advice"
+    }
+}
+
 # Round a length in um to the grid, refusing values that move by more than
 # rounding error, so 0.4201 is taken as 0.420 but 0.4213 is refused.
 proc drova::on_grid {prim key value} {
@@ -166,6 +193,14 @@ proc drova::shift_ports {ports dx dy} {
                                 [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
     }
     return $out
+}
+
+# Paint a primitive's shapes with its outer box's lower-left corner at the
+# origin, and return its ports moved the same way.
+proc drova::paint_at_origin {g} {
+    lassign [dict get $g outer] ox0 oy0
+    paint_shapes [shift_shapes [dict get $g shapes] [expr {-$ox0}] [expr {-$oy0}]]
+    return [shift_ports [dict get $g ports] [expr {-$ox0}] [expr {-$oy0}]]
 }
 
 # ---------------------------------------------------------------- cell files

@@ -173,10 +173,7 @@ proc drova::guard_ring_shapes {p} {
 
 # Paint into the edit cell with the ring's outer lower-left corner at the origin.
 proc drova::guard_ring_draw {p} {
-    set g [guard_ring_shapes $p]
-    lassign [dict get $g outer] ox0 oy0
-    paint_shapes [shift_shapes [dict get $g shapes] [expr {-$ox0}] [expr {-$oy0}]]
-    return [shift_ports [dict get $g ports] [expr {-$ox0}] [expr {-$oy0}]]
+    return [paint_at_origin [guard_ring_shapes $p]]
 }
 
 proc drova::guard_ring {{params {}}} {

@@ -50,25 +50,8 @@ proc drova::mirror_check {params} {
     }
 
     # The first entry is the reference, the others its copies.
-    set ratio [dict get $p ratio]
-    if {[catch {llength $ratio} n] || $n < 2 || $n > 8} {
-        error "drova::$prim: ratio must list 2 to 8 whole numbers, reference first, got '$ratio'"
-    }
-    set total 0
-    foreach r $ratio {
-        need_int $prim ratio $r 1 16
-        incr total [expr {$r * [dict get $p fpu]}]
-    }
-    if {$total > 256} {
-        error "drova::$prim: $total fingers on one row is over 256"
-    }
-    set groups [mirror_groups $p]
-    set odd [lsearch -all -inline -not [lmap g $groups {expr {$g % 2}}] 0]
-    if {[llength $odd] > 1} {
-        error "drova::$prim: ratio $ratio with fpu [dict get $p fpu] gives [join $groups {, }] groups;\
-               at most one device may have an odd count to sit about the common centre,\
-               so double fpu"
-    }
+    set fingers [need_ratio $prim [dict get $p ratio] 2 [dict get $p fpu] 256 fingers]
+    need_centred $prim [lmap f $fingers {expr {$f / 2}}] "two-finger groups" ", so double fpu"
 
     set rw [dict get [guard_ring_check [list width [dict get $p ring_width]]] width]
     dict set p ring_width $rw
@@ -338,10 +321,7 @@ proc drova::mirror_shapes {p} {
 }
 
 proc drova::mirror_draw {p} {
-    set g [mirror_shapes $p]
-    lassign [dict get $g outer] ox0 oy0
-    paint_shapes [shift_shapes [dict get $g shapes] [expr {-$ox0}] [expr {-$oy0}]]
-    return [shift_ports [dict get $g ports] [expr {-$ox0}] [expr {-$oy0}]]
+    return [paint_at_origin [mirror_shapes $p]]
 }
 
 proc drova::mirror {{params {}}} {

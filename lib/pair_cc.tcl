@@ -281,12 +281,7 @@ proc drova::pair_cc_shapes {p} {
 }
 
 proc drova::pair_cc_draw {p} {
-    set g [pair_cc_shapes $p]
-    lassign [dict get $g outer] ox0 oy0
-    set dx [expr {-$ox0}]
-    set dy [expr {-$oy0}]
-    paint_shapes [shift_shapes [dict get $g shapes] $dx $dy]
-    return [shift_ports [dict get $g ports] $dx $dy]
+    return [paint_at_origin [pair_cc_shapes $p]]
 }
 
 proc drova::pair_cc {{params {}}} {

@@ -45,26 +45,8 @@ proc drova::res_array_check {params} {
     need_int $prim segments [dict get $p segments] 1 16
     need_int $prim dummies  [dict get $p dummies]  1 4
 
-    # Resistor i has ratio_i times segments segments.
-    set ratio [dict get $p ratio]
-    if {[catch {llength $ratio} n] || $n < 1 || $n > 8} {
-        error "drova::$prim: ratio must list 1 to 8 whole numbers, got '$ratio'"
-    }
-    set total 0
-    foreach r $ratio {
-        need_int $prim ratio $r 1 16
-        incr total [expr {$r * [dict get $p segments]}]
-    }
-    if {$total > 128} {
-        error "drova::$prim: $total segments in one row is over 128"
-    }
-    set counts [res_array_counts $p]
-    set odd [lsearch -all -inline -not [lmap c $counts {expr {$c % 2}}] 0]
-    if {[llength $odd] > 1} {
-        error "drova::$prim: ratio $ratio with [dict get $p segments] segments gives\
-               [join $counts {, }] segments; at most one resistor may have an odd count to sit\
-               about the common centre"
-    }
+    need_centred $prim [need_ratio $prim [dict get $p ratio] 1 [dict get $p segments] 128 segments] \
+        segments ""
 
     set rw [dict get [guard_ring_check [list width [dict get $p ring_width]]] width]
     dict set p ring_width $rw
@@ -300,10 +282,7 @@ proc drova::res_array_shapes {p} {
 }
 
 proc drova::res_array_draw {p} {
-    set g [res_array_shapes $p]
-    lassign [dict get $g outer] ox0 oy0
-    paint_shapes [shift_shapes [dict get $g shapes] [expr {-$ox0}] [expr {-$oy0}]]
-    return [shift_ports [dict get $g ports] [expr {-$ox0}] [expr {-$oy0}]]
+    return [paint_at_origin [res_array_shapes $p]]
 }
 
 proc drova::res_array {{params {}}} {
