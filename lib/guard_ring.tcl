@@ -210,11 +210,11 @@ proc drova::ring_around {shapes pmos ring width label} {
         mcon $gap m1 $gap \
         xpc [rule res_diff_space] uhrpoly [rule res_diff_space]]
     set inner {}
-    dict for {layer gap} $space {
+    dict for {layer clear} $space {
         set bx [bbox $shapes [list $layer]]
         if {$bx eq {}} { continue }
         lassign $bx x0 y0 x1 y1
-        set grown [list [expr {$x0 - $gap}] [expr {$y0 - $gap}] [expr {$x1 + $gap}] [expr {$y1 + $gap}]]
+        set grown [list [expr {$x0 - $clear}] [expr {$y0 - $clear}] [expr {$x1 + $clear}] [expr {$y1 + $clear}]]
         if {$inner eq {}} {
             set inner $grown
         } else {

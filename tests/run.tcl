@@ -299,6 +299,19 @@ result "mirror tracks, cascode row" \
     [expr {[dict get [drova::mirror_cascode_row $p] sd] eq {D1 N1 N0 D0 N2 D2}}] \
     "got [dict get [drova::mirror_cascode_row $p] sd]"
 
+# Every port is labelled once, and nothing else is.
+foreach params {
+    {}
+    {ratio {1 1 1} fpu 4 cascode 1}
+    {ratio {1 2} fpu 2 ring 0 device nfet_01v8}
+    {ratio {1 1 1 1 1} fpu 4 cascode 1}
+} {
+    set p [drova::mirror_check $params]
+    set labels [lmap s [lsearch -all -inline -index 0 [dict get [drova::mirror_shapes $p] shapes] label] {lindex $s 1}]
+    result "mirror {$params} labels" [expr {[lsort $labels] eq [lsort [drova::mirror_ports $p]]}] \
+        "labels [lsort $labels], ports [lsort [drova::mirror_ports $p]]"
+}
+
 # ---------------------------------------------------------------- res_array placement
 
 foreach params {
