@@ -195,6 +195,23 @@ proc drova::shift_ports {ports dx dy} {
     return $out
 }
 
+# Close a MOS primitive: its ring's shapes, B on the ring, and a label on
+# every other port. The ring draws its own label.
+proc drova::mos_close {p shapes ports ring fingers} {
+    lappend shapes {*}[dict get $ring shapes]
+    if {[dict get $p ring]} {
+        dict set ports B [dict get $ring port]
+    }
+    if {[dict get $p labels]} {
+        dict for {net bx} $ports {
+            if {$net ne "B"} {
+                lappend shapes [label_shape $net {*}$bx]
+            }
+        }
+    }
+    return [dict create shapes $shapes ports $ports outer [dict get $ring outer] fingers $fingers]
+}
+
 # Paint a primitive's shapes with its outer box's lower-left corner at the
 # origin, and return its ports moved the same way.
 proc drova::paint_at_origin {g} {

@@ -305,19 +305,7 @@ proc drova::mirror_shapes {p} {
     set ports   [mirror_port_boxes $m $rows $shapes]
     set ring    [ring_around $shapes [dict get $m pmos] [dict get $p ring] \
                      [dict get $p ring_width] [expr {[dict get $p labels] ? "B" : ""}]]
-    lappend shapes {*}[dict get $ring shapes]
-
-    if {[dict get $p ring]} {
-        dict set ports B [dict get $ring port]
-    }
-    if {[dict get $p labels]} {
-        dict for {net bx} $ports {
-            if {$net eq "B"} { continue }
-            lappend shapes [label_shape $net {*}$bx]
-        }
-    }
-    return [dict create shapes $shapes ports $ports outer [dict get $ring outer] \
-                fingers [dict get $rows fingers]]
+    return [mos_close $p $shapes $ports $ring [dict get $rows fingers]]
 }
 
 proc drova::mirror_draw {p} {

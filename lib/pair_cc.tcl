@@ -265,19 +265,7 @@ proc drova::pair_cc_shapes {p} {
     set shapes  [concat [dict get $rows shapes] [dict get $jumpers shapes]]
     set ring    [pair_cc_ring $p $m $shapes $jumpers [dict get $rows x1]]
     set ports   [pair_cc_ports $p $m $rows $jumpers]
-    lappend shapes {*}[dict get $ring shapes]
-
-    if {[dict get $p ring]} {
-        dict set ports B [dict get $ring port]
-    }
-    if {[dict get $p labels]} {
-        dict for {net bx} $ports {
-            if {$net eq "B"} { continue }
-            lappend shapes [label_shape $net {*}$bx]
-        }
-    }
-    return [dict create shapes $shapes ports $ports outer [dict get $ring outer] \
-                fingers [dict get $rows fingers]]
+    return [mos_close $p $shapes $ports $ring [dict get $rows fingers]]
 }
 
 proc drova::pair_cc_draw {p} {
