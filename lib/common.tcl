@@ -99,6 +99,21 @@ proc drova::need_centred {prim counts noun advice} {
     }
 }
 
+# Width and length of a MOS finger within the kit's bins, snapped to the
+# grid. Returns the dictionary with both values snapped.
+proc drova::need_mos_size {prim p wkey lkey} {
+    set device [dict get $p device]
+    set wmin [expr {[rule mos_width_min] / 1000.0}]
+    set wmax [expr {[rule wmax_mos] / 1000.0}]
+    set lmin [expr {[rule lmin_$device] / 1000.0}]
+    set lmax [expr {[rule lmax_mos] / 1000.0}]
+    need_number $prim $wkey [dict get $p $wkey] $wmin $wmax
+    need_number $prim $lkey [dict get $p $lkey] $lmin $lmax
+    dict set p $wkey [on_grid $prim $wkey [dict get $p $wkey]]
+    dict set p $lkey [on_grid $prim $lkey [dict get $p $lkey]]
+    return $p
+}
+
 # Round a length in um to the grid, refusing values that move by more than
 # rounding error, so 0.4201 is taken as 0.420 but 0.4213 is refused.
 proc drova::on_grid {prim key value} {

@@ -31,16 +31,8 @@ proc drova::mirror_check {params} {
     need_choice $prim ring    [dict get $p ring]    {0 1}
     need_choice $prim labels  [dict get $p labels]  {0 1}
 
-    set wmin [expr {[rule mos_width_min] / 1000.0}]
-    set wmax [expr {[rule wmax_mos] / 1000.0}]
-    set lmin [expr {[rule lmin_$device] / 1000.0}]
-    set lmax [expr {[rule lmax_mos] / 1000.0}]
-    foreach {wk lk} {w l wc lc} {
-        need_number $prim $wk [dict get $p $wk] $wmin $wmax
-        need_number $prim $lk [dict get $p $lk] $lmin $lmax
-        dict set p $wk [on_grid $prim $wk [dict get $p $wk]]
-        dict set p $lk [on_grid $prim $lk [dict get $p $lk]]
-    }
+    set p [need_mos_size $prim $p w l]
+    set p [need_mos_size $prim $p wc lc]
 
     need_int $prim dummies [dict get $p dummies] 1 4
     need_int $prim fpu     [dict get $p fpu]     2 32

@@ -29,14 +29,7 @@ proc drova::pair_cc_check {params} {
     need_choice $prim ring   [dict get $p ring]   {0 1}
     need_choice $prim labels [dict get $p labels] {0 1}
 
-    set wmin [expr {[rule mos_width_min] / 1000.0}]
-    set wmax [expr {[rule wmax_mos] / 1000.0}]
-    set lmin [expr {[rule lmin_$device] / 1000.0}]
-    set lmax [expr {[rule lmax_mos] / 1000.0}]
-    need_number $prim w [dict get $p w] $wmin $wmax
-    need_number $prim l [dict get $p l] $lmin $lmax
-    dict set p w [on_grid $prim w [dict get $p w]]
-    dict set p l [on_grid $prim l [dict get $p l]]
+    set p [need_mos_size $prim $p w l]
 
     need_int $prim rows    [dict get $p rows]    1 2
     need_int $prim dummies [dict get $p dummies] 1 4

@@ -123,8 +123,8 @@ proc drova::res_array_pack {nets xs left right} {
 
 # ---------------------------------------------------------------- geometry
 
-# Segments, heads and tracks side by side from x = 0, bodies from y = 0 to the drawn length,
-# heads below and above. Dummies take both ends of the row.
+# Segments side by side from x = 0, bodies from y = 0 to the drawn length,
+# heads and their tracks below and above. Dummies take both ends.
 proc drova::res_array_core {p} {
     set w      [nm [dict get $p w]]
     set body   [expr {[nm [dict get $p l]] - [rule res_length_extra]}]
