@@ -85,7 +85,7 @@ proc drova::need_ratio {prim ratio least unit most noun} {
     }
     set total [tcl::mathop::+ {*}$counts]
     if {$total > $most} {
-        error "drova::$prim: $total $noun in one row is over $most"
+        error "drova::$prim: $total $noun are over the $most that one array holds"
     }
     return $counts
 }
@@ -96,6 +96,12 @@ proc drova::need_centred {prim counts noun advice} {
     if {[llength $odd] > 1} {
         error "drova::$prim: the ratio gives [join $counts {, }] $noun, and at most one member\
                may have an odd count to sit about the common centre$advice"
+    }
+}
+
+proc drova::need_net {prim key value} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+        error "drova::$prim: $key '$value' is not a plain net name"
     }
 }
 
@@ -175,8 +181,8 @@ proc drova::bbox {shapes {layers {}}} {
 # Paint order matters in Magic: wells and diffusion first, then transistor
 # gates over them, then contacts, so that no later paint erases a device.
 proc drova::paint_shapes {shapes} {
-    set order {nwell ndiff pdiff psd nsd poly uhrpoly nmos nmoslvt pmos pmoslvt
-               ndc pdc psc nsc pc xpc li mcon m1 via1 m2}
+    set order {nwell pnp ndiff pdiff psd nsd poly uhrpoly nmos nmoslvt pmos pmoslvt
+               ndc pdc psc nsc pc xpc li mcon m1 via1 m2 via2 m3 mimcap mimcc via3 m4}
     foreach s $shapes {
         set layer [lindex $s 0]
         if {$layer ne "label" && [lsearch -exact $order $layer] < 0} {
@@ -314,4 +320,96 @@ proc drova::centre_order {counts} {
     }
     set first [lmap key [lsort -real -index 0 [lsort -integer -index 1 $keys]] {lindex $key 2}]
     return [concat $first $odd [lreverse $first]]
+}
+
+# Columns of a grid that holds total units: the given count, which must
+# divide the total, or with 0 the most nearly square shape.
+proc drova::grid_columns {prim total columns} {
+    need_int $prim columns $columns 0 16
+    if {$columns == 0} {
+        set columns $total
+        for {set c 1} {$c <= $total} {incr c} {
+            if {$total % $c == 0 && $c * $c >= $total} {
+                set columns $c
+                break
+            }
+        }
+    }
+    if {$total % $columns} {
+        error "drova::$prim: $total units do not fill $columns columns"
+    }
+    if {$total / $columns > 16 || $columns > 16} {
+        error "drova::$prim: $total units on $columns columns need more than 16 rows or columns"
+    }
+    return $columns
+}
+
+# Members of each cell of a cols x rows grid, row by row from the lower
+# left, so that every member is point-symmetric about the grid's centre.
+# The one member with an odd count takes the centre cell. Mirrored pairs
+# of cells are taken from the centre outwards, and each member's pairs are
+# spread over that order as centre_order spreads units along a line.
+proc drova::centre_grid {counts cols rows} {
+    set total [tcl::mathop::+ {*}$counts]
+    if {$total != $cols * $rows} {
+        error "drova: [join $counts {+}] units do not fill $cols x $rows"
+    }
+    set odd [lsearch -all [lmap n $counts {expr {$n % 2}}] 1]
+    if {[llength $odd] > 1} {
+        error "drova: members [join $odd {, }] have odd unit counts ($counts); at most one may"
+    }
+
+    # Doubled offsets from the centre keep every distance an integer.
+    set pairs {}
+    for {set y 0} {$y < $rows} {incr y} {
+        for {set x 0} {$x < $cols} {incr x} {
+            set dx [expr {2 * $x - $cols + 1}]
+            set dy [expr {2 * $y - $rows + 1}]
+            if {$dy < 0 || ($dy == 0 && $dx <= 0)} { continue }
+            set mate [expr {($rows - 1 - $y) * $cols + ($cols - 1 - $x)}]
+            lappend pairs [list [expr {$dx * $dx + $dy * $dy}] [expr {atan2($dy, $dx)}] \
+                               [expr {$y * $cols + $x}] $mate]
+        }
+    }
+    set pairs [lsort -integer -index 0 [lsort -real -index 1 $pairs]]
+
+    set keys {}
+    set i 0
+    foreach n $counts {
+        set half [expr {$n / 2}]
+        for {set j 0} {$j < $half} {incr j} {
+            lappend keys [list [expr {($j + 0.5) / $half}] [expr {-$i}] $i]
+        }
+        incr i
+    }
+    set who [lmap key [lsort -real -index 0 [lsort -integer -index 1 $keys]] {lindex $key 2}]
+
+    set cells [lrepeat $total {}]
+    if {[llength $odd]} {
+        lset cells [expr {$total / 2}] [lindex $odd 0]
+    }
+    foreach pair $pairs member $who {
+        lset cells [lindex $pair 2] $member
+        lset cells [lindex $pair 3] $member
+    }
+    return $cells
+}
+
+# Grid of a common-centroid array inside rings of dummy units: columns,
+# rows and the member of every cell row by row from the lower left, with
+# -1 for a dummy.
+proc drova::dummy_grid {counts cols rings} {
+    set rows [expr {[tcl::mathop::+ {*}$counts] / $cols}]
+    set core [centre_grid $counts $cols $rows]
+    set cells {}
+    for {set j -$rings} {$j < $rows + $rings} {incr j} {
+        for {set i -$rings} {$i < $cols + $rings} {incr i} {
+            if {$i < 0 || $j < 0 || $i >= $cols || $j >= $rows} {
+                lappend cells -1
+            } else {
+                lappend cells [lindex $core [expr {$j * $cols + $i}]]
+            }
+        }
+    }
+    return [list [expr {$cols + 2 * $rings}] [expr {$rows + 2 * $rings}] $cells]
 }

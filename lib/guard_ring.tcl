@@ -208,7 +208,8 @@ proc drova::ring_around {shapes pmos ring width label} {
         ndiff [rule tap_diff_space] pdiff [rule tap_diff_space] \
         poly [rule poly_diff_space] pc [rule li_space] li [rule li_space] \
         mcon $gap m1 $gap \
-        xpc [rule res_diff_space] uhrpoly [rule res_diff_space]]
+        xpc [rule res_diff_space] uhrpoly [rule res_diff_space] \
+        pnp [rule nwell_ptap_space]]
     set inner {}
     dict for {layer clear} $space {
         set bx [bbox $shapes [list $layer]]

@@ -30,6 +30,7 @@ drova::rule_define nwell_pdiff_encl    0.18   difftap.8
 drova::rule_define nwell_ntap_encl     0.18   difftap.10
 drova::rule_define nwell_ptap_space    0.13   difftap.11
 drova::rule_define nwell_width         0.84   nwell.1
+drova::rule_define nwell_space         1.27   nwell.2a
 
 # --------------------------------------------------------------- poly
 drova::rule_define poly_space          0.21   poly.2
@@ -74,6 +75,29 @@ drova::rule_define m1_via_encl_end     0.085  via.5a
 drova::rule_define m2_space            0.14   m2.2
 drova::rule_define m2_via_encl         0.055  m2.4
 drova::rule_define m2_via_encl_end     0.085  m2.5
+
+# --------------------------------------------------------------- via2 and met3
+drova::rule_define via2_size           0.28   via2.1a+via2.4
+drova::rule_define m2_via2_encl_end    0.045  via2.4a
+drova::rule_define m3_via2_encl        0.025  met3.4
+drova::rule_define m3_width            0.30   met3.1
+drova::rule_define m3_space            0.30   met3.2
+
+# --------------------------------------------------------------- via3 and met4
+drova::rule_define via3_size           0.32   via3.1+via3.4
+drova::rule_define m3_via3_encl_end    0.03   via3.5
+drova::rule_define m4_via3_encl        0.005  met4.3
+drova::rule_define m4_width            0.30   met4.1
+drova::rule_define m4_space            0.30   met4.2
+
+# --------------------------------------------------------------- MiM capacitor
+drova::rule_define capm_width_min      2.0    {sky130_fd_pr__cap_mim_m3_1 generator}
+drova::rule_define capm_width_max      30.0   {sky130_fd_pr__cap_mim_m3_1 generator}
+drova::rule_define capm_m3_encl        0.14   capm.3
+drova::rule_define capm_m3_space       1.34   capm.11
+drova::rule_define capm_via2_space     0.10   capm.8
+drova::rule_define mimcc_width         0.32   via3.1+via3.4
+drova::rule_define capm_mimcc_encl     0.08   capm.4
 
 # --------------------------------------------------------------- model bins
 drova::rule_define lmin_nfet_01v8      0.15   sky130_fd_pr__nfet_01v8

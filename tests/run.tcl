@@ -466,6 +466,215 @@ result "open dummy is seen" [expr {$body >= 0 && [m1_piece_at $pieces $last -100
 set g [drova::mirror_shapes [drova::mirror_check {ring 0}]]
 result "mirror without ring keeps its n-well" [expr {[llength [drova::bbox [dict get $g shapes] nwell]] == 4}]
 
+# ---------------------------------------------------------------- grid arrays
+
+# Every member of a centre_grid is point-symmetric about the grid's centre,
+# so its doubled offsets from the centre sum to zero in x and in y.
+proc grid_ok {counts cols rows} {
+    set cells [drova::centre_grid $counts $cols $rows]
+    set i 0
+    foreach n $counts {
+        set seen 0; set sx 0; set sy 0
+        for {set c 0} {$c < [llength $cells]} {incr c} {
+            if {[lindex $cells $c] != $i} { continue }
+            incr seen
+            incr sx [expr {2 * ($c % $cols) - $cols + 1}]
+            incr sy [expr {2 * ($c / $cols) - $rows + 1}]
+        }
+        if {$seen != $n || $sx != 0 || $sy != 0} {
+            return "member $i: $seen cells, offsets $sx $sy"
+        }
+        incr i
+    }
+    return ""
+}
+foreach {counts cols rows} {
+    {1 2} 3 1   {2 1} 3 1   {1 2} 1 3
+    {1 8} 3 3   {8 1} 3 3
+    {2 4 2} 4 2 {2 2 4} 4 2 {4 2 2} 4 2
+    {4 4} 4 2   {2 6 8} 4 4 {8 6 2} 4 4
+    {1 2 6} 3 3 {6 2 1} 3 3 {2 2 2 2 2 2 2 2} 4 4
+} {
+    set why [grid_ok $counts $cols $rows]
+    result "centre_grid $counts on $cols x $rows" [expr {$why eq ""}] $why
+}
+result "centre_grid refuses two odd members" [catch {drova::centre_grid {1 1 2} 2 2}]
+result "centre_grid refuses a grid it does not fill" [catch {drova::centre_grid {2 2} 3 2}]
+
+# The most nearly square grid, whichever divisor lies on which side
+foreach {total want} {1 1 3 3 7 7 9 3 12 4 16 4 18 6 64 8} {
+    set got [drova::grid_columns test $total 0]
+    result "grid_columns $total" [expr {$got == $want}] "got $got, want $want"
+}
+
+# Units of each member centred on the array, and dummies exactly on the
+# outer rings of the grid
+proc array_units_ok {prim params} {
+    set p [drova::${prim}_check $params]
+    set units [dict get [drova::${prim}_shapes $p] units]
+    set xs [lmap u $units {lindex $u 1}]
+    set ys [lmap u $units {lindex $u 2}]
+    set cx [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set cy [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    set tag [expr {$prim eq "mim_array" ? "C" : "Q"}]
+    set i 0
+    foreach r [dict get $p ratio] {
+        lassign [centroid [lmap u $units {concat $u 0}] $tag$i] n x y
+        if {$n != $r} { return "$tag$i has $n units, want $r" }
+        if {abs($x - $cx) > 2.5 || abs($y - $cy) > 2.5} {
+            return "$tag$i centred at $x $y nm, array at $cx $cy nm"
+        }
+        incr i
+    }
+    set cols [lsort -unique -integer $xs]
+    set rows [lsort -unique -integer $ys]
+    set nd [dict get $p dummies]
+    foreach u $units {
+        lassign $u who x y
+        set ci [lsearch $cols $x]
+        set ri [lsearch $rows $y]
+        set edge [expr {$ci < $nd || $ri < $nd || $ci >= [llength $cols] - $nd || $ri >= [llength $rows] - $nd}]
+        if {$edge != ($who eq "dummy")} { return "$who at column $ci, row $ri" }
+    }
+    return ""
+}
+foreach {prim params} {
+    mim_array {}
+    mim_array {ratio {2 1}}
+    mim_array {ratio {1 2} columns 1}
+    mim_array {ratio {4 4} columns 4 dummies 2 w 2.0 l 6.0}
+    mim_array {ratio {2 4 2} w 3.0}
+    mim_array {ratio {2 2 4} w 3.0 dummies 2}
+    pnp_array {}
+    pnp_array {ratio {8 1}}
+    pnp_array {ratio {2 2} emitter 3.40}
+    pnp_array {ratio {1 2 6} dummies 2}
+    pnp_array {ratio {6 2 1}}
+} {
+    set why [array_units_ok $prim $params]
+    result "$prim {$params} units" [expr {$why eq ""}] $why
+}
+
+# mim_array: each top-plate contact lies under its net's met4 track and
+# each bottom-plate drop lands on its net's met3 track; a dummy's net is
+# the rail.
+proc mim_wiring_ok {params} {
+    set p [drova::mim_array_check $params]
+    set g [drova::mim_array_shapes $p]
+    set k [llength [dict get $p ratio]]
+    lassign [drova::mim_array_pitch $p] px py channel
+    set half [expr {[drova::nm [dict get $p w]] / 2}]
+    set tw [drova::mim_array_bottom_width]
+    set step [expr {$tw + [drova::rule m3_space]}]
+    set shapes [dict get $g shapes]
+    foreach u [dict get $g units] {
+        lassign $u who x y
+        set net [expr {$who eq "dummy" ? $k : [string range $who 1 end]}]
+        set x0 [expr {$x - $half}]
+        set want [drova::mim_array_track_x $p [expr {$x0 / $px}] $net]
+        set hit [lsearch -all -inline -index 0 $shapes mimcc]
+        set mine {}
+        foreach s $hit {
+            lassign $s - a b c d
+            if {$a >= $x0 && $c <= $x0 + 2 * $half && $b < $y && $d > $y} { lappend mine [expr {($a + $c) / 2}] }
+        }
+        if {$mine ne [list $want]} { return "$who at $x $y: contact at $mine, track at $want" }
+        set row [expr {int(($y - $channel) / $py)}]
+        set ty [expr {$row * $py + [drova::rule capm_m3_space] + $tw / 2 + [drova::mim_array_slot $p $net] * $step}]
+        set drops 0
+        foreach s [lsearch -all -inline -index 0 $shapes via2] {
+            lassign $s - a b c d
+            if {($a + $c) / 2 == $x && ($b + $d) / 2 == $ty} { incr drops }
+        }
+        if {$drops != 1} { return "$who at $x $y: $drops drops on the track at $ty" }
+    }
+    return ""
+}
+foreach params {
+    {}
+    {ratio {2 1} dummies 2}
+    {ratio {2 2 4} w 3.0}
+    {ratio {1}}
+} {
+    set why [mim_wiring_ok $params]
+    result "mim_array {$params} plates on their nets" [expr {$why eq ""}] $why
+}
+
+# The rail's tracks sit between the capacitors' tracks, so that with two
+# capacitors the one screens the other.
+set p [drova::mim_array_check {ratio {1 2}}]
+result "mim_array rail track in the middle" \
+    [expr {[lmap t {0 1 2} {drova::mim_array_slot $p $t}] eq {0 2 1}}] \
+    "slots [lmap t {0 1 2} {drova::mim_array_slot $p $t}]"
+set p [drova::mim_array_check {ratio {2 2 2} w 3.0}]
+result "mim_array slots are a permutation" \
+    [expr {[lsort -integer [lmap t {0 1 2 3} {drova::mim_array_slot $p $t}]] eq {0 1 2 3}}]
+
+# Across each gap between columns a net's track faces its own.
+foreach params {{ratio {1 2}} {ratio {2 2 2} w 3.0}} {
+    set p [drova::mim_array_check $params]
+    set nets [expr {[llength [dict get $p ratio]] + 1}]
+    set faces {}
+    foreach i {0 1 2} {
+        set xs {}
+        for {set t 0} {$t < $nets} {incr t} {
+            lappend xs [list $t [drova::mim_array_track_x $p $i $t]]
+        }
+        set xs [lsort -integer -index 1 $xs]
+        lappend faces [lindex $xs 0 0] [lindex $xs end 0]
+    }
+    result "mim_array {$params} facing tracks" \
+        [expr {[lindex $faces 1] == [lindex $faces 2] && [lindex $faces 3] == [lindex $faces 4]}] \
+        "left and right nets by column: $faces"
+}
+
+# pnp_array: every dummy's emitter shares met1 with the collector ring,
+# and no active emitter does.
+proc pnp_dummies_ok {params} {
+    set p [drova::pnp_array_check $params]
+    set g [drova::pnp_array_shapes $p]
+    set pieces [m1_pieces [dict get $g shapes]]
+    lassign [dict get [dict get $g ports] B] - bx0 by0 bx1 by1
+    set ring [m1_piece_at $pieces [expr {($bx0 + $bx1) / 2}] [expr {($by0 + $by1) / 2}]]
+    set bad {}
+    foreach u [dict get $g units] {
+        lassign $u who x y
+        set on [expr {[m1_piece_at $pieces $x $y] == $ring}]
+        if {$on != ($who eq "dummy")} { lappend bad "$who at $x $y" }
+    }
+    return [expr {$ring >= 0 && ![llength $bad]}]
+}
+foreach params {
+    {}
+    {ratio {2 2} emitter 3.40}
+    {ratio {1 2 6} dummies 2}
+} {
+    result "pnp_array {$params} dummies on the collector" [pnp_dummies_ok $params]
+}
+
+# The check must see an open dummy: the dummy in the lower left corner
+# loses the met1 that ties its emitter to its base ring.
+set p [drova::pnp_array_check {}]
+set g [drova::pnp_array_shapes $p]
+set u [lindex [dict get $g units] 0]
+lassign $u who x y
+set e [drova::nm [dict get $p emitter]]
+set cut {}
+set dropped 0
+foreach s [dict get $g shapes] {
+    lassign $s layer a b c d
+    if {$layer eq "m1" && $a < $x && $c > $x && $b < $y && $d > $y && $c - $a > $e} {
+        incr dropped
+        continue
+    }
+    lappend cut $s
+}
+set pieces [m1_pieces $cut]
+lassign [dict get [dict get $g ports] B] - bx0 by0 bx1 by1
+set ring [m1_piece_at $pieces [expr {($bx0 + $bx1) / 2}] [expr {($by0 + $by1) / 2}]]
+result "open pnp dummy is seen" [expr {$who eq "dummy" && $dropped == 1 && [m1_piece_at $pieces $x $y] >= 0 \
+                                      && [m1_piece_at $pieces $x $y] != $ring}]
+
 # ---------------------------------------------------------------- ring contacts
 
 # Licon centres of a ring, from its shapes
