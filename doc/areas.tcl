@@ -23,7 +23,7 @@ set instances {
     res_array_min  {{res_xhigh_po_0p35 {w 0.35 l 0.51 nx 3}} {res_xhigh_po_0p35 {w 0.35 l 0.51 nx 6}}}
     res_array_wide {{res_xhigh_po_5p73 {w 5.73 l 2.0 nx 2}} {res_xhigh_po_5p73 {w 5.73 l 2.0 nx 1}}}
     mim_array      {{cap_mim_m3_1 {w 4.0 l 4.0 nx 1}} {cap_mim_m3_1 {w 4.0 l 4.0 nx 2}}}
-    mim_array_tall {{cap_mim_m3_1 {w 2.0 l 6.0 nx 4}} {cap_mim_m3_1 {w 2.0 l 6.0 nx 4}}}
+    mim_array_tall {{cap_mim_m3_1 {w 3.2 l 6.0 nx 4}} {cap_mim_m3_1 {w 3.2 l 6.0 nx 4}}}
     pnp_array      {{pnp_05v5_W0p68L0p68 {nx 1}} {pnp_05v5_W0p68L0p68 {nx 8}}}
     pnp_array_wide {{pnp_05v5_W3p40L3p40 {nx 2}} {pnp_05v5_W3p40L3p40 {nx 2}}}
 }

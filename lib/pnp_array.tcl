@@ -38,7 +38,7 @@ proc drova::pnp_array_check {params} {
     set total [tcl::mathop::+ {*}$counts]
     dict set p columns [grid_columns $prim $total [dict get $p columns]]
 
-    # Each emitter net has a met3 track over every row of units.
+    # Each emitter net has a met3 track over every row of active units.
     set k [llength $counts]
     set pitch [lindex [pnp_array_pitch $p] 1]
     set fit [expr {$pitch / [pnp_array_track_pitch]}]
@@ -62,6 +62,28 @@ proc drova::pnp_array_track_width {} {
 
 # ---------------------------------------------------------------- one unit
 
+# Gap from emitter to base ring and the ring's contact pitch: the least
+# gap of at least the kit cells' that makes every side a whole number of
+# pitches, so the ring is square and grows no further.
+proc drova::pnp_array_base {p} {
+    set e [nm [dict get $p emitter]]
+    set w [rule pnp_base_width]
+    set best {}
+    for {set pitch [expr {[rule mcon_size] + [rule mcon_space]}]} {$pitch <= [rule ring_gap_max]} {incr pitch 5} {
+        set run [expr {$e + 2 * [rule pnp_base_gap] + $w}]
+        set n [expr {int(ceil($run / double($pitch)))}]
+        set gap [expr {($n * $pitch - $w - $e) / 2.0}]
+        if {$gap != int($gap) || int($gap) % 5} { continue }
+        if {$best eq {} || $gap < [lindex $best 0]} {
+            set best [list [expr {int($gap)}] $pitch]
+        }
+    }
+    if {$best eq {}} {
+        error "drova::pnp_array: no contact pitch closes a base ring round a [um $e] um emitter"
+    }
+    return $best
+}
+
 # Unit centred on the origin: emitter, its contacts, the n-tap base ring
 # and the marked n-well (Magic's pnp layer, PNPID in the GDS). The base
 # ring is a guard ring whose well is the pnp layer.
@@ -69,10 +91,11 @@ proc drova::pnp_array_unit {p} {
     set e  [nm [dict get $p emitter]]
     set h  [expr {$e / 2}]
     set c  [expr {$h - [rule li_licon_encl_end]}]
-    set gap [rule tap_diff_space]
+    lassign [pnp_array_base $p] gap pitch
+    set rw [rule pnp_base_width]
     set rp [guard_ring_check [list inner [list [um [expr {-$h - $gap}]] [um [expr {-$h - $gap}]] \
                                               [um [expr {$h + $gap}]] [um [expr {$h + $gap}]]] \
-                              type n width 0.29]]
+                              type n width [um $rw] pitch [um $pitch]]]
     set ring [guard_ring_shapes $rp]
     set shapes {}
     foreach s [dict get $ring shapes] {
@@ -94,10 +117,9 @@ proc drova::pnp_array_unit {p} {
     lappend shapes [box_shape mcon -$c -$c [expr {$vx0 - [rule mcon_space] / 2}] $c]
 
     lassign [dict get $ring outer] ox0 oy0 ox1 oy1
-    set w [nm 0.29]
     set well [bbox $shapes pnp]
     return [dict create shapes $shapes via [list $vx0 [expr {-$via / 2}] $vx1 [expr {$via / 2}]] \
-                inner [list [expr {$ox0 + $w}] [expr {$oy0 + $w}] [expr {$ox1 - $w}] [expr {$oy1 - $w}]] \
+                inner [list [expr {$ox0 + $rw}] [expr {$oy0 + $rw}] [expr {$ox1 - $rw}] [expr {$oy1 - $rw}]] \
                 ring [list $ox0 $oy0 $ox1 $oy1] well $well]
 }
 
@@ -158,7 +180,7 @@ proc drova::pnp_array_shapes {p} {
     set ring [ring_around $shapes 0 1 [dict get $p ring_width] [expr {[dict get $p labels] ? "B" : ""}]]
     lassign [dict get $ring outer] ox0 oy0 ox1 oy1
     lassign [dict get $u ring] ux0 uy0 ux1 uy1
-    set bw [nm 0.29]
+    set bw [rule pnp_base_width]
     set bh [expr {$bw / 2}]
     for {set j 0} {$j < $nr} {incr j} {
         set cy [expr {$j * $py}]
@@ -171,8 +193,8 @@ proc drova::pnp_array_shapes {p} {
     }
     lappend shapes {*}[dict get $ring shapes]
 
-    # Emitter tracks over every row of units, joined at the left on met2
-    # bars outside the ring, the nearest bar for the first net.
+    # Emitter tracks over every row of active units, joined at the left on
+    # met2 bars outside the ring, the nearest bar for the first net.
     set ports [dict create B [dict get $ring port]]
     set right [expr {[max {*}[lmap s $stubs {lindex $s 1}]] + $v2 + [rule m3_via2_encl]}]
     set barw  [expr {[rule via2_size] + 20}]

@@ -99,6 +99,9 @@ drova::rule_define capm_via2_space     0.10   capm.8
 drova::rule_define mimcc_width         0.32   via3.1+via3.4
 drova::rule_define capm_mimcc_encl     0.08   capm.4
 
+# --------------------------------------------------------------- PNP unit
+drova::rule_define pnp_base_gap        0.345  {sky130_fd_pr__rf_pnp_05v5 cells, emitter to base tap}
+
 # --------------------------------------------------------------- model bins
 drova::rule_define lmin_nfet_01v8      0.15   sky130_fd_pr__nfet_01v8
 drova::rule_define lmin_nfet_01v8_lvt  0.15   sky130_fd_pr__nfet_01v8_lvt
@@ -110,6 +113,11 @@ drova::rule_define lmax_mos            20.0   sky130_fd_pr__nfet_01v8
 # Largest centre distance between neighbouring guard-ring contacts, which
 # the ring generator keeps to and the layout rule script enforces
 drova::rule_define ring_gap_max        0.40   drova
+
+# Base ring of a PNP unit. At this width the corner contacts sit at the
+# ring's centre line, so a square ring is a whole number of pitches on
+# every side (the kit cells' ring is 0.36 um).
+drova::rule_define pnp_base_width      0.41   drova
 
 # Widest finger the library draws; the models bin on up to 1000 um.
 drova::rule_define wmax_mos            20.0   drova

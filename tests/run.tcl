@@ -542,9 +542,9 @@ foreach {prim params} {
     mim_array {}
     mim_array {ratio {2 1}}
     mim_array {ratio {1 2} columns 1}
-    mim_array {ratio {4 4} columns 4 dummies 2 w 2.0 l 6.0}
-    mim_array {ratio {2 4 2} w 3.0}
-    mim_array {ratio {2 2 4} w 3.0 dummies 2}
+    mim_array {ratio {4 4} columns 4 dummies 2 w 3.2 l 6.0}
+    mim_array {ratio {2 4 2} w 4.5}
+    mim_array {ratio {2 2 4} w 4.5 dummies 2}
     pnp_array {}
     pnp_array {ratio {8 1}}
     pnp_array {ratio {2 2} emitter 3.40}
@@ -571,7 +571,7 @@ proc mim_wiring_ok {params} {
         lassign $u who x y
         set net [expr {$who eq "dummy" ? $k : [string range $who 1 end]}]
         set x0 [expr {$x - $half}]
-        set want [drova::mim_array_track_x $p [expr {$x0 / $px}] $net]
+        set want [drova::mim_array_track_x $p [expr {$x0 / $px}] [drova::mim_array_slot $p $net]]
         set hit [lsearch -all -inline -index 0 $shapes mimcc]
         set mine {}
         foreach s $hit {
@@ -593,39 +593,62 @@ proc mim_wiring_ok {params} {
 foreach params {
     {}
     {ratio {2 1} dummies 2}
-    {ratio {2 2 4} w 3.0}
+    {ratio {2 2 4} w 4.5}
     {ratio {1}}
 } {
     set why [mim_wiring_ok $params]
     result "mim_array {$params} plates on their nets" [expr {$why eq ""}] $why
 }
 
-# The rail's tracks sit between the capacitors' tracks, so that with two
-# capacitors the one screens the other.
-set p [drova::mim_array_check {ratio {1 2}}]
-result "mim_array rail track in the middle" \
-    [expr {[lmap t {0 1 2} {drova::mim_array_slot $p $t}] eq {0 2 1}}] \
-    "slots [lmap t {0 1 2} {drova::mim_array_slot $p $t}]"
-set p [drova::mim_array_check {ratio {2 2 2} w 3.0}]
-result "mim_array slots are a permutation" \
-    [expr {[lsort -integer [lmap t {0 1 2 3} {drova::mim_array_slot $p $t}]] eq {0 1 2 3}}]
-
-# Across each gap between columns a net's track faces its own.
-foreach params {{ratio {1 2}} {ratio {2 2 2} w 3.0}} {
+# Every capacitor's track has the rail's on both sides, and no two nets
+# share a slot.
+foreach params {{ratio {1}} {ratio {1 2}} {ratio {2 2 2} w 4.5}} {
     set p [drova::mim_array_check $params]
-    set nets [expr {[llength [dict get $p ratio]] + 1}]
-    set faces {}
-    foreach i {0 1 2} {
-        set xs {}
-        for {set t 0} {$t < $nets} {incr t} {
-            lappend xs [list $t [drova::mim_array_track_x $p $i $t]]
+    set k [llength [dict get $p ratio]]
+    set slots [drova::mim_array_slots $p]
+    set caps [lmap t [lrange {0 1 2 3 4 5 6 7} 0 $k-1] {drova::mim_array_slot $p $t}]
+    set ok [expr {[llength [lsort -unique $caps]] == $k}]
+    foreach s $caps {
+        if {$s < 1 || $s > $slots - 2 || ![drova::mim_array_rail_slot [expr {$s - 1}]] \
+                || ![drova::mim_array_rail_slot [expr {$s + 1}]] || [drova::mim_array_rail_slot $s]} {
+            set ok 0
         }
-        set xs [lsort -integer -index 1 $xs]
-        lappend faces [lindex $xs 0 0] [lindex $xs end 0]
     }
-    result "mim_array {$params} facing tracks" \
-        [expr {[lindex $faces 1] == [lindex $faces 2] && [lindex $faces 3] == [lindex $faces 4]}] \
-        "left and right nets by column: $faces"
+    set rail [drova::mim_array_slot $p $k]
+    result "mim_array {$params} capacitor tracks between rail tracks" \
+        [expr {$ok && [drova::mim_array_rail_slot $rail] && $rail < $slots}] "capacitors in slots $caps, rail in $rail of $slots"
+}
+
+# Every shape on the 5 nm grid, also for sizes that are odd multiples of it
+proc on_grid_5 {shapes} {
+    foreach s $shapes {
+        foreach v [lrange $s end-3 end] {
+            if {$v % 5} { return $s }
+        }
+    }
+    return ""
+}
+foreach {prim params} {
+    mim_array {w 2.005 l 2.005 ratio {1}}
+    mim_array {w 5.715 l 3.335 ratio {1 2}}
+    pnp_array {}
+    pnp_array {emitter 3.40 ratio {2 2 2}}
+} {
+    set bad [on_grid_5 [dict get [drova::${prim}_shapes [drova::${prim}_check $params]] shapes]]
+    result "$prim {$params} on the grid" [expr {$bad eq ""}] "off the grid: $bad"
+}
+
+# The base ring is square about the emitter, at least the kit cells' gap
+# from it: 0.68 + 2 x 0.355 + 0.41 = 5 x 0.36 and 3.40 + 2 x 0.345 + 0.41
+# = 12 x 0.375, the nearest whole pitches.
+foreach {e want} {0.68 {355 360} 3.40 {345 375}} {
+    set p [drova::pnp_array_check [list emitter $e]]
+    set got [drova::pnp_array_base $p]
+    result "pnp_array base ring for $e um" [expr {$got eq $want}] "gap and pitch $got, want $want"
+    lassign [dict get [drova::pnp_array_unit $p] ring] x0 y0 x1 y1
+    set half [expr {[drova::nm $e] / 2 + [lindex $want 0] + [drova::rule pnp_base_width]}]
+    result "pnp_array base ring for $e um is square and not grown" \
+        [expr {$x0 == -$half && $y0 == -$half && $x1 == $half && $y1 == $half}] "ring $x0 $y0 $x1 $y1, want +-$half"
 }
 
 # pnp_array: every dummy's emitter shares met1 with the collector ring,
