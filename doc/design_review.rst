@@ -5,7 +5,7 @@ DROVA design review
 1 Scope
 =======
 
-This table carries every finding against the plan, with its failing case, severity, fix and the test or run that covers it. Findings DR1 to DR11 come from the review of the plan before any design work. Findings P1 and P2 were met while the first primitives were built, S1 to S3 are the cases of the second review of the plan, and CR1 onwards come from the review of the changes made since. W1 to W5 come from the review of the first signed-off primitives, AR1 to AR7 from the review of the X-stage change in the plan, WR1 onwards from the review of the balanced pair wiring, and MR1 onwards from the review of the mirror and res_array generators. A finding whose test is not built yet says so and names the issue part that will build it.
+This table carries every finding against the plan, with its failing case, severity, fix and the test or run that covers it. Findings DR1 to DR11 come from the review of the plan before any design work. Findings P1 and P2 were met while the first primitives were built, S1 to S3 are the cases of the second review of the plan, and CR1 onwards come from the review of the changes made since. W1 to W5 come from the review of the first signed-off primitives, AR1 to AR7 from the review of the X-stage change in the plan, WR1 onwards from the review of the balanced pair wiring, MR1 onwards from the review of the mirror and res_array generators, and MA1 onwards from the review of the mim_array and pnp_array generators. A finding whose test is not built yet says so and names the issue part that will build it.
 
 2 Review of the plan
 ====================
@@ -65,7 +65,7 @@ The findings of the first review are listed below.
      - missing_dummies is undefined for MiM and PNP arrays, so the script either fails a correct array or passes a deleted dummy ring.
      - medium
      - Each class has its own dummy form.
-     - Not built yet. The planted faults drop_mim_dummies and drop_pnp_dummies and the rule script's cases for each class (issues 4 and 5).
+     - Partly built. mim_array and pnp_array draw the two forms, a closed ring of dummy units with both plates on the rail and a closed ring of dummy units with emitter, base and collector on B, and LVS of their four test instances drops every dummy (``signoff run signoff/primitives.toml`` at 26428e6). tests/run.tcl checks that the dummies take exactly the outer rings of the grid and that every PNP dummy shares met1 with the collector ring, and sees a PNP dummy whose tie is cut. The rule script's cases for each class and the planted faults drop_mim_dummies and drop_pnp_dummies are not built yet (issue 5).
    * - DR10
      - Rings were planned only round the input pairs, the PMOS devices and the reference, so the NMOS sinks sat in none.
      - medium
@@ -150,7 +150,7 @@ The changes made while building (the dummy form of P1, the split-source form of 
      - The resistor, MiM and PNP dummy forms were not checked against the rule that sign-off drops a device only when its first three terminals share a net. A pnp_array dummy with its emitter tied to a base ring that has its own port extracts as (VSS, BASE, BASE) and is kept, so a 1:8 array in a 5 x 5 ring counts 25 devices against 9. A resistor dummy with its heads on VDD is kept as well.
      - medium
      - Every terminal of a dummy goes on one net. The resistor's heads go on its body net, and the PNP's emitter and base on the collector net. The mim_array test instance must show in LVS whether a unit with both plates on one net is dropped.
-     - Partly covered. res_array joins both heads of every dummy segment to the ring on met1, and LVS of res_array, res_array_min and res_array_wide passes with the dummies dropped (``signoff run signoff/primitives.toml`` at 56899c9). tests/run.tcl follows the met1 from every dummy head to the ring, or without a ring to the frame labelled B, and sees a frame opened on one side. mim_array and pnp_array are not built yet (issue 4), and their rows in signoff/pending carry the rule.
+     - Covered. res_array joins both heads of every dummy segment to the ring on met1, and LVS of res_array, res_array_min and res_array_wide passes with the dummies dropped (``signoff run signoff/primitives.toml`` at 56899c9). tests/run.tcl follows the met1 from every dummy head to the ring, or without a ring to the frame labelled B, and sees a frame opened on one side. A MiM unit with both plates on one net is dropped: LVS of mim_array and mim_array_tall matches 2 devices each against 15 and 48 drawn units. pnp_array joins every base ring to the collector ring, so each unit is diode-connected, and ties each dummy's emitter to its base, so a dummy has all three terminals on B. LVS of pnp_array and pnp_array_wide matches 2 devices each against 25 and 16 drawn units. Both runs are ``signoff run signoff/primitives.toml`` at 26428e6.
    * - CR2
      - One pair_cc test instance cannot prove both source forms, and a common-source instance with S on the ring would pass the old dummy form as well.
      - medium
@@ -165,7 +165,7 @@ The changes made while building (the dummy form of P1, the split-source form of 
      - The mirror's cascode devices share only their gate, so an interdigitated cascode row can share no diffusion, and every inner strip end lacks its dummy. Drawing dummies per strip for an ABCCBA row of 32/0.35 cascodes lengthens it from 16.7 um to 31.2 um, about 70 um2 the area plan does not carry.
      - medium
      - Each cascode is drawn as one strip with end dummies on its own source, and the strips sit side by side, not interdigitated.
-     - Built. The mirror test instance (1:1:1, cascoded) has three cascode strips side by side, each with its dummies on its own Ni, and passes DRC and LVS in ``signoff run signoff/primitives.toml`` at 56899c9. Its area is 169.95 um2 against 146.57 um2 for the six bare kit devices (primitive reference section 6.2). tests/run.tcl checks that each cascode has its mirror device's finger count. missing_dummies waits for the rule script (issue 5).
+     - Built. The mirror test instance (1:1:1, cascoded) has three cascode strips side by side, each with its dummies on its own Ni, and passes DRC and LVS in ``signoff run signoff/primitives.toml`` at 56899c9. Its area is 169.95 um2 against 146.57 um2 for the six bare kit devices (primitive reference section 8.2). tests/run.tcl checks that each cascode has its mirror device's finger count. missing_dummies waits for the rule script (issue 5).
    * - CR5
      - If the generator checked only the pitch against ring_gap_max, a 0.40 um pitch would give a 0.4045 um corner step, and a fixed 0.06 um corner offset would break licon.7 on a 0.26 um ring.
      - low
@@ -195,7 +195,7 @@ The findings below come from a review of the first signed-off primitives that bu
      - The one-row split form gave every group a strip with its own dummies, which cost 8 to 18 times its gate area in the sweep, with up to 419 um long rows.
      - medium
      - The split form grows each letter of its order to nf/8 groups, three strips a row at any size, and is drawn on two rows only. The one-row split form is refused with a message that names rows 2 (WR1).
-     - tests/cases/params.txt refuses split sources on one row. Before the refusal, 300 one-row split pairs drawn with dummies 1 and w of 1 um or more (tests/run.tcl at fcb41d8, seed 20261225) took 1.23 to 4.71 times their gate area, with 3 above 4, and the same draws on two rows 1.21 to 5.65 (primitive reference section 4.2).
+     - tests/cases/params.txt refuses split sources on one row. Before the refusal, 300 one-row split pairs drawn with dummies 1 and w of 1 um or more (tests/run.tcl at fcb41d8, seed 20261225) took 1.23 to 4.71 times their gate area, with 3 above 4, and the same draws on two rows 1.21 to 5.65 (primitive reference section 8.2).
    * - W3
      - pair_cc_shapes was one procedure of 335 lines, whose rows, strips, dummies, straps and tracks the mirror would have to copy.
      - low
@@ -343,3 +343,63 @@ The mirror and res_array generators, with the requirements alone, were given to 
      - tests/cases/params.txt refuses dummies 0 and accepts 1 for all three.
 
 The review also found the committed res_array's resistors unequal in wiring. R1 takes both row ends beside the dummies and the longer terminal tracks, with about 4.1 fF to B against 1.9 fF for R0, and 2.90 fF against 1.73 fF on its middle node. This does not touch DC matching, and with resistors near 46 kOhm it puts a pole near 0.9 GHz. No row bounds it, because the balance rows measure only the pairs. The review did not check antenna or density rules, simulation or corners.
+
+10 Review of the mim_array and pnp_array generators
+===================================================
+
+The mim_array and pnp_array generators, with the requirements alone, were given to a separate review. It built over 30 parameter sets in Magic, ran Magic's full DRC and the kit's KLayout deck (front end, back end and off-grid rules) on each, and read their extracted netlists. All were clean in both decks, named and sized every device correctly and held every dummy's terminals on one net. It did not run sign-off, netgen (but for MA4) or a simulation. Its findings are listed below, and MA9 was found before the review in the first build's extraction. The figures after the fixes come from the same Magic extraction of the failing sets at 26428e6, run in a scratch folder. Those sets are not test instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 34
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - MA1
+     - With three or more capacitors, neighbouring capacitors' met4 and channel tracks ran side by side at least spacing through the whole array. w 2.54 l 2.0 ratio {1 2 4} coupled P0 to P1 by 20.6 fF against 11.9 fF for C0, and eight capacitors of 51.6 fF each coupled their neighbours by 39 to 41 fF.
+     - high
+     - The tracks take 2k + 1 slots, alternately the rail's and a capacitor's, so every capacitor's track has the rail's on both sides. The least w grows to 0.635 um per slot.
+     - After the fix, w 4.5 l 2.0 ratio {1 2 4} couples different capacitors by at most 1.36 fF (N2 to P1, where a top-plate track crosses a channel), and mim_array couples P0 to P1 by 0.16 fF in sign-off's extraction at 26428e6. tests/run.tcl checks that every capacitor's slot lies between two rail slots for one, two and three capacitors. No test instance has three capacitors.
+   * - MA2
+     - Every net has its full set of tracks whatever its count, so the wiring between a capacitor's own plates does not scale with its units and moves a ratio. w 2 l 2 ratio {1 8} came about 9 % low by the review's estimate, and the default 1:2 about 1.1 % low.
+     - medium
+     - Not fixed. Drawing each net only where its units are would give units of one capacitor different surroundings. The error is given in the primitive reference (section 6.1) for the test instances.
+     - mim_array's ratio is 0.63 % below 2 at 26428e6, from sign-off's extraction and the unit's 34.62 fF, which a hand calculation from the kit model and ``ngspice -b doc/mim_unit.spice`` give alike. No test bounds it.
+   * - MA3
+     - Equal capacitors got unequal wiring from their slot. w 3.175 l 2.0 ratio {16 16 16 16} columns 16 gave total top-plate wiring of 143.6 to 223.3 fF, and the own-plate wiring of two equal capacitors in one column differed by 1.5 % of C.
+     - medium
+     - The slots of MA1 give every capacitor's track the same neighbours.
+     - After the fix the same set at w 5.715 gives 290.9 to 304.3 fF of top-plate wiring and own-plate wiring of 1.36 to 1.42 % of C. mim_array_tall's two equal capacitors differ by 0.09 % at 26428e6 (primitive reference section 6.1). The balance rows of the pairs are not applied to the MiM.
+   * - MA4
+     - The rail check was case-sensitive, so rail p1 was accepted and netgen merged the rail with P1.
+     - medium
+     - The check ignores case and refuses VSUBS as well.
+     - tests/cases/params.txt refuses rail p1, n0 and vsubs, and accepts P.
+   * - MA5
+     - With w an odd multiple of 5 nm (2.005, 5.715) the unit's centre fell 2.5 nm off the grid, and Magic rounded 198 of 504 shapes silently.
+     - low
+     - The centre is snapped down to the grid.
+     - tests/run.tcl requires every shape of w 2.005 and w 5.715 arrays, and of two PNP arrays, on the 5 nm grid.
+   * - MA6
+     - The PNP unit differed from the kit cells that its model describes. The base tap stood 0.295 um and 0.415 um from the 0.68 um emitter in a 0.29 um ring, against 0.345 um in a 0.36 um ring, and each kit cell has its own collector ring.
+     - low
+     - The base ring is square and 0.41 um wide, at 0.355 um from the 0.68 um emitter and 0.345 um from the 3.40 um one. The array keeps one collector ring round all units, as the plan asks. The effect of the missing collector taps between units is not quantified.
+     - tests/run.tcl checks the gap and pitch of both base rings against the hand sums 0.68 + 2 x 0.355 + 0.41 = 5 x 0.36 and 3.40 + 2 x 0.345 + 0.41 = 12 x 0.375, and that the ring is square. pnp_array and pnp_array_wide pass DRC and LVS at 26428e6.
+   * - MA7
+     - Comments said the emitter tracks run over every row, where they run over the rows of active units, the rail comment held for two capacitors only, and the width message read "holds no 4 met4 tracks".
+     - low
+     - Comments and message reworded.
+     - Reading of lib/pnp_array.tcl and lib/mim_array.tcl.
+   * - MA8
+     - centre_grid keeps every centroid at the centre but spreads some members poorly. With {4 12} on 4 x 4, member 0 sits at the left and right edges only.
+     - low
+     - Not changed. The pairs are taken by distance from the centre and then by angle, which keeps the centroid exact.
+     - tests/run.tcl checks the centroid of every member for 13 grids with unequal counts in both orders.
+   * - MA9
+     - In the first build the tracks of C0, C1 and the rail stood in that order, and mim_array coupled P0 to P1 by 9.08 fF and N0 to N1 by 10.81 fF against 34.6 fF for C0.
+     - medium
+     - Superseded by the slots of MA1.
+     - The coupling figures of the primitive reference (section 6.1).

@@ -265,10 +265,119 @@ Ni         met2   second terminal of resistor i, at the right end
 B          met1   body and dummies, on the ring (on both bars without a ring)
 =========  =====  ==================================================
 
-6 Test instances and area
+6 mim_array
+===========
+
+6.1 Description
+---------------
+
+Capacitors of cap_mim_m3_1 units on a grid, in common centroid. Capacitor i has its ratio entry of units, all of size ``w`` by ``l``, and its units are point-symmetric about the centre of the grid, so every capacitor's centroid lies there. The cells are taken in mirrored pairs from the centre outwards, nearest first and then by angle, and each capacitor's pairs are spread over that order in the way section 4.1 spreads units along a row. The one capacitor with an odd count takes the centre cell, so at most one count may be odd. The grid has ``columns`` columns, or with 0 the most nearly square shape that the total allows, and ``dummies`` closed rings of dummy units surround it.
+
+Each unit is a capm rectangle on a met3 bottom plate 0.14 um larger on every side (capm.3). Units stand 1.48 um apart in a row, which keeps a neighbour's plate 1.34 um from the capm (capm.11 as Magic's rules set it) and the plates 1.2 um apart (capm.2b). Over every unit run met4 tracks in 2k + 1 slots for k capacitors, alternately the rail's and a capacitor's (R, C0, R, C1, ..., R), each the full height of its column. Every capacitor's track therefore has the rail's on both sides, and no capacitor's track neighbours another's. A unit's top-plate contact (mimcc, 0.32 um wide, 0.08 um inside the capm) lies under its own net's track, and a dummy's under the rail's middle track.
+
+The bottom plate has a met3 tab below the capm with a via2 held 0.1 um from it (capm.8). A met2 drop takes it to its net's met3 track in the channel below the row, where the slots repeat in the same order. The channel tracks keep 1.34 um from the capm on both sides. Each slot's met4 tracks end on via3 at a met3 bar above the array, and its channel tracks on via2 at a met2 bar to its left. The rail's bars run on beyond the upper left corner, where no other bar reaches, and are joined there by a via2 at every crossing.
+
+Every dummy has both plates on the rail, so that sign-off drops it as a shorted device (design review CR1). LVS of mim_array and mim_array_tall matches 2 devices each with the 12 and 40 dummy units dropped (``signoff run signoff/primitives.toml``, section 8.2 names the commit). The MiM sits above met3 and carries no guard ring.
+
+Every capacitor has the same tracks in every column and every channel, whatever its count, so each net's wiring capacitance is about the same for every capacitor and does not scale with its units. The figures below come from sign-off's extraction of the test instances, for the generator at 26428e6 (``.ci/run`` in a clean clone, final) and for its first build. In the first build the nets took k + 1 slots in their own order (C0, C1, R) with no rail between the capacitors. That build was signed off with ``signoff run signoff/primitives.toml`` and not committed.
+
+The figures are listed below, in fF.
+
+===============  =====  ========  ========  ================  ================
+cell             build  P0 to P1  N0 to N1  P0, P1 to rail    P0 to N0, P1 to N1
+===============  =====  ========  ========  ================  ================
+mim_array        first  9.08      10.81     10.5, 16.5        1.14, 1.56
+mim_array        final  0.16      0.55      33.9, 34.8        0.78, 1.11
+mim_array_tall   final  0.24      0.98      143.2, 144.8      3.17, 3.02
+===============  =====  ========  ========  ================  ================
+
+The rail's tracks on both sides of every capacitor's track take the coupling between capacitors down by a factor of 57, and raise each top plate's capacitance to the rail two to three times. A ratio that must hold better than the wiring allows needs the rail's capacitance in its budget, or a plate driven at the rail's potential.
+
+The wiring between a capacitor's own plates lies in parallel with it and does not scale with its units either, so it moves a ratio. The kit model gives 34.62 fF for one 4 x 4 um unit at tt, 2.0 fF/um2 over 3.975 um squared (the drawn size less 0.025 um) and 0.19 fF/um over its perimeter, and ``ngspice -b doc/mim_unit.spice`` gives the same 34.62 fF. With the own-plate wiring of the table, mim_array's capacitors are 35.40 fF and 70.35 fF, a ratio of 1.987, 0.63 % below 2 (1.00 % below in the first build). In mim_array_tall, with 41.42 fF units by the same calculation, the two equal capacitors differ by 0.09 %. A ratio of many units against one on small units moves more, because the wiring of the one is that of the many.
+
+6.2 Parameters
+--------------
+
+The parameters are listed below, with lengths in um.
+
+==========  =======  ==========================================================  ===========================
+name        default  range                                                       meaning
+==========  =======  ==========================================================  ===========================
+w, l        4.0      2.0 to 30.0, the range of the kit's generator                size of one unit's capm
+ratio       {1 2}    1 to 8 entries of 1 to 16, at most 64 units                 units of each capacitor
+columns     0        0 to 16, a divisor of the total                              columns of the inner grid, 0 for the most nearly square
+dummies     1        1, 2                                                        rings of dummy units
+rail        B        a plain net name other than Pi, Ni or VSUBS in any case     net of both plates of every dummy
+labels      1        0, 1                                                        port labels in the cell
+==========  =======  ==========================================================  ===========================
+
+A unit must be wide enough for its 2k + 1 tracks at 0.635 um each (1.905 um for one capacitor, 3.175 um for two, 10.795 um for eight). The inner grid has at most 16 rows and 16 columns.
+
+6.3 Ports
+---------
+
+The ports are listed below.
+
+=========  =====  ==================================================
+port       layer  net
+=========  =====  ==================================================
+Pi         met3   top plate of capacitor i, at the right end of its bar above the array
+Ni         met2   bottom plate of capacitor i, at the lower end of its bar left of the array
+rail       met3   both plates of every dummy, at the right end of its outermost top bar (named by ``rail``)
+=========  =====  ==================================================
+
+The top plate is the first terminal of cap_mim_m3_1 in the schematic, as sign-off's LVS requires.
+
+7 pnp_array
+===========
+
+7.1 Description
+---------------
+
+Diode-connected pnp_05v5 units in common centroid, placed on a grid with rings of dummy units as in section 6.1. Each unit is a square p+ emitter of 0.68 um or 3.40 um in its own marked n-well, Magic's pnp layer, which is written to the GDS as NWELL with the PNPID marker. Extraction names the device by its emitter area (0.4624 um2 or 11.56 um2), as sky130_fd_pr__pnp_05v5_W0p68L0p68 or _W3p40L3p40. Inside the well a square n-tap base ring, drawn by guard_ring, surrounds the emitter, and the well reaches 0.18 um beyond it. The models describe the kit's fixed cells, whose base tap stands 0.345 um from the emitter in a 0.36 um ring. The own ring is 0.41 um wide, the width at which its corner contacts sit on its centre line, and its gap is the least of at least 0.345 um that closes every side on whole contact pitches: 0.355 um at 0.36 um pitch for the 0.68 um emitter and 0.345 um at 0.375 um pitch for the 3.40 um one.
+
+Units cannot share one well, because Magic extracts one device for each connected marked well. The wells therefore stand 1.27 um apart (nwell.2a), each with its own base ring, and the base rings are joined on met1 to their neighbours along every row and at both ends to a p-tap collector ring round the array. Base and collector are one net, B, so every unit is a diode between its emitter and the substrate, the form that the normaliser of the next release uses in place of the junction diodes of the thesis "DDCC-Based Analog Signal Processing Applications" (section 4.2). The unit pitch is 3.84 um for 0.68 um emitters and 6.54 um for 3.40 um, against 3.72 um and 6.44 um for the kit's fixed cells. Each kit cell carries its own p-tap collector ring, while the array has one p-tap ring round all its units, as the plan asks.
+
+The emitter has a contact array, li1 and met1 over its whole area. Its mcon takes the left part and a via1 the right, because Magic loses a via1 painted over mcon (section 5.1). A met2 stub rises from the via1 to its net's met3 track over the row, where every emitter net has a track, centred on the row in net order. The tracks join at met2 bars to the left of the collector ring. A row of 0.68 um units holds six tracks and a row of 3.40 um units ten, so the check refuses a seventh emitter net on 0.68 um units.
+
+The met1 of a dummy covers the whole inside of its base ring, which ties its emitter to its base and so to the collector ring. All three terminals are on B, and sign-off drops it (design review CR1). LVS of pnp_array and pnp_array_wide matches 2 devices each with the 16 and 12 dummy units dropped (``signoff run signoff/primitives.toml``, section 8.2 names the commit).
+
+Sign-off's extraction gives 5.80 fF between E0 and E1 in pnp_array and 5.45 fF in pnp_array_wide, from the tracks that share each row. No row of the project judges it yet.
+
+7.2 Parameters
+--------------
+
+The parameters are listed below, with lengths in um.
+
+==========  =======  ==========================================================  ===========================
+name        default  range                                                       meaning
+==========  =======  ==========================================================  ===========================
+emitter     0.68     0.68, 3.40                                                  emitter side, one of the kit's models
+ratio       {1 8}    1 to 8 entries of 1 to 16, at most 64 units                 units of each device
+columns     0        0 to 16, a divisor of the total                              columns of the inner grid, 0 for the most nearly square
+dummies     1        1, 2                                                        rings of dummy units
+ring_width  0.29     as guard_ring width                                         collector ring width
+labels      1        0, 1                                                        port labels in the cell
+==========  =======  ==========================================================  ===========================
+
+At most one device may have an odd count, and at most six devices fit with 0.68 um emitters (section 7.1).
+
+7.3 Ports
+---------
+
+The ports are listed below.
+
+=========  =====  ==================================================
+port       layer  net
+=========  =====  ==================================================
+Ei         met2   emitter of device i, at the lower end of its bar left of the ring
+B          met1   base and collector, on the ring
+=========  =====  ==================================================
+
+8 Test instances and area
 =========================
 
-6.1 Test instances
+8.1 Test instances
 ------------------
 
 Each primitive has a test instance, built by its script in cells/ and committed there as a generated .mag with its timestamp pinned to 0. The test instances are listed below.
@@ -288,14 +397,18 @@ mirror_nmin     nfet_01v8 1:2 at least size (0.42/0.15, 2 and 4 fingers), no cas
 res_array       two resistors of four 0.69/4.0 segments each in series, interleaved, one dummy segment at each end, p-tap ring
 res_array_min   0.35/0.51 segments, 3 and 6 in parallel (odd count in the middle), two dummy segments at each end
 res_array_wide  5.73/2.0 segments, 2 in series against 1, one dummy segment at each end
+mim_array       4.0 x 4.0 um units, 1 and 2 in a row of three (2, 1, 2), one ring of 12 dummy units on B
+mim_array_tall  3.2 x 6.0 um units (just over the 3.175 um that two capacitors need), 4 and 4 on 4 x 2, two rings of 40 dummy units on a rail named VSS
+pnp_array       0.68 um emitters, 1 and 8 on 3 x 3 (1 in the centre), one ring of 16 dummy units, the normaliser's ratio
+pnp_array_wide  3.40 um emitters, 2 and 2 on 2 x 2 (each on a diagonal), one ring of 12 dummy units
 ==============  ===================================================================================
 
-pair_cc_pmin, pair_cc_nwide, mirror_nmin, res_array_min and res_array_wide carry no part of a block. They are signed off so that the generators' extremes (least size, PMOS on two rows, two dummies, split strips in blocks, tracks inside a wide diffusion, an odd count in the middle of a row, parallel segments and the widest heads) pass DRC and LVS as well, and the pairs the balance rows.
+pair_cc_pmin, pair_cc_nwide, mirror_nmin, res_array_min, res_array_wide, mim_array_tall and pnp_array_wide carry no part of a block. They are signed off so that the generators' extremes (least size, PMOS on two rows, two dummies, split strips in blocks, tracks inside a wide diffusion, an odd count in the middle of a row, parallel segments, the widest heads, two dummy rings, a renamed rail, narrow MiM units and the large emitter) pass DRC and LVS as well, and the pairs the balance rows.
 
-6.2 Area against the kit generators
+8.2 Area against the kit generators
 -----------------------------------
 
-The own area is sign-off's CELL.area_um2, the bounding box of the whole GDS with implants, from ``signoff run signoff/primitives.toml`` (SIGNOFF OPEN with only the two layout-rule rows pending). The kit area is the sum of the bounding boxes of the same devices drawn by the kit's Magic device generators, each with its own default guard ring, computed in one run by doc/areas.tcl (``make areas``, which writes build/doc/areas.csv). A resistor is drawn by the kit as one device of ``nx`` segments. The script also measures the own cells, and tests/areas.tcl holds its pair_cc figure to within 1 % of sign-off's. The pair figures come from both runs at d95c91b, where that comparison gave 0.00 %, and the mirror and res_array figures from both runs at 56899c9, which gave the same pair figures and 0.00 % again. They are listed below, with the own area before the balanced wiring (at ae255b2) for comparison.
+The own area is sign-off's CELL.area_um2, the bounding box of the whole GDS with implants, from ``signoff run signoff/primitives.toml`` (SIGNOFF OPEN with only the two layout-rule rows pending). The kit area is the sum of the bounding boxes of the same devices drawn by the kit's Magic device generators, each with its own default guard ring, computed in one run by doc/areas.tcl (``make areas``, which writes build/doc/areas.csv). A resistor is drawn by the kit as one device of ``nx`` segments. The script also measures the own cells, and tests/areas.tcl holds its pair_cc figure to within 1 % of sign-off's. The pair figures come from both runs at d95c91b, where that comparison gave 0.00 %, the mirror and res_array figures from both runs at 56899c9, and the mim_array and pnp_array figures from ``.ci/run`` in a clean clone at 26428e6. The last two runs gave the same pair figures and 0.00 % again. A MiM is drawn by the kit's generator as one device of ``nx`` units, and a PNP as ``nx`` of its fixed cells. They are listed below, with the own area before the balanced wiring (at ae255b2) for comparison.
 
 ==============  ===========  ===========  ===========  ======  ============
 cell            before       own (um2)    kit (um2)    ratio   device ratio
@@ -312,11 +425,17 @@ mirror_nmin     (new)        21.96        14.46        1.52    58.1
 res_array       (new)        110.19       111.67       0.99    5.0
 res_array_min   (new)        59.54        59.77        1.00    37.1
 res_array_wide  (new)        256.12       160.14       1.60    7.5
+mim_array       (new)        908.99       82.63        11.00   18.9
+mim_array_tall  (new)        2804.60      305.15       9.19    18.3
+pnp_array       (new)        381.16       135.32       2.82    91.6
+pnp_array_wide  (new)        704.44       176.08       4.00    15.2
 ==============  ===========  ===========  ===========  ======  ============
 
-The device ratio is the own area over the device area, the sum of w l over every finger or segment (2 nf w l for a pair). The kit devices are bare. They carry their contacts but no wiring between fingers, sources or devices, while the own cells are wired and labelled on met2. The guard_ring figure compares unlike layouts, because its kit side has no outer n-tap ring, and that cell holds two rings, which is why its device ratio is high. pair_cc_pmin and pair_cc_nwide have twice the fingers they had before, so their two figures are not of the same devices.
+The device ratio is the own area over the device area, the sum of w l over every finger or segment (2 nf w l for a pair), of capm over every active MiM unit and of emitter over every active PNP unit. The kit devices are bare. They carry their contacts but no wiring between fingers, sources or devices, while the own cells are wired and labelled on met2. The guard_ring figure compares unlike layouts, because its kit side has no outer n-tap ring, and that cell holds two rings, which is why its device ratio is high. pair_cc_pmin and pair_cc_nwide have twice the fingers they had before, so their two figures are not of the same devices.
 
 The cascoded mirror shares one ring among six devices, where the kit draws six, and so stays within 16 % of the bare kit devices with its dummies, tracks and jumpers. The resistor arrays break even with the kit, because the own segments stand 0.21 um apart against the kit's 0.48 um, which pays for the dummy segments and the tracks over the heads. res_array_wide is the exception, because its two 5.73 um dummy segments add two thirds to the width of its three active ones.
+
+The unit arrays cost most, for two reasons. Their dummy rings hold 12 of mim_array's 15 units, 40 of mim_array_tall's 48 and 16 of pnp_array's 25, where the kit draws the active units only. And every MiM row carries a channel of 5.53 um for its five bottom-plate tracks, 2.68 um of it the 1.34 um that capm.11 keeps on either side, with a 1.48 um gap between units. For the DDCC's compensation capacitor, a single capacitor of few large units keeps the dummy ring's share lowest. The PNP units stand at 3.84 um against the kit cell's 3.72 um, so pnp_array's excess over the kit is its dummy ring.
 
 Balanced wiring costs area on two rows. Each row now carries its own GB track, and six jumper columns replace four, so pair_cc grew by 14 % and pair_cc_split by 11 %. The one-row forms kept their area. At least size the fixed cost of tracks, gate stacks, dummies and ring dominates (pair_cc_pmin, 3.06 times the kit's devices).
 

@@ -58,7 +58,7 @@ The repository is organised by design view.
 | rules/ | the project's own layout measurements (balance.tcl, the wiring balance of matched pairs) |
 | signoff/ | sign-off configurations, the locked limits files and the pending list |
 | tests/ | unit tests (tests/run.tcl), their inputs in tests/cases |
-| doc/ | the primitive reference, the area script and the project's design review |
+| doc/ | the primitive reference, the area script, a deck for the MiM unit's capacitance and the project's design review |
 | .ci/ | CI entry point and the package list |
 
 Built files go under build/, which is never committed. GDS, extracted netlists, waveforms and logs are never committed.
