@@ -216,6 +216,20 @@ proc drova::shift_ports {ports dx dy} {
     return $out
 }
 
+# Label shapes of a primitive's ports, with labels 1, but for those that
+# its ring labels itself
+proc drova::port_labels {p ports {skip {}}} {
+    set out {}
+    if {[dict get $p labels]} {
+        dict for {net bx} $ports {
+            if {$net ni $skip} {
+                lappend out [label_shape $net {*}$bx]
+            }
+        }
+    }
+    return $out
+}
+
 # Close a MOS primitive: its ring's shapes, B on the ring, and a label on
 # every other port. The ring draws its own label.
 proc drova::mos_close {p shapes ports ring fingers} {
@@ -223,13 +237,7 @@ proc drova::mos_close {p shapes ports ring fingers} {
     if {[dict get $p ring]} {
         dict set ports B [dict get $ring port]
     }
-    if {[dict get $p labels]} {
-        dict for {net bx} $ports {
-            if {$net ne "B"} {
-                lappend shapes [label_shape $net {*}$bx]
-            }
-        }
-    }
+    lappend shapes {*}[port_labels $p $ports B]
     return [dict create shapes $shapes ports $ports outer [dict get $ring outer] fingers $fingers]
 }
 

@@ -232,11 +232,7 @@ proc drova::mim_array_shapes {p} {
     dict set ports [dict get $p rail] [list m3 [expr {$bx1 - $tw}] [expr {$by - $th}] $bx1 [expr {$by + $th}]]
     set outer [bbox $shapes]
 
-    if {[dict get $p labels]} {
-        dict for {net bx} $ports {
-            lappend shapes [label_shape $net {*}$bx]
-        }
-    }
+    lappend shapes {*}[port_labels $p $ports]
     return [dict create shapes $shapes ports $ports outer $outer units $units]
 }
 

@@ -214,13 +214,7 @@ proc drova::pnp_array_shapes {p} {
     }
     set outer [bbox $shapes]
 
-    if {[dict get $p labels]} {
-        dict for {net bx} $ports {
-            if {$net ne "B"} {
-                lappend shapes [label_shape $net {*}$bx]
-            }
-        }
-    }
+    lappend shapes {*}[port_labels $p $ports B]
     return [dict create shapes $shapes ports $ports outer $outer units $units]
 }
 

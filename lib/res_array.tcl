@@ -270,13 +270,7 @@ proc drova::res_array_shapes {p} {
     }
     lappend shapes {*}[dict get $ring shapes]
 
-    if {[dict get $p labels]} {
-        dict for {net bx} $ports {
-            if {$net ne "B" || ![dict get $p ring]} {
-                lappend shapes [label_shape $net {*}$bx]
-            }
-        }
-    }
+    lappend shapes {*}[port_labels $p $ports [expr {[dict get $p ring] ? "B" : ""}]]
     return [dict create shapes $shapes ports $ports outer [list $ox0 $oy0 $ox1 $oy1] \
                 segments [dict get $g segments] heads [dict get $g heads]]
 }

@@ -415,6 +415,12 @@ proc m1_pieces {shapes} {
     return [list $boxes $piece]
 }
 
+# Piece of the m1 box at the centre of a primitive's port
+proc m1_piece_of_port {pieces ports name} {
+    lassign [dict get $ports $name] - x0 y0 x1 y1
+    return [m1_piece_at $pieces [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+}
+
 # Piece of the m1 box that covers point x y
 proc m1_piece_at {pieces x y} {
     lassign $pieces boxes piece
@@ -429,8 +435,7 @@ proc dummies_on_body {params} {
     set p [drova::res_array_check $params]
     set g [drova::res_array_shapes $p]
     set pieces [m1_pieces [dict get $g shapes]]
-    lassign [dict get [dict get $g ports] B] - bx0 by0 bx1 by1
-    set body [m1_piece_at $pieces [expr {($bx0 + $bx1) / 2}] [expr {($by0 + $by1) / 2}]]
+    set body [m1_piece_of_port $pieces [dict get $g ports] B]
     set length [expr {[drova::nm [dict get $p l]] - [drova::rule res_length_extra]}]
     set bad 0
     foreach s [dict get $g segments] {
@@ -458,8 +463,7 @@ set side [expr {$fx1 - [drova::rule via_size] - 2 * [drova::rule m1_via_encl]}]
 set cut [lsearch -all -inline -not -regexp [dict get $g shapes] "^m1 $side \\S+ $fx1 "]
 result "open dummy cut takes one box" [expr {[llength $cut] == [llength [dict get $g shapes]] - 1}]
 set pieces [m1_pieces $cut]
-lassign [dict get [dict get $g ports] B] - bx0 by0 bx1 by1
-set body [m1_piece_at $pieces [expr {($bx0 + $bx1) / 2}] [expr {($by0 + $by1) / 2}]]
+set body [m1_piece_of_port $pieces [dict get $g ports] B]
 set last [lindex [dict get $g segments] end 1]
 result "open dummy is seen" [expr {$body >= 0 && [m1_piece_at $pieces $last -100] != $body}]
 
@@ -657,8 +661,7 @@ proc pnp_dummies_ok {params} {
     set p [drova::pnp_array_check $params]
     set g [drova::pnp_array_shapes $p]
     set pieces [m1_pieces [dict get $g shapes]]
-    lassign [dict get [dict get $g ports] B] - bx0 by0 bx1 by1
-    set ring [m1_piece_at $pieces [expr {($bx0 + $bx1) / 2}] [expr {($by0 + $by1) / 2}]]
+    set ring [m1_piece_of_port $pieces [dict get $g ports] B]
     set bad {}
     foreach u [dict get $g units] {
         lassign $u who x y
@@ -693,8 +696,7 @@ foreach s [dict get $g shapes] {
     lappend cut $s
 }
 set pieces [m1_pieces $cut]
-lassign [dict get [dict get $g ports] B] - bx0 by0 bx1 by1
-set ring [m1_piece_at $pieces [expr {($bx0 + $bx1) / 2}] [expr {($by0 + $by1) / 2}]]
+set ring [m1_piece_of_port $pieces [dict get $g ports] B]
 result "open pnp dummy is seen" [expr {$who eq "dummy" && $dropped == 1 && [m1_piece_at $pieces $x $y] >= 0 \
                                       && [m1_piece_at $pieces $x $y] != $ring}]
 
