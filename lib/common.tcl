@@ -105,6 +105,30 @@ proc drova::need_net {prim key value} {
     }
 }
 
+# A size that must be one of the kit's modelled values, matched as a
+# number so that 3.4 finds 3.40. Returns the kit's spelling.
+proc drova::need_model_size {prim key value sizes noun} {
+    if {![string is double -strict $value]} {
+        error "drova::$prim: $key must be a number, got '$value'"
+    }
+    set match [lsearch -inline -exact -real $sizes $value]
+    if {$match eq ""} {
+        error "drova::$prim: $key = $value is not one of the kit's $noun [join $sizes {, }]"
+    }
+    return $match
+}
+
+# Ratio, dummy rings and columns of a grid array in common centroid.
+# Returns the dictionary with the columns fixed.
+proc drova::need_grid {prim p} {
+    need_int $prim dummies [dict get $p dummies] 1 2
+    set counts [need_ratio $prim [dict get $p ratio] 1 1 64 units]
+    need_centred $prim $counts units ""
+    set total [tcl::mathop::+ {*}$counts]
+    dict set p columns [grid_columns $prim $total [dict get $p columns]]
+    return $p
+}
+
 # Width and length of a MOS finger within the kit's bins, snapped to the
 # grid. Returns the dictionary with both values snapped.
 proc drova::need_mos_size {prim p wkey lkey} {

@@ -27,11 +27,7 @@ proc drova::mim_array_check {params} {
         dict set p $key [on_grid $prim $key [dict get $p $key]]
     }
     need_choice $prim labels [dict get $p labels] {0 1}
-    need_int $prim dummies [dict get $p dummies] 1 2
-    set counts [need_ratio $prim [dict get $p ratio] 1 1 64 units]
-    need_centred $prim $counts units ""
-    set total [tcl::mathop::+ {*}$counts]
-    dict set p columns [grid_columns $prim $total [dict get $p columns]]
+    set p [need_grid $prim $p]
 
     # SPICE and LVS read names without case, and Magic names the
     # substrate VSUBS.
@@ -46,7 +42,7 @@ proc drova::mim_array_check {params} {
     set need [expr {$slots * [mim_array_track_pitch]}]
     if {[nm [dict get $p w]] < $need} {
         error "drova::$prim: w = [dict get $p w] um cannot hold the $slots met4 tracks of\
-               [llength $counts] capacitors and their rail; it must be at least [um $need] um"
+               [llength [dict get $p ratio]] capacitors and their rail; it must be at least [um $need] um"
     }
     return $p
 }

@@ -20,26 +20,14 @@ proc drova::pnp_array_check {params} {
     set prim pnp_array
 
     # Only these emitters have models; the device name carries the size.
-    set e [dict get $p emitter]
-    if {![string is double -strict $e]} {
-        error "drova::$prim: emitter must be a number, got '$e'"
-    }
-    set sizes {0.68 3.40}
-    set match [lsearch -inline -exact -real $sizes $e]
-    if {$match eq ""} {
-        error "drova::$prim: emitter = $e is not one of the kit's sizes [join $sizes {, }]"
-    }
-    dict set p emitter $match
+    set e [need_model_size $prim emitter [dict get $p emitter] {0.68 3.40} sizes]
+    dict set p emitter $e
 
     need_choice $prim labels [dict get $p labels] {0 1}
-    need_int $prim dummies [dict get $p dummies] 1 2
-    set counts [need_ratio $prim [dict get $p ratio] 1 1 64 units]
-    need_centred $prim $counts units ""
-    set total [tcl::mathop::+ {*}$counts]
-    dict set p columns [grid_columns $prim $total [dict get $p columns]]
+    set p [need_grid $prim $p]
 
     # Each emitter net has a met3 track over every row of active units.
-    set k [llength $counts]
+    set k [llength [dict get $p ratio]]
     set pitch [lindex [pnp_array_pitch $p] 1]
     set fit [expr {$pitch / [pnp_array_track_pitch]}]
     if {$k > $fit} {

@@ -23,16 +23,7 @@ proc drova::res_array_check {params} {
     set prim res_array
 
     # Only these widths have models; the device name carries the width.
-    set w [dict get $p w]
-    if {![string is double -strict $w]} {
-        error "drova::$prim: w must be a number, got '$w'"
-    }
-    set widths {0.35 0.69 1.41 2.85 5.73}
-    set match [lsearch -inline -exact -real $widths $w]
-    if {$match eq ""} {
-        error "drova::$prim: w = $w is not one of the kit's widths [join $widths {, }]"
-    }
-    dict set p w $match
+    dict set p w [need_model_size $prim w [dict get $p w] {0.35 0.69 1.41 2.85 5.73} widths]
 
     need_choice $prim connect [dict get $p connect] {series parallel}
     need_choice $prim ring    [dict get $p ring]    {0 1}
