@@ -327,13 +327,10 @@ proc drova::cell_build {name script body} {
 
 # ---------------------------------------------------------------- placement
 
-# Order of units along a line so that every member's centroid lies at the
-# centre: half of each member's units spread evenly over the first half,
-# the one odd unit in the middle, and the first half mirrored. counts holds
-# each member's unit count, and the result lists member indices. Ties go to
-# the higher index first, so that member 0 (a mirror's reference) sits
-# nearest the middle.
-proc drova::centre_order {counts} {
+# Members' halves in one order: half of each member's units spread evenly
+# over it, ties to the higher index first. Returns that order and the one
+# member with an odd count, if any.
+proc drova::centre_halves {counts} {
     set odd {}
     set keys {}
     set i 0
@@ -350,7 +347,16 @@ proc drova::centre_order {counts} {
     if {[llength $odd] > 1} {
         error "drova: members [join $odd {, }] have odd unit counts ($counts); at most one may"
     }
-    set first [lmap key [lsort -real -index 0 [lsort -integer -index 1 $keys]] {lindex $key 2}]
+    return [list [lmap key [lsort -real -index 0 [lsort -integer -index 1 $keys]] {lindex $key 2}] $odd]
+}
+
+# Order of units along a line so that every member's centroid lies at the
+# centre: the halves of centre_halves, the one odd unit in the middle, and
+# the halves mirrored. counts holds each member's unit count, and the
+# result lists member indices. Member 0 (a mirror's reference) sits
+# nearest the middle.
+proc drova::centre_order {counts} {
+    lassign [centre_halves $counts] first odd
     return [concat $first $odd [lreverse $first]]
 }
 
@@ -379,17 +385,14 @@ proc drova::grid_columns {prim total columns} {
 # Members of each cell of a cols x rows grid, row by row from the lower
 # left, so that every member is point-symmetric about the grid's centre.
 # The one member with an odd count takes the centre cell. Mirrored pairs
-# of cells are taken from the centre outwards, and each member's pairs are
-# spread over that order as centre_order spreads units along a line.
+# of cells are taken from the centre outwards, each member's pairs in the
+# order of centre_halves.
 proc drova::centre_grid {counts cols rows} {
     set total [tcl::mathop::+ {*}$counts]
     if {$total != $cols * $rows} {
         error "drova: [join $counts {+}] units do not fill $cols x $rows"
     }
-    set odd [lsearch -all [lmap n $counts {expr {$n % 2}}] 1]
-    if {[llength $odd] > 1} {
-        error "drova: members [join $odd {, }] have odd unit counts ($counts); at most one may"
-    }
+    lassign [centre_halves $counts] who odd
 
     # Doubled offsets from the centre keep every distance an integer.
     set pairs {}
@@ -404,17 +407,6 @@ proc drova::centre_grid {counts cols rows} {
         }
     }
     set pairs [lsort -integer -index 0 [lsort -real -index 1 $pairs]]
-
-    set keys {}
-    set i 0
-    foreach n $counts {
-        set half [expr {$n / 2}]
-        for {set j 0} {$j < $half} {incr j} {
-            lappend keys [list [expr {($j + 0.5) / $half}] [expr {-$i}] $i]
-        }
-        incr i
-    }
-    set who [lmap key [lsort -real -index 0 [lsort -integer -index 1 $keys]] {lindex $key 2}]
 
     set cells [lrepeat $total {}]
     if {[llength $odd]} {
