@@ -85,7 +85,7 @@ Every strip ends in ``dummies`` dummy fingers at both ends. A dummy has its drai
 3.2 Rows
 --------
 
-lib/mos_row.tcl draws one row of MOS fingers for pair_cc and for the generators that follow. A row is a list of strips, each with its source net and its groups, and each group names its drain net, its gate net and the side (top or bottom) on which its two fingers are barred. The helper places the strips from left to right, draws the fingers, the source and drain columns with their straps and vias, the gate bars with their stacks, the end dummies and their ties, and the met2 tracks across the row. ``mos_row_pitch`` gives the least distance at which a second, identical row clears the first on every layer.
+lib/mos_row.tcl draws one row of MOS fingers for pair_cc and for the generators that follow. A row is a list of strips, each with its source net and its groups, and each group names its drain net, its gate net and the side (top or bottom) on which its two fingers are barred. The helper places the strips from left to right, draws the fingers, the source and drain columns with their straps and vias, the gate bars with their stacks, the end dummies and their ties, and the met2 tracks across the row. ``mos_stack_pitch`` gives the least rise at which one row clears another on every layer, which pair_cc takes for its second, identical row and mirror for its cascode row.
 
 3.3 Wiring
 ----------

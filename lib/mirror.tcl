@@ -154,22 +154,6 @@ proc drova::mirror_cascode_row {p} {
 
 # ---------------------------------------------------------------- stacking
 
-# Least rise from a lower row to an upper one so that every layer clears
-proc drova::mos_stack_pitch {lower upper} {
-    set space [dict create \
-        ndiff [rule diff_space] pdiff [rule diff_space] poly [rule poly_space] \
-        pc [rule licon_space] li [rule li_space] mcon [rule mcon_space] \
-        m1 [rule m1_space] via1 [rule via_space] m2 [rule m2_space]]
-    set rise 0
-    dict for {layer gap} $space {
-        set a [bbox $lower [list $layer]]
-        set b [bbox $upper [list $layer]]
-        if {$a eq {} || $b eq {}} { continue }
-        set rise [max $rise [expr {[lindex $a 3] + $gap - [lindex $b 1]}]]
-    }
-    return [snap_up $rise]
-}
-
 # Rows placed bottom to top, each centred on the widest. Returns shapes,
 # fingers {name x y row}, tracks (one dictionary a row, net -> spans) and
 # each row's x range.

@@ -307,18 +307,18 @@ proc drova::mos_row {m row} {
     return [dict create shapes $shapes fingers $fingers x1 $x1 tracks $spans]
 }
 
-# Least distance between two rows stacked one above the other, so that
-# every layer of the lower row's top clears the upper row's bottom.
-proc drova::mos_row_pitch {shapes} {
+# Least rise from a lower row to an upper one so that every layer clears
+proc drova::mos_stack_pitch {lower upper} {
     set space [dict create \
-        poly [rule poly_space] pc [rule licon_space] li [rule li_space] \
-        mcon [rule mcon_space] m1 [rule m1_space] via1 [rule via_space] m2 [rule m2_space]]
-    set pitch 0
+        ndiff [rule diff_space] pdiff [rule diff_space] poly [rule poly_space] \
+        pc [rule licon_space] li [rule li_space] mcon [rule mcon_space] \
+        m1 [rule m1_space] via1 [rule via_space] m2 [rule m2_space]]
+    set rise 0
     dict for {layer gap} $space {
-        set bx [bbox $shapes [list $layer]]
-        if {$bx eq {}} { continue }
-        lassign $bx x0 y0 x1 y1
-        set pitch [max $pitch [expr {$y1 - $y0 + $gap}]]
+        set a [bbox $lower [list $layer]]
+        set b [bbox $upper [list $layer]]
+        if {$a eq {} || $b eq {}} { continue }
+        set rise [max $rise [expr {[lindex $a 3] + $gap - [lindex $b 1]}]]
     }
-    return [snap_up $pitch]
+    return [snap_up $rise]
 }

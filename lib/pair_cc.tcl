@@ -130,7 +130,8 @@ proc drova::pair_cc_rows {p m} {
     foreach letters [pair_cc_pattern [dict get $p nf] [dict get $p rows] [dict get $p source]] {
         lappend rows [mos_row $m [pair_cc_row $p $letters]]
     }
-    set pitch [mos_row_pitch [dict get [lindex $rows 0] shapes]]
+    set row0 [dict get [lindex $rows 0] shapes]
+    set pitch [mos_stack_pitch $row0 $row0]
     set n [llength $rows]
 
     set shapes {}
