@@ -27,7 +27,8 @@ all: deps layouts netlists signoff
 
 test: deps unit layouts netlists signoff areas
 	@cat build/tests/unit.out build/tests/areas.out | \
-	    awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3 } END { print p " passed, " f " failed" }'
+	    awk '/^[0-9]+ listed misses$$/ { m += $$1 } /^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3 } \
+	         END { print m + 0 " listed misses"; print p + 0 " passed, " f + 0 " failed" }'
 
 deps:
 	@bash .ci/deps

@@ -4,6 +4,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out  [file join $root build doc]
+lappend auto_path [file join $root lib]
+package require drova
 
 # Devices of each test instance as {device parameters}, with w per finger
 # or segment, each drawn by the kit generator with its own guard ring
@@ -15,17 +17,29 @@ set instances {
     pair_cc_pmin   {{pfet_01v8     {w 0.42 l 0.15 nf 8}} {pfet_01v8    {w 0.42 l 0.15 nf 8}}}
     pair_cc_nwide  {{nfet_01v8     {w 4.0  l 2.0 nf 16}} {nfet_01v8    {w 4.0  l 2.0 nf 16}}}
     pair_cc_tail   {{nfet_01v8     {w 2.0  l 2.0 nf 8}} {nfet_01v8     {w 2.0  l 2.0 nf 8}}}
+    pair_cc_tall   {{pfet_01v8_lvt {w 20.0 l 0.5 nf 48}} {pfet_01v8_lvt {w 20.0 l 0.5 nf 48}}}
     mirror         {{pfet_01v8_lvt {w 2.0  l 1.0 nf 4}} {pfet_01v8_lvt {w 2.0  l 1.0 nf 4}}
                     {pfet_01v8_lvt {w 2.0  l 1.0 nf 4}} {pfet_01v8_lvt {w 2.0  l 0.5 nf 4}}
                     {pfet_01v8_lvt {w 2.0  l 0.5 nf 4}} {pfet_01v8_lvt {w 2.0  l 0.5 nf 4}}}
     mirror_nmin    {{nfet_01v8     {w 0.42 l 0.15 nf 2}} {nfet_01v8    {w 0.42 l 0.15 nf 4}}}
+    mirror_tall    {{pfet_01v8_lvt {w 20.0 l 0.5 nf 16}} {pfet_01v8_lvt {w 20.0 l 0.5 nf 16}}
+                    {pfet_01v8_lvt {w 20.0 l 0.5 nf 16}} {pfet_01v8_lvt {w 20.0 l 0.5 nf 16}}
+                    {pfet_01v8_lvt {w 20.0 l 0.5 nf 16}} {pfet_01v8_lvt {w 20.0 l 0.5 nf 16}}}
     res_array      {{res_xhigh_po_0p69 {w 0.69 l 4.0 nx 4}} {res_xhigh_po_0p69 {w 0.69 l 4.0 nx 4}}}
     res_array_min  {{res_xhigh_po_0p35 {w 0.35 l 0.51 nx 3}} {res_xhigh_po_0p35 {w 0.35 l 0.51 nx 6}}}
     res_array_wide {{res_xhigh_po_5p73 {w 5.73 l 2.0 nx 2}} {res_xhigh_po_5p73 {w 5.73 l 2.0 nx 1}}}
     mim_array      {{cap_mim_m3_1 {w 4.0 l 4.0 nx 1}} {cap_mim_m3_1 {w 4.0 l 4.0 nx 2}}}
     mim_array_tall {{cap_mim_m3_1 {w 3.2 l 6.0 nx 4}} {cap_mim_m3_1 {w 3.2 l 6.0 nx 4}}}
+    mim_array_cc   {{cap_mim_m3_1 {w 5.75 l 5.75 nx 1}}}
     pnp_array      {{pnp_05v5_W0p68L0p68 {nx 1}} {pnp_05v5_W0p68L0p68 {nx 8}}}
     pnp_array_wide {{pnp_05v5_W3p40L3p40 {nx 2}} {pnp_05v5_W3p40L3p40 {nx 2}}}
+}
+
+# Generator calls of the test instances that take a tap strip, as in
+# their cell scripts
+set strips {
+    pair_cc_tall {pair_cc {device pfet_01v8_lvt w 20.0 l 0.5 nf 48 rows 2 dummies 1 source common}}
+    mirror_tall  {mirror  {device pfet_01v8_lvt w 20.0 l 0.5 fpu 16 ratio {1 1 1} cascode 1 wc 20.0 lc 0.5 dummies 1}}
 }
 
 # ---------------------------------------------------------------- measuring
@@ -69,10 +83,23 @@ proc draw_kit {cell device asked} {
     gds write [file join $::out $cell.gds]
 }
 
+# Area that the tap strip adds: the outer box of the layout with its strip
+# against the same layout drawn without one, in um2
+proc strip_area {prim params} {
+    set p [drova::${prim}_check $params]
+    set m [drova::mos_metrics [dict get $p device] [dict get $p w] [dict get $p l]]
+    set areas {}
+    foreach strip {1 0} {
+        lassign [dict get [lindex [drova::${prim}_layout $p $m $strip] 2] outer] x0 y0 x1 y1
+        lappend areas [expr {($x1 - $x0) * ($y1 - $y0) / 1e6}]
+    }
+    return [expr {[lindex $areas 0] - [lindex $areas 1]}]
+}
+
 # ---------------------------------------------------------------- table
 
 proc main {} {
-    global root out instances
+    global root out instances strips
 
     foreach {name devices} $instances {
         set gds [file join $root build cells $name.gds]
@@ -93,19 +120,23 @@ proc main {} {
             draw_kit $cell {*}$device
             set kit [expr {$kit + [gds_area [file join $out $cell.gds] $cell]}]
         }
+        set strip 0.0
+        if {[dict exists $strips $name]} {
+            set strip [strip_area {*}[dict get $strips $name]]
+        }
         lappend rows [list $name [format %.4f $own] [format %.4f $kit] \
-                          [format %.3f [expr {$own / $kit}]]]
+                          [format %.3f [expr {$own / $kit}]] [format %.4f $strip]]
     }
 
     set csv [open [file join $out areas.csv] w]
-    puts $csv "cell,own_um2,kit_um2,ratio"
+    puts $csv "cell,own_um2,kit_um2,ratio,strip_um2"
     foreach row $rows {
         puts $csv [join $row ,]
     }
     close $csv
 
     foreach row $rows {
-        puts [format "%-14s %10s %10s %6s" {*}$row]
+        puts [format "%-14s %10s %10s %6s %9s" {*}$row]
     }
 }
 

@@ -120,8 +120,8 @@ proc drova::need_model_size {prim key value sizes noun} {
 
 # Ratio, dummy rings and columns of a grid array in common centroid.
 # Returns the dictionary with the columns fixed.
-proc drova::need_grid {prim p} {
-    need_int $prim dummies [dict get $p dummies] 1 2
+proc drova::need_grid {prim p {least 1}} {
+    need_int $prim dummies [dict get $p dummies] $least 2
     set counts [need_ratio $prim [dict get $p ratio] 1 1 64 units]
     need_centred $prim $counts units ""
     set total [tcl::mathop::+ {*}$counts]
@@ -255,14 +255,22 @@ proc drova::port_labels {p ports {skip {}}} {
 }
 
 # Close a MOS primitive: its ring's shapes, B on the ring, and a label on
-# every other port. The ring draws its own label.
-proc drova::mos_close {p shapes ports ring fingers} {
+# every other port. The ring draws its own label. A ringed primitive must
+# keep every diffusion inside the latch-up reach of its taps.
+proc drova::mos_close {p m shapes ports ring fingers} {
     lappend shapes {*}[dict get $ring shapes]
+    set reach {}
     if {[dict get $p ring]} {
         dict set ports B [dict get $ring port]
+        set reach [mos_tap_reach $m $shapes]
+        if {$reach >= [rule tap_reach_max]} {
+            error "drova: a diffusion lies [um $reach] um from the nearest tap contact, at or past\
+                   the [um [rule tap_reach_max]] um of LU.2 and LU.3"
+        }
     }
     lappend shapes {*}[port_labels $p $ports B]
-    return [dict create shapes $shapes ports $ports outer [dict get $ring outer] fingers $fingers]
+    return [dict create shapes $shapes ports $ports outer [dict get $ring outer] fingers $fingers \
+                reach $reach strip [dict get $ring strip]]
 }
 
 # Paint a primitive's shapes with its outer box's lower-left corner at the

@@ -232,12 +232,12 @@ proc drova::ring_around {shapes pmos ring width label} {
             lassign [bbox $shapes pdiff] a b c d
             lappend out [box_shape nwell [expr {$a - $e}] [expr {$b - $e}] [expr {$c + $e}] [expr {$d + $e}]]
         }
-        return [dict create shapes $out outer $inner port {}]
+        return [dict create shapes $out outer $inner inner $inner port {}]
     }
     lassign $inner x0 y0 x1 y1
     set rp [guard_ring_check [list inner [list [um $x0] [um $y0] [um $x1] [um $y1]] \
                 type [expr {$pmos ? "n" : "p"}] width $width label $label]]
     set g [guard_ring_shapes $rp]
     return [dict create shapes [dict get $g shapes] outer [dict get $g outer] \
-                port [dict get [dict get $g ports] ring]]
+                inner [lmap v [dict get $rp inner] {nm $v}] port [dict get [dict get $g ports] ring]]
 }

@@ -27,7 +27,14 @@ proc drova::mim_array_check {params} {
         dict set p $key [on_grid $prim $key [dict get $p $key]]
     }
     need_choice $prim labels [dict get $p labels] {0 1}
-    set p [need_grid $prim $p]
+    set p [need_grid $prim $p 0]
+
+    # Dummies protect a ratio. A lone capacitor has none to protect, and its
+    # value moves with the capacitance corner far more than with its edges.
+    if {[dict get $p dummies] == 0 && [llength [dict get $p ratio]] != 1} {
+        error "drova::$prim: dummies 0 draws a lone capacitor only; the ratio of\
+               [llength [dict get $p ratio]] capacitors needs its ring of dummy units"
+    }
 
     # SPICE and LVS read names without case, and Magic names the
     # substrate VSUBS.
@@ -38,6 +45,9 @@ proc drova::mim_array_check {params} {
     }
 
     # Every slot has a met4 track over each unit.
+    if {[dict get $p dummies] == 0} {
+        return $p
+    }
     set slots [mim_array_slots $p]
     set need [expr {$slots * [mim_array_track_pitch]}]
     if {[nm [dict get $p w]] < $need} {
@@ -117,6 +127,9 @@ proc drova::mim_array_pitch {p} {
 # 0 to k-1 are the capacitors, net k the rail that holds both plates of
 # every dummy.
 proc drova::mim_array_shapes {p} {
+    if {[dict get $p dummies] == 0} {
+        return [mim_array_lone_shapes $p]
+    }
     set w  [nm [dict get $p w]]
     set l  [nm [dict get $p l]]
     set k  [llength [dict get $p ratio]]
@@ -226,6 +239,42 @@ proc drova::mim_array_shapes {p} {
     }
     lassign [lindex $rails end] - by - bx1
     dict set ports [dict get $p rail] [list m3 [expr {$bx1 - $tw}] [expr {$by - $th}] $bx1 [expr {$by + $th}]]
+    set outer [bbox $shapes]
+
+    lappend shapes {*}[port_labels $p $ports]
+    return [dict create shapes $shapes ports $ports outer $outer units $units]
+}
+
+# A lone capacitor: units at the capm.2a spacing on one met3 bottom plate,
+# each contacted over its whole top plate to one met4 sheet
+proc drova::mim_array_lone_shapes {p} {
+    set w [nm [dict get $p w]]
+    set l [nm [dict get $p l]]
+    set cols [dict get $p columns]
+    set rows [expr {[lindex [dict get $p ratio] 0] / $cols}]
+    set px [expr {$w + [rule capm_space]}]
+    set py [expr {$l + [rule capm_space]}]
+    set e  [rule capm_mimcc_encl]
+
+    set shapes {}
+    set units {}
+    for {set j 0} {$j < $rows} {incr j} {
+        for {set i 0} {$i < $cols} {incr i} {
+            set x0 [expr {$i * $px}]
+            set y0 [expr {$j * $py}]
+            set x1 [expr {$x0 + $w}]
+            set y1 [expr {$y0 + $l}]
+            lappend units [list C0 [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+            lappend shapes [box_shape mimcap $x0 $y0 $x1 $y1]
+            lappend shapes [box_shape mimcc [expr {$x0 + $e}] [expr {$y0 + $e}] [expr {$x1 - $e}] [expr {$y1 - $e}]]
+        }
+    }
+    lassign [bbox $shapes mimcap] x0 y0 x1 y1
+    set encl [rule capm_m3_encl]
+    set bottom [list m3 [expr {$x0 - $encl}] [expr {$y0 - $encl}] [expr {$x1 + $encl}] [expr {$y1 + $encl}]]
+    set top    [list m4 $x0 $y0 $x1 $y1]
+    lappend shapes [box_shape {*}$bottom] [box_shape {*}$top]
+    set ports [dict create P0 $top N0 $bottom]
     set outer [bbox $shapes]
 
     lappend shapes {*}[port_labels $p $ports]

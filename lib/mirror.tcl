@@ -154,49 +154,33 @@ proc drova::mirror_cascode_row {p} {
 
 # ---------------------------------------------------------------- stacking
 
-# Rows placed bottom to top, each centred on the widest. Returns shapes,
-# fingers {name x y row}, tracks (one dictionary a row, net -> spans) and
-# each row's x range.
-proc drova::mirror_rows {p} {
-    set built {}
-    set m [mos_metrics [dict get $p device] [dict get $p w] [dict get $p l]]
-    lappend built [mos_row $m [mirror_row $p]]
+# Rows placed bottom to top, each centred on the widest. With strip 1 a
+# tap strip fits between the mirror row and the cascode row, and y gives
+# its centre. Returns shapes, fingers {name x y row}, tracks (one
+# dictionary a row, net -> spans) and each row's x range.
+proc drova::mirror_rows {p m strip} {
+    set built [list [mos_row $m [mirror_row $p]]]
     if {[dict get $p cascode]} {
         set mc [mos_metrics [dict get $p device] [dict get $p wc] [dict get $p lc]]
         lappend built [mos_row $mc [mirror_cascode_row $p]]
     }
     set wide [max {*}[lmap row $built {dict get $row x1}]]
+    set dxs [lmap row $built {snap_down [expr {($wide - [dict get $row x1]) / 2}]}]
 
-    set shapes {}
-    set fingers {}
-    set tracks {}
-    set spans {}
-    set dy 0
-    set r 0
-    foreach row $built {
-        set dx [snap_down [expr {($wide - [dict get $row x1]) / 2}]]
-        set moved [shift_shapes [dict get $row shapes] $dx 0]
-        if {$r > 0} {
-            set dy [mos_stack_pitch $shapes $moved]
-            set moved [shift_shapes $moved 0 $dy]
+    set dys 0
+    set y {}
+    if {[llength $built] == 2} {
+        set lower [shift_shapes [dict get [lindex $built 0] shapes] [lindex $dxs 0] 0]
+        set upper [shift_shapes [dict get [lindex $built 1] shapes] [lindex $dxs 1] 0]
+        if {$strip} {
+            lassign [mos_strip_rises $m $lower $upper] y dy
+        } else {
+            set dy [mos_stack_pitch $lower $upper]
         }
-        lappend shapes {*}$moved
-        foreach f [dict get $row fingers] {
-            lassign $f who fx fy
-            lappend fingers [list $who [expr {$fx + $dx}] [expr {$fy + $dy}] $r]
-        }
-        set placed [dict create]
-        dict for {net list} [dict get $row tracks] {
-            foreach span $list {
-                lassign $span a b
-                dict lappend placed $net [list [expr {$a + $dy}] [expr {$b + $dy}]]
-            }
-        }
-        lappend tracks $placed
-        lappend spans [list $dx [expr {$dx + [dict get $row x1]}]]
-        incr r
+        lappend dys $dy
     }
-    return [dict create shapes $shapes fingers $fingers tracks $tracks spans $spans x1 $wide]
+    set placed [mos_place_rows $built $dxs $dys]
+    return [dict merge $placed [dict create x1 $wide strip $y]]
 }
 
 # ---------------------------------------------------------------- jumpers
@@ -272,16 +256,21 @@ proc drova::mirror_port_boxes {m rows shapes} {
     return $ports
 }
 
-# Geometry of a checked mirror, in nm, before the shift to the origin
-proc drova::mirror_shapes {p} {
-    set m [mos_metrics [dict get $p device] [dict get $p w] [dict get $p l]]
-    set rows    [mirror_rows $p]
+# Rows, jumpers, ports and ring, with or without a tap strip
+proc drova::mirror_layout {p m strip} {
+    set rows    [mirror_rows $p $m $strip]
     set jumpers [mirror_jumpers $p $m $rows]
     set shapes  [concat [dict get $rows shapes] [dict get $jumpers shapes]]
     set ports   [mirror_port_boxes $m $rows $shapes]
     set ring    [ring_around $shapes [dict get $m pmos] [dict get $p ring] \
                      [dict get $p ring_width] [expr {[dict get $p labels] ? "B" : ""}]]
-    return [mos_close $p $shapes $ports $ring [dict get $rows fingers]]
+    return [list $shapes $ports [mos_ring_strip $m $ring [dict get $rows strip]] [dict get $rows fingers]]
+}
+
+# Geometry of a checked mirror, in nm, before the shift to the origin
+proc drova::mirror_shapes {p} {
+    set m [mos_metrics [dict get $p device] [dict get $p w] [dict get $p l]]
+    return [mos_strip_close mirror_layout $p $m]
 }
 
 proc drova::mirror_draw {p} {

@@ -50,24 +50,33 @@ proc drova::mos_metrics {device w l} {
 # Source and drain tracks, listed from the bottom, are centred on the
 # diffusion, and every strap spans the same height, so a row is symmetric
 # about its centre line except for which nets the tracks carry. The gate
-# tracks sit at equal distances above and below.
+# tracks sit at equal distances above and below. Each track is {y0 y1}.
 proc drova::mos_row_tracks {m sdnets} {
+    variable grid
     dict with m {}
     if {[llength [lsort -unique $sdnets]] != [llength $sdnets]} {
         error "drova: a net appears twice among the source and drain tracks: $sdnets"
     }
     set n    [llength $sdnets]
     set span [expr {($n - 1) * $track + $via}]
-    set tb   [snap_down [expr {($w - $span) / 2}]]
+
+    # Where the tracks leave an odd number of grid steps on the finger, the
+    # middle track or the middle gap takes one step more, because the
+    # centre line then falls between two grid points.
+    set extra [expr {(($w - $span) / $grid) % 2 ? $grid : 0}]
+    set tb [expr {($w - $span - $extra) / 2}]
     set strap_lo [min 0 [expr {$tb - $ext}]]
     set strap_hi [expr {$w - $strap_lo}]
     set top [max [expr {$strap_hi + [rule m1_space] + $hp}] \
                  [expr {$w - $tb + [rule m2_space] + $hv}]]
 
     set sd [dict create]
+    set middle [expr {($n - 1) / 2.0}]
     set i 0
     foreach net $sdnets {
-        dict set sd $net [expr {$tb + $i * $track}]
+        set y0 [expr {$tb + $i * $track + ($i > $middle ? $extra : 0)}]
+        set y1 [expr {$y0 + $via + ($i == $middle ? $extra : 0)}]
+        dict set sd $net [list $y0 $y1]
         incr i
     }
     return [dict create sd $sd strap_lo $strap_lo strap_hi $strap_hi \
@@ -184,22 +193,25 @@ proc drova::mos_strip_shapes {m tracks xs snet groups nd} {
         if {![dict exists $sd $node]} {
             error "drova: no track for net $node in this row"
         }
-        set ty [dict get $sd $node]
+        lassign [dict get $sd $node] ty0 ty1
         set x0 [expr {$cx - $hc}]
         set x1 [expr {$cx + $hc}]
         lappend shapes [box_shape $dcon $x0 $cin $x1 [expr {$w - $cin}]]
         lappend shapes [box_shape li $x0 [expr {$cin - $li_end}] $x1 [expr {$w - $cin + $li_end}]]
         lappend shapes [box_shape mcon $x0 $cin $x1 [expr {$w - $cin}]]
         lappend shapes [box_shape m1 [expr {$cx - $hv}] $s0 [expr {$cx + $hv}] $s1]
-        lappend shapes [box_shape via1 [expr {$cx - $hv}] $ty [expr {$cx + $hv}] [expr {$ty + $via}]]
+        lappend shapes [box_shape via1 [expr {$cx - $hv}] $ty0 [expr {$cx + $hv}] $ty1]
     }
 
-    # Gate bars and their stacks up to the gate tracks
+    # Gate bars and their stacks up to the gate tracks. A bar whose middle
+    # falls between grid points is lifted left of it in the left half of
+    # the strip and right of it in the right half, so the ends mirror.
     foreach run [mos_strip_runs $flist] {
         lassign $run who k j
         set bx0 [expr {$xs + $outer + $k * ($l + $inner)}]
         set bx1 [expr {$xs + $outer + $j * ($l + $inner) + $l}]
-        set cx  [expr {$bx0 + [snap_down [expr {($bx1 - $bx0) / 2}]]}]
+        set half [expr {($bx1 - $bx0) / 2}]
+        set cx  [expr {$bx0 + ($k + $j > $n - 1 ? [snap_up $half] : [snap_down $half])}]
         if {$bx1 - $bx0 < $pad_w} {
             set bx0 [expr {$cx - $pad_w / 2}]
             set bx1 [expr {$bx0 + $pad_w}]
@@ -291,8 +303,8 @@ proc drova::mos_row {m row} {
 
     # Tracks across the row, met2 past the end vias by their enclosure
     set spans [dict create]
-    dict for {net ty} [dict get $tracks sd] {
-        dict lappend spans $net [list $ty [expr {$ty + $via}]]
+    dict for {net span} [dict get $tracks sd] {
+        dict lappend spans $net $span
     }
     foreach side {top bottom} {
         set sy [dict get $tracks $side]
@@ -307,18 +319,268 @@ proc drova::mos_row {m row} {
     return [dict create shapes $shapes fingers $fingers x1 $x1 tracks $spans]
 }
 
-# Least rise from a lower row to an upper one so that every layer clears
-proc drova::mos_stack_pitch {lower upper} {
-    set space [dict create \
-        ndiff [rule diff_space] pdiff [rule diff_space] poly [rule poly_space] \
-        pc [rule licon_space] li [rule li_space] mcon [rule mcon_space] \
-        m1 [rule m1_space] via1 [rule via_space] m2 [rule m2_space]]
+# ---------------------------------------------------------------- stacking
+
+# Rows moved by their dx and dy, numbered in the order given. Returns
+# shapes, fingers {name x y row}, tracks (one dictionary a row, net ->
+# spans) and each row's x range.
+proc drova::mos_place_rows {rows dxs dys} {
+    set shapes {}
+    set fingers {}
+    set tracks {}
+    set spans {}
+    set r 0
+    foreach row $rows dx $dxs dy $dys {
+        lappend shapes {*}[shift_shapes [dict get $row shapes] $dx $dy]
+        foreach f [dict get $row fingers] {
+            lassign $f who fx fy
+            lappend fingers [list $who [expr {$fx + $dx}] [expr {$fy + $dy}] $r]
+        }
+        set placed [dict create]
+        dict for {net list} [dict get $row tracks] {
+            foreach span $list {
+                lassign $span a b
+                dict lappend placed $net [list [expr {$a + $dy}] [expr {$b + $dy}]]
+            }
+        }
+        lappend tracks $placed
+        lappend spans [list $dx [expr {$dx + [dict get $row x1]}]]
+        incr r
+    }
+    return [dict create shapes $shapes fingers $fingers tracks $tracks spans $spans]
+}
+
+# Least rise from a lower row to an upper one so that every layer clears.
+# Each entry of pairs is a layer of the lower shapes, one of the upper and
+# their space; by default every routing layer against itself.
+proc drova::mos_stack_pitch {lower upper {pairs {}}} {
+    if {![llength $pairs]} {
+        foreach {layer gap} [list \
+            ndiff [rule diff_space] pdiff [rule diff_space] poly [rule poly_space] \
+            pc [rule licon_space] li [rule li_space] mcon [rule mcon_space] \
+            m1 [rule m1_space] via1 [rule via_space] m2 [rule m2_space]] {
+            lappend pairs [list $layer $layer $gap]
+        }
+    }
     set rise 0
-    dict for {layer gap} $space {
-        set a [bbox $lower [list $layer]]
-        set b [bbox $upper [list $layer]]
+    foreach pair $pairs {
+        lassign $pair la lb gap
+        set a [bbox $lower [list $la]]
+        set b [bbox $upper [list $lb]]
         if {$a eq {} || $b eq {}} { continue }
         set rise [max $rise [expr {[lindex $a 3] + $gap - [lindex $b 1]}]]
     }
     return [snap_up $rise]
+}
+
+# ---------------------------------------------------------------- tap strip
+
+# A tap strip of the ring's type from x0 to x1, centred on yc: tap, li1
+# strap and contacts at the ring's pitch, which stay licon.2 clear of the
+# ring's own contacts beyond both ends.
+proc drova::mos_tap_strip {m x0 x1 yc} {
+    dict with m {}
+    set tap  [expr {$pmos ? "nsd" : "psd"}]
+    set cont [expr {$pmos ? "nsc" : "psc"}]
+    set half [expr {$c / 2 + [rule diff_licon_encl_end]}]
+    set pitch [nm [dict get [guard_ring_defaults] pitch]]
+    set shapes [list [box_shape $tap $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]] \
+                    [box_shape li  $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]]]
+
+    set lo [expr {$x0 + [rule licon_space]}]
+    set hi [expr {$x1 - [rule licon_space] - $c}]
+    if {$hi < $lo} {
+        error "drova: a tap strip from [um $x0] to [um $x1] holds no contact"
+    }
+    set n [expr {($hi - $lo) / $pitch + 1}]
+    set start [expr {$lo + [snap_down [expr {($hi - $lo - ($n - 1) * $pitch) / 2}]]}]
+    for {set i 0} {$i < $n} {incr i} {
+        set cx [expr {$start + $i * $pitch}]
+        lappend shapes [box_shape $cont $cx [expr {$yc - $hc}] [expr {$cx + $c}] [expr {$yc + $hc}]]
+    }
+    return $shapes
+}
+
+# Spaces between a row's layers and a tap strip's, as pairs for
+# mos_stack_pitch with the row below the strip, or above it with flip 1
+proc drova::mos_strip_space {m flip} {
+    dict with m {}
+    set tap  [expr {$pmos ? "nsd" : "psd"}]
+    set cont [expr {$pmos ? "nsc" : "psc"}]
+    set pcgap [rule [expr {$pmos ? "polycon_diff_space" : "polycon_pdiff_space"}]]
+    set pairs {}
+    foreach {row strip gap} [list \
+        $diff $tap [rule tap_diff_space] poly $tap [rule poly_tap_space] pc $tap $pcgap \
+        li li [rule li_space] pc $cont [rule licon_space] $dcon $cont [rule licon_space]] {
+        lappend pairs [expr {$flip ? [list $strip $row $gap] : [list $row $strip $gap]}]
+    }
+    return $pairs
+}
+
+# Rises of a tap strip's centre and of the upper row over the lower row,
+# so that the strip clears both rows and the rows clear each other
+proc drova::mos_strip_rises {m lower upper} {
+    set strip [mos_tap_strip $m 0 [nm 2] 0]
+    set a [mos_stack_pitch $lower $strip [mos_strip_space $m 0]]
+    set placed [shift_shapes $strip 0 $a]
+    set b [max [mos_stack_pitch $lower $upper] [mos_stack_pitch $placed $upper [mos_strip_space $m 1]]]
+    return [list $a $b]
+}
+
+# The ring with a tap strip across its inside at height y, where y is set
+proc drova::mos_ring_strip {m ring y} {
+    dict set ring strip $y
+    if {$y ne {}} {
+        lassign [dict get $ring inner] x0 - x1
+        dict lappend ring shapes {*}[mos_tap_strip $m $x0 $x1 $y]
+    }
+    return $ring
+}
+
+# A ringed primitive's layout as its layout step draws it without a tap
+# strip, or with one where the ring alone leaves a diffusion at or past
+# the latch-up reach of its contacts, closed by mos_close. The step
+# returns shapes, ports, ring and fingers.
+proc drova::mos_strip_close {step p m} {
+    set layout [$step $p $m 0]
+    if {[dict get $p ring]} {
+        lassign $layout shapes - ring
+        if {[mos_tap_reach $m [concat $shapes [dict get $ring shapes]]] >= [rule tap_reach_max]} {
+            set layout [$step $p $m 1]
+        }
+    }
+    return [mos_close $p $m {*}$layout]
+}
+
+# Tap reach of a primitive's diffusion from the contacts of its ring type
+proc drova::mos_tap_reach {m shapes} {
+    if {[dict get $m pmos]} {
+        return [tap_reach $shapes pdiff nsc]
+    }
+    return [tap_reach $shapes ndiff psc]
+}
+
+# ---------------------------------------------------------------- tap reach
+
+# Runs of contacts on one line, each one box: contacts on one row whose
+# edges lie within gap of each other join, and the lone ones left join
+# along columns in the same way.
+proc drova::tap_runs {boxes gap} {
+    lassign [tap_join $boxes 0 $gap] runs single
+    lassign [tap_join $single 1 $gap] more lone
+    return [concat $runs $more $lone]
+}
+
+# One pass of tap_runs along x (axis 0) or y (axis 1). Returns the runs
+# of two or more contacts and the contacts left alone.
+proc drova::tap_join {boxes axis gap} {
+    set lo $axis
+    set hi [expr {$axis + 2}]
+    set lines [dict create]
+    foreach bx $boxes {
+        dict lappend lines [list [lindex $bx [expr {1 - $axis}]] [lindex $bx [expr {3 - $axis}]]] $bx
+    }
+    set runs {}
+    set single {}
+    dict for {key list} $lines {
+        set list [lsort -integer -index $lo $list]
+        set run [lindex $list 0]
+        set count 1
+        foreach bx [concat [lrange $list 1 end] [list {}]] {
+            if {$bx ne {} && [lindex $bx $lo] - [lindex $run $hi] <= $gap} {
+                lset run $hi [lindex $bx $hi]
+                incr count
+                continue
+            }
+            if {$count > 1} { lappend runs $run } else { lappend single $run }
+            set run $bx
+            set count 1
+        }
+    }
+    return [list $runs $single]
+}
+
+# Whether covers hold every point of a box outside its holes. The box is
+# cut at every edge of a cover or hole, and each piece tested at its middle.
+proc drova::box_covered {bx covers holes} {
+    lassign $bx x0 y0 x1 y1
+    set xs [list $x0 $x1]
+    set ys [list $y0 $y1]
+    foreach c [concat $covers $holes] {
+        lassign $c a b cc d
+        foreach v [list $a $cc] { if {$v > $x0 && $v < $x1} { lappend xs $v } }
+        foreach v [list $b $d]  { if {$v > $y0 && $v < $y1} { lappend ys $v } }
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set mx [expr {([lindex $xs $i-1] + [lindex $xs $i]) / 2.0}]
+        for {set j 1} {$j < [llength $ys]} {incr j} {
+            set my [expr {([lindex $ys $j-1] + [lindex $ys $j]) / 2.0}]
+            set inside 0
+            foreach c $holes {
+                lassign $c a b cc d
+                if {$mx > $a && $mx < $cc && $my > $b && $my < $d} { set inside 1; break }
+            }
+            if {$inside} { continue }
+            set hit 0
+            foreach c $covers {
+                lassign $c a b cc d
+                if {$mx >= $a && $mx <= $cc && $my >= $b && $my <= $d} { set hit 1; break }
+            }
+            if {!$hit} { return 0 }
+        }
+    }
+    return 1
+}
+
+# Largest distance in nm from a source or drain of the given diffusion
+# layer to the centre of the nearest contact of the tap layer, taken along
+# x or y as Magic's latch-up rules grow it. Gates are not diffusion there.
+# Contacts whose centres lie within ring_gap_max of each other join into
+# one run, which is exact for any reach of half that spacing or more.
+proc drova::tap_reach {shapes diff cont} {
+    set contacts {}
+    set boxes {}
+    set holes {}
+    foreach s $shapes {
+        set layer [lindex $s 0]
+        if {$layer eq $cont} {
+            lappend contacts [lrange $s 1 4]
+        } elseif {$layer eq $diff} {
+            lappend boxes [lrange $s 1 4]
+        } elseif {$layer in {nmos nmoslvt pmos pmoslvt}} {
+            lappend holes [lrange $s 1 4]
+        }
+    }
+    if {![llength $contacts]} {
+        error "drova: no $cont contact to measure the tap reach from"
+    }
+    if {![llength $boxes]} {
+        error "drova: no $diff diffusion to measure the tap reach of"
+    }
+    set lines {}
+    foreach run [tap_runs $contacts [expr {[rule ring_gap_max] - [rule licon_size]}]] {
+        lassign $run x0 y0 x1 y1
+        set hx [expr {[min [expr {$x1 - $x0}] [expr {$y1 - $y0}]] / 2}]
+        lappend lines [list [expr {$x0 + $hx}] [expr {$y0 + $hx}] [expr {$x1 - $hx}] [expr {$y1 - $hx}]]
+    }
+
+    # Least reach that covers every box, to the nm
+    lassign [bbox [concat [lmap b $boxes {concat x $b}] [lmap l $lines {concat x $l}]]] a b c d
+    set lo 0
+    set hi [max [expr {$c - $a}] [expr {$d - $b}]]
+    while {$lo < $hi} {
+        set r [expr {($lo + $hi) / 2}]
+        set grown [lmap l $lines {
+            lassign $l x0 y0 x1 y1
+            list [expr {$x0 - $r}] [expr {$y0 - $r}] [expr {$x1 + $r}] [expr {$y1 + $r}]
+        }]
+        set covered 1
+        foreach bx $boxes {
+            if {![box_covered $bx $grown $holes]} { set covered 0; break }
+        }
+        if {$covered} { set hi $r } else { set lo [expr {$r + 1}] }
+    }
+    return $lo
 }

@@ -124,37 +124,27 @@ proc drova::pair_cc_row {p letters} {
     return [dict create strips $strips dummies [dict get $p dummies] sd $sd top GA bottom GB]
 }
 
-# Rows stacked with the first on top, every row the same way up
-proc drova::pair_cc_rows {p m} {
+# Rows stacked with the first on top, every row the same way up. With
+# strip 1 a tap strip fits between the two rows, and y gives its centre.
+proc drova::pair_cc_rows {p m strip} {
     set rows {}
     foreach letters [pair_cc_pattern [dict get $p nf] [dict get $p rows] [dict get $p source]] {
         lappend rows [mos_row $m [pair_cc_row $p $letters]]
     }
     set row0 [dict get [lindex $rows 0] shapes]
-    set pitch [mos_stack_pitch $row0 $row0]
-    set n [llength $rows]
-
-    set shapes {}
-    set fingers {}
-    set tracks {}
-    for {set r 0} {$r < $n} {incr r} {
-        set row [lindex $rows $r]
-        set dy [expr {($n - 1 - $r) * $pitch}]
-        lappend shapes {*}[shift_shapes [dict get $row shapes] 0 $dy]
-        foreach f [dict get $row fingers] {
-            lassign $f who fx fy
-            lappend fingers [list $who $fx [expr {$fy + $dy}] $r]
-        }
-        set placed [dict create]
-        dict for {net spans} [dict get $row tracks] {
-            foreach span $spans {
-                lassign $span a b
-                dict lappend placed $net [list [expr {$a + $dy}] [expr {$b + $dy}]]
-            }
-        }
-        lappend tracks $placed
+    set y {}
+    if {$strip && [llength $rows] == 2} {
+        lassign [mos_strip_rises $m [dict get [lindex $rows 1] shapes] $row0] y pitch
+    } else {
+        set pitch [mos_stack_pitch $row0 $row0]
     }
-    return [dict create shapes $shapes fingers $fingers tracks $tracks x1 [dict get [lindex $rows 0] x1]]
+    set n [llength $rows]
+    set dys {}
+    for {set r 0} {$r < $n} {incr r} {
+        lappend dys [expr {($n - 1 - $r) * $pitch}]
+    }
+    set placed [mos_place_rows $rows [lrepeat $n 0] $dys]
+    return [dict merge $placed [dict create x1 [dict get [lindex $rows 0] x1] strip $y]]
 }
 
 # met1 jumpers at the row ends join the rows' tracks. The A nets take the
@@ -223,14 +213,15 @@ proc drova::pair_cc_ring {p m shapes jumpers x1} {
             lassign [bbox $shapes [list $diff]] a b cc d
             lappend out [box_shape nwell [expr {$a - $e}] [expr {$b - $e}] [expr {$cc + $e}] [expr {$d + $e}]]
         }
-        return [dict create shapes $out outer [list $ix0 $iy0 $ix1 $iy1] port {}]
+        set inner [list $ix0 $iy0 $ix1 $iy1]
+        return [dict create shapes $out outer $inner inner $inner port {}]
     }
     set rp [guard_ring_check [list inner [list [um $ix0] [um $iy0] [um $ix1] [um $iy1]] \
                 type [expr {$pmos ? "n" : "p"}] width [dict get $p ring_width] \
                 label [expr {[dict get $p labels] ? "B" : ""}]]]
     set ring [guard_ring_shapes $rp]
     return [dict create shapes [dict get $ring shapes] outer [dict get $ring outer] \
-                port [dict get [dict get $ring ports] ring]]
+                inner [lmap v [dict get $rp inner] {nm $v}] port [dict get [dict get $ring ports] ring]]
 }
 
 # Ports on the top row's tracks, at their left ends
@@ -251,15 +242,20 @@ proc drova::pair_cc_ports {p m rows jumpers} {
     return $ports
 }
 
-# Geometry of a checked pair, in nm, before the shift to the origin.
-proc drova::pair_cc_shapes {p} {
-    set m [mos_metrics [dict get $p device] [dict get $p w] [dict get $p l]]
-    set rows    [pair_cc_rows $p $m]
+# Rows, jumpers, ring and ports, with or without a tap strip
+proc drova::pair_cc_layout {p m strip} {
+    set rows    [pair_cc_rows $p $m $strip]
     set jumpers [pair_cc_jumpers $p $m $rows]
     set shapes  [concat [dict get $rows shapes] [dict get $jumpers shapes]]
     set ring    [pair_cc_ring $p $m $shapes $jumpers [dict get $rows x1]]
     set ports   [pair_cc_ports $p $m $rows $jumpers]
-    return [mos_close $p $shapes $ports $ring [dict get $rows fingers]]
+    return [list $shapes $ports [mos_ring_strip $m $ring [dict get $rows strip]] [dict get $rows fingers]]
+}
+
+# Geometry of a checked pair, in nm, before the shift to the origin
+proc drova::pair_cc_shapes {p} {
+    set m [mos_metrics [dict get $p device] [dict get $p w] [dict get $p l]]
+    return [mos_strip_close pair_cc_layout $p $m]
 }
 
 proc drova::pair_cc_draw {p} {

@@ -32,10 +32,15 @@ drova::rule_define nwell_ptap_space    0.13   difftap.11
 drova::rule_define nwell_width         0.84   nwell.1
 drova::rule_define nwell_space         1.27   nwell.2a
 
+# Magic's full rules grow every tap contact by a square 14.915 um, so the
+# reach is taken from the contact's centre and measured along x or y.
+drova::rule_define tap_reach_max       15.0   LU.2+LU.3
+
 # --------------------------------------------------------------- poly
 drova::rule_define poly_space          0.21   poly.2
 drova::rule_define poly_endcap         0.13   poly.8
 drova::rule_define poly_diff_space     0.075  poly.4
+drova::rule_define poly_tap_space      0.055  poly.5
 
 # --------------------------------------------------------------- poly resistor
 drova::rule_define res_diff_space      0.48   poly.9
@@ -93,6 +98,7 @@ drova::rule_define m4_space            0.30   met4.2
 # --------------------------------------------------------------- MiM capacitor
 drova::rule_define capm_width_min      2.0    {sky130_fd_pr__cap_mim_m3_1 generator}
 drova::rule_define capm_width_max      30.0   {sky130_fd_pr__cap_mim_m3_1 generator}
+drova::rule_define capm_space          0.84   capm.2a
 drova::rule_define capm_m3_encl        0.14   capm.3
 drova::rule_define capm_m3_space       1.34   capm.11
 drova::rule_define capm_via2_space     0.10   capm.8

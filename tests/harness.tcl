@@ -4,6 +4,7 @@
 
 set passed 0
 set failed 0
+set missed {}
 
 proc result {name ok {why ""}} {
     global passed failed
@@ -15,9 +16,24 @@ proc result {name ok {why ""}} {
     }
 }
 
+# A case known to fail, kept in with its reason. It is printed and counted
+# apart while it fails, and fails the run once it passes, so that the list
+# of misses stays true.
+proc listed_miss {name ok reason {why ""}} {
+    global failed missed
+    if {$ok} {
+        incr failed
+        puts "FAIL $name: listed as a miss ($reason) but now passes; take it off the list"
+    } else {
+        lappend missed $name
+        puts "MISS $name: $reason${why}"
+    }
+}
+
 # Closing line in the form CI reads, and the exit status that goes with it
 proc finish {} {
-    global passed failed
+    global passed failed missed
+    puts "[llength $missed] listed misses"
     puts "$passed passed, $failed failed"
     exit [expr {$failed > 0}]
 }

@@ -207,9 +207,27 @@ foreach params {
     {nf 8 rows 2 source split}
     {nf 24 rows 2 source split w 3.1 dummies 2}
     {nf 8 rows 2 source split device pfet_01v8 w 0.42 l 0.15 dummies 2 ring_width 0.26}
+    {nf 32 rows 2 device nfet_01v8 w 14.195 l 2.0}
+    {nf 48 rows 2 device pfet_01v8_lvt w 20 l 0.5}
 } {
     result "pair_cc {$params} turns onto itself" [turned_alike $params]
 }
+
+# Finger widths and lengths that are odd multiples of the grid, whose
+# centre lines fall between grid points
+foreach params {
+    {nf 8 rows 2 w 1.005}
+    {nf 8 rows 2 l 0.505}
+    {nf 8 rows 1 l 0.505}
+    {nf 16 rows 2 source split w 2.505 l 0.355 dummies 3}
+} {
+    result "pair_cc {$params} turns onto itself" [turned_alike $params]
+}
+
+# One row has no second row to move by a grid step, so with w an odd
+# multiple of the grid its ring stands 5 nm nearer one side of the row.
+listed_miss "pair_cc {nf 8 rows 1 w 1.005} turns onto itself" [turned_alike {nf 8 rows 1 w 1.005}] \
+    "one row of odd width cannot be centred in its ring on the 5 nm grid"
 
 # The comparison must see a difference: ABBA on one row is not symmetric.
 result "symmetry test sees ABBA" [expr {![turned_alike {nf 4 rows 1}]}] "ABBA read as symmetric"
@@ -549,6 +567,8 @@ foreach {prim params} {
     mim_array {ratio {4 4} columns 4 dummies 2 w 3.2 l 6.0}
     mim_array {ratio {2 4 2} w 4.5}
     mim_array {ratio {2 2 4} w 4.5 dummies 2}
+    mim_array {ratio {4} dummies 0}
+    mim_array {ratio {6} dummies 0 columns 3 w 2.0 l 3.0}
     pnp_array {}
     pnp_array {ratio {8 1}}
     pnp_array {ratio {2 2} emitter 3.40}
@@ -602,6 +622,82 @@ foreach params {
 } {
     set why [mim_wiring_ok $params]
     result "mim_array {$params} plates on their nets" [expr {$why eq ""}] $why
+}
+
+# A lone capacitor: each unit's top-plate contact lies capm.4 inside its
+# capm, the units stand capm.2a apart, one met3 plate holds them all with
+# capm.3 to spare and one met4 sheet covers them. The two plates are the
+# only ports and labels.
+proc mim_lone_ok {params} {
+    set p [drova::mim_array_check $params]
+    set g [drova::mim_array_shapes $p]
+    set shapes [dict get $g shapes]
+    set caps [lsearch -all -inline -index 0 $shapes mimcap]
+    set contacts [lsearch -all -inline -index 0 $shapes mimcc]
+    set n [lindex [dict get $p ratio] 0]
+    if {[llength $caps] != $n || [llength $contacts] != $n} {
+        return "[llength $caps] units and [llength $contacts] contacts, want $n"
+    }
+    set e [drova::rule capm_mimcc_encl]
+    foreach cap $caps contact $contacts {
+        lassign $cap - x0 y0 x1 y1
+        if {$contact ne [list mimcc [expr {$x0 + $e}] [expr {$y0 + $e}] [expr {$x1 - $e}] [expr {$y1 - $e}]]} {
+            return "contact $contact in $cap"
+        }
+    }
+    set xs [lsort -unique -integer [lmap c $caps {lindex $c 1}]]
+    set step [expr {[drova::nm [dict get $p w]] + [drova::rule capm_space]}]
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        if {[lindex $xs $i] - [lindex $xs $i-1] != $step} { return "columns at $xs" }
+    }
+    lassign [drova::bbox $caps] x0 y0 x1 y1
+    set c [drova::rule capm_m3_encl]
+    set bottom [list m3 [expr {$x0 - $c}] [expr {$y0 - $c}] [expr {$x1 + $c}] [expr {$y1 + $c}]]
+    set top [list m4 $x0 $y0 $x1 $y1]
+    if {[lsearch -all -inline -index 0 $shapes m3] ne [list $bottom]} { return "met3 is not one plate" }
+    if {[lsearch -all -inline -index 0 $shapes m4] ne [list $top]} { return "met4 is not one sheet" }
+    if {[dict get $g ports] ne [list P0 $top N0 $bottom]} { return "ports [dict get $g ports]" }
+    set labels [lmap s [lsearch -all -inline -index 0 $shapes label] {lindex $s 1}]
+    if {[lsort $labels] ne {N0 P0}} { return "labels $labels" }
+    return ""
+}
+foreach params {
+    {ratio {1} dummies 0 w 5.75 l 5.75}
+    {ratio {4} dummies 0 w 2.0 l 3.0}
+    {ratio {6} dummies 0 columns 3 w 2.005 l 2.005}
+} {
+    set why [mim_lone_ok $params]
+    result "mim_array {$params} lone capacitor" [expr {$why eq ""}] $why
+}
+
+# The check must see a contact that is off: the lone form's shapes with one
+# contact moved by a grid step.
+set g [drova::mim_array_shapes [drova::mim_array_check {ratio {1} dummies 0}]]
+set moved [lmap s [dict get $g shapes] {
+    expr {[lindex $s 0] eq "mimcc" ? [lreplace $s 1 1 [expr {[lindex $s 1] + 5}]] : $s}
+}]
+set e [drova::rule capm_mimcc_encl]
+lassign [lsearch -inline -index 0 $moved mimcap] - x0
+result "lone capacitor test sees a moved contact" [expr {[lindex [lsearch -inline -index 0 $moved mimcc] 1] != $x0 + $e}]
+
+# The kit model's capacitance at tt against the hand sum of 2.0 fF/um2
+# over (w - 0.025)^2 and 0.19 fF/um over 4 (w - 0.025), from camimc,
+# cpmimc and m3_dw of the tt parameters
+set dir [file join $root build tests mim_unit]
+file mkdir $dir
+set here [pwd]
+cd $dir
+set bad [catch {exec ngspice -b [file join $root doc mim_unit.spice] 2>@1} out]
+cd $here
+foreach {name w} {c_4x4 4.0 c_5p75 5.75} {
+    set a [expr {$w - 0.025}]
+    set hand [expr {(2.0 * $a * $a + 0.19 * 4 * $a) * 1e-15}]
+    if {$bad || ![regexp -line "^$name = (\\S+)\$" $out -> got] || ![string is double -strict $got]} {
+        result "mim unit $name against hand" 0 "no $name in the ngspice output"
+        continue
+    }
+    result "mim unit $name against hand" [expr {abs($got - $hand) < 0.001 * $hand}] \
+        "ngspice [format %.4g $got] F, hand [format %.4g $hand] F"
 }
 
 # Every capacitor's track has the rail's on both sides, and no two nets
@@ -789,5 +885,9 @@ result "failed build leaves no cell" [expr {![file exists [file join $dir build 
 # ---------------------------------------------------------------- wiring balance
 
 source [file join $root tests balance.tcl]
+
+# ---------------------------------------------------------------- latch-up
+
+source [file join $root tests latchup.tcl]
 
 finish
