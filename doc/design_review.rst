@@ -5,7 +5,7 @@ DROVA design review
 1 Scope
 =======
 
-This table carries every finding against the plan, with its failing case, severity, fix and the test or run that covers it. Findings DR1 to DR11 come from the review of the plan before any design work. Findings P1 and P2 were met while the first primitives were built, S1 to S3 are the cases of the second review of the plan, and CR1 onwards come from the review of the changes made since. W1 to W5 come from the review of the first signed-off primitives, AR1 to AR7 from the review of the X-stage change in the plan, WR1 onwards from the review of the balanced pair wiring, MR1 onwards from the review of the mirror and res_array generators, and MA1 onwards from the review of the mim_array and pnp_array generators. A finding whose test is not built yet says so and names the issue part that will build it.
+This table carries every finding against the plan, with its failing case, severity, fix and the test or run that covers it. Findings DR1 to DR11 come from the review of the plan before any design work. Findings P1 and P2 were met while the first primitives were built, S1 to S3 are the cases of the second review of the plan, and CR1 onwards come from the review of the changes made since. W1 to W5 come from the review of the first signed-off primitives, AR1 to AR7 from the review of the X-stage change in the plan, WR1 onwards from the review of the balanced pair wiring, MR1 onwards from the review of the mirror and res_array generators, MA1 onwards from the review of the mim_array and pnp_array generators, and LU1 onwards from a random sweep over all six generators and from the repairs that followed it. A finding whose test is not built yet says so and names the issue part that will build it.
 
 2 Review of the plan
 ====================
@@ -403,3 +403,43 @@ The mim_array and pnp_array generators, with the requirements alone, were given 
      - medium
      - Superseded by the slots of MA1.
      - The coupling figures of the primitive reference (section 6.1).
+
+11 Review of the sweep over all generators
+=========================================
+
+A random sweep of 87 legal parameter sets over all six generators (Tcl ``expr srand(20261226)``, built in a scratch clone at 8ba8c5c and put through one ``signoff run``) found LU1, LM1 and LD1. Every other ringed cell was DRC clean, every cell holding a device was LVS clean, and the pairs' nets stayed within 0.40 % and their couplings within 1.88 %. LU2 and OW1 were found while LU1 was repaired. The Magic DRC runs named below used Magic's full rules on cells built by the generator in scratch folders at 34f560b, and those cells are not test instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 34
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LU1
+     - Two stacked rows of wide fingers left their inner diffusion over 15 um from the ring, the only tap. ``pair_cc {device pfet_01v8_lvt w 18.240 l 6.305 nf 56 rows 2 dummies 3 source split ring 1 ring_width 1.400}`` gave 146 LU.3 errors, ``mirror {device pfet_01v8_lvt w 15.0 l 2.0 fpu 16 ratio {1 1} cascode 1 wc 15.0 lc 2.0 dummies 1}`` 51 LU.3 errors and ``pair_cc {device nfet_01v8 w 16.0 l 2.0 nf 32 rows 2 dummies 1 source common ring 1}`` 46 LU.2 errors, while KLayout, LVS and PEX passed.
+     - high
+     - The generator computes the largest distance from a source or drain to a tap contact from its own shapes (``tap_reach``, primitive reference section 3.2). Where a ringed layout reaches 15 um or more, it draws the rows again with a tap strip of the ring's type between them, joined to the ring on both sides, and ``mos_close`` refuses any ringed layout that is still out of reach.
+     - tests/latchup.tcl holds the reach of hand-drawn cases, the cases just below and just past the strip (nfet_01v8 pairs at w 14.015 and 14.195 um, 14.935 and 15.115 um without the strip; cascoded mirrors at wc 7.21 and 7.215 um, 14.940 and 15.120 um), a grid of 49 pairs and mirrors, and the strip's joins and contact pitch. pair_cc_tall and mirror_tall (w and wc 20 um, strips drawn) pass sign-off's DRC and LVS at 34f560b. In Magic's DRC the three failing sets and 48 random legal two-row pairs and cascoded mirrors (``expr srand(20261227)``, 14 with a strip) were clean.
+   * - LU2
+     - The sweep's own estimate, taken to the diffusion's edge, put the onset at w of about 14.3 um and said the mirror above passes at fpu 4. Magic grows each tap contact by a square of 14.915 um, so the reach counts from the contact's centre along x or y. The nfet_01v8 pair above at w 14.195 um already fails with 46 LU.2 errors, and ``mirror {device pfet_01v8_lvt w 15.0 l 2.0 fpu 4 ratio {1 1} cascode 1 wc 15.0 lc 2.0 dummies 1}`` fails with 3 LU.3 errors.
+     - medium
+     - ``tap_reach`` measures as Magic does, from contact centres, with gates left out of the diffusion. Both sets take a strip and are clean.
+     - The threshold cases of LU1, whose bare reach was compared with Magic's DRC at w 14.015 um (0 errors) and 14.195 um (46 errors).
+   * - LM1
+     - mim_array took one or two rings of dummy units at any ratio. The DDCC's compensation capacitor, one capacitor with no ratio to protect, took 1,037 um2 as one 7.6 um unit with its ring of eight dummies and its bottom-plate channels (mim_array_shapes at 8ba8c5c).
+     - medium
+     - ``dummies`` 0 draws a lone capacitor: units at the capm.2a spacing on one met3 plate under one met4 sheet, with no tracks or rail. The check refuses 0 with two or more capacitors and names the reason. The plan's layout rule script counts no missing dummies on a lone capacitor, which the primitive reference (section 6.1) says for the script's issue.
+     - tests/cases/params.txt accepts dummies 0 with one capacitor and refuses it with two. tests/run.tcl checks the lone form's units, contacts, plates and ports for three sizes, and that its check fails on a moved contact, a missing met4 sheet and a second met3 plate. mim_array_cc (one 5.75 um unit, 36.36 um2) passes sign-off's DRC and LVS at 34f560b, and its 69.90 fF from ``ngspice -b doc/mim_unit.spice`` matches the hand sum from the kit model within 0.1 % in tests/run.tcl.
+   * - LD1
+     - The primitive reference (section 5.1) said a res_array without a ring fails DRC alone (LU.2). All five ring-0 arrays of the sweep passed DRC, because such a cell holds no diffusion.
+     - low
+     - The sentence now gives the run below.
+     - Five ring-0 arrays (the default set and four at other widths, lengths, counts and dummies) passed ``signoff run --only drc`` in a scratch project with lib/ at 34f560b.
+   * - OW1
+     - Where the finger width less the track span was an odd number of 5 nm steps, the tracks stood one grid step nearer one side of the row, and a single dummy's gate bar at l 0.505 um was lifted one half step to the same side at both row ends. A two-row pair then did not turn onto itself, so A and B saw different wiring by one grid step.
+     - low
+     - The middle track (of three) is drawn one step taller, or the middle gap (of four) one step wider, and the bars' lifts mirror about the strip's middle. On one row the ring's sides lie on the grid and the row's centre line does not, so the ring stays one step nearer one side. That case is not fixed.
+     - tests/run.tcl turns two-row pairs of odd widths and lengths onto themselves. ``pair_cc {nf 8 rows 1 w 1.005}`` is a listed miss of tests/run.tcl, reported by every unit run and not failing CI.

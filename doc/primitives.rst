@@ -76,7 +76,7 @@ two rows           ABBA over its complement     nf 8: ABBA over BAAB, nf 4: AB o
 split source       two rows, each letter nf/8   nf 16: AABBBBAA over BBAAAABB
 =================  ===========================  ===============================================
 
-ABBA BAAB cancels linear and quadratic gradients along the row, and the row reads the same when it is turned by 180 degrees with A and B exchanged. Two rows have the same property where the first row reads the same backwards (ABBA). With the wiring of section 3.3 the whole layout then turns onto itself, and A and B see exactly the same wiring. Where nf is not a multiple of 8 the common-source forms fall back to ABBA on one row or AB-type rows on two, whose A and B groups sit differently against the row ends and the ring, so their nets differ by up to a few percent (section 3.5).
+ABBA BAAB cancels linear and quadratic gradients along the row, and the row reads the same when it is turned by 180 degrees with A and B exchanged. Two rows have the same property where the first row reads the same backwards (ABBA). With the wiring of section 3.3 the whole layout then turns onto itself, and A and B see exactly the same wiring. One exception remains on one row with w an odd multiple of 5 nm: the ring's sides lie on the grid and the row's centre line does not, so the ring stands 5 nm nearer one side of the row (a listed miss of tests/run.tcl). Where nf is not a multiple of 8 the common-source forms fall back to ABBA on one row or AB-type rows on two, whose A and B groups sit differently against the row ends and the ring, so their nets differ by up to a few percent (section 3.5).
 
 In the common-source form one diffusion strip holds each row. In the split-source form A and B never share a diffusion, so their sources (SA, SB) stay apart. This is the form for a source-degenerated pair, whose resistor sits between the two sources. The diffusion is broken wherever the device changes, so every letter of the order costs a strip with its own dummies. The split form therefore grows each letter to nf/8 groups, which gives three strips on each of its two rows (A, BB, A over B, AA, B in units of nf/8 groups) at any size, and A and B own the same strip lengths. The split form is drawn on two rows with nf a multiple of 8 only. On one row it needs six strips, which cost over 4 times the gate area for short or narrow fingers, and with nf of 4 or 12 its rows cannot turn onto each other, which left the sources' couplings to the ring 6.5 % apart (design review WR2).
 
@@ -87,12 +87,16 @@ Every strip ends in ``dummies`` dummy fingers at both ends. A dummy has its drai
 
 lib/mos_row.tcl draws one row of MOS fingers for pair_cc and for the generators that follow. A row is a list of strips, each with its source net and its groups, and each group names its drain net, its gate net and the side (top or bottom) on which its two fingers are barred. The helper places the strips from left to right, draws the fingers, the source and drain columns with their straps and vias, the gate bars with their stacks, the end dummies and their ties, and the met2 tracks across the row. ``mos_stack_pitch`` gives the least rise at which one row clears another on every layer, which pair_cc takes for its second, identical row and mirror for its cascode row.
 
+Every source and drain of a ringed pair or mirror must lie within 15 um of a tap contact of the ring's type (LU.2 for NMOS, LU.3 for PMOS). Magic's full rules grow every tap contact by a square of 14.915 um, so the distance is measured from the contact's centre along x or y. ``tap_reach`` computes it from the shapes in the same way, with the gates left out because Magic does not count them as diffusion. The generator first draws its rows inside the ring alone. Where the reach comes to 15 um or more, it draws them again with a tap strip between the two rows. This happens where two rows of wide fingers stand between the ring's top and bottom and the rows are long enough that the ring's sides are far from the middle fingers. The strip is a 0.29 um tap of the ring's type with an li1 strap and contacts at the ring's 0.36 um pitch. It runs across the ring's inside and abuts the ring on both sides, and it keeps the spaces of difftap.3, poly.5, licon.14 and li.3 to both rows. In a pair it lies exactly halfway between the rows, so the layout still turns onto itself. A two-row pair needs it from a finger width of about 14.1 um, whatever the length of its rows, and a cascoded mirror by w and wc together (w 20 um needs it from wc 7.215 um). The check in ``mos_close`` refuses a ringed layout whose reach is still 15 um or more. Without a ring no strip is drawn, and the level above, which draws the taps, must keep them within reach.
+
+The reach was compared with Magic's full DRC of cells built by the generator. Without the strip, nfet_01v8 pairs of l 2 um, nf 32 on two rows gave 14.935 um at w 14.015 um with no LU.2 error, and 15.115 um at w 14.195 um with 46 LU.2 errors. The reach moves in steps of 0.18 um there, because the ring grows by whole contact pitches. With the strip, both cells, the two failing cases of design review LU1 and 48 random legal sets of two-row pairs and cascoded mirrors (Tcl ``expr srand(20261227)``, 14 of them with a strip, the largest reach 14.82 um) had no error in Magic's full rules. These cells were built in scratch folders and are not test instances.
+
 3.3 Wiring
 ----------
 
-Each source and drain region has a full-width contact column, an li1 strip and a met1 strap. Every strap in a row spans the same height, centred on the diffusion. The source and drain tracks are centred on the diffusion as well, in the order DB, S, DA from the bottom (DB, SB, SA, DA in the split form), so each drain track lies at the same distance from the centre line. The two fingers of an A group are joined by a poly bar above the row and those of a B group by one below it, and each bar is lifted at its middle through li1, mcon, met1 and via1 to a gate track, GA above the row and GB below it at the same distance. A's wiring is therefore B's reflected about the centre line. Where a finger is too narrow for the tracks (under 1.06 um with three tracks, 1.46 um with four), the straps run past the diffusion by the same length on both sides.
+Each source and drain region has a full-width contact column, an li1 strip and a met1 strap. Every strap in a row spans the same height, centred on the diffusion. The source and drain tracks are centred on the diffusion as well, in the order DB, S, DA from the bottom (DB, SB, SA, DA in the split form), so each drain track lies at the same distance from the centre line. The two fingers of an A group are joined by a poly bar above the row and those of a B group by one below it, and each bar is lifted at its middle through li1, mcon, met1 and via1 to a gate track, GA above the row and GB below it at the same distance. A's wiring is therefore B's reflected about the centre line. Where a finger is too narrow for the tracks (under 1.06 um with three tracks, 1.46 um with four), the straps run past the diffusion by the same length on both sides. Where the tracks leave an odd number of 5 nm grid steps on the finger, the centre line falls between two grid points, so the middle track (of three) is drawn one step taller or the middle gap (of four) one step wider, and the tracks stay symmetric about it. A gate bar of odd length in grid steps, such as a single end dummy's at l 0.505 um, is lifted one half step left of its middle in the left half of a strip and right of it in the right half, so the two row ends mirror each other.
 
-Two rows are drawn the same way up, the first above the second, each with its own tracks. A net may have a track on both sides of a row (a shared gate), and the helper keeps both. met1 jumpers beyond the row ends join the rows' tracks. The A nets take the left end and the B nets the right end, in the same order outwards (DA, S, GA against DB, S, GB, or DA, SA, GA against DB, SB, GB), so each A jumper crosses and neighbours what its B partner does.
+Two rows are drawn the same way up, the first above the second, each with its own tracks, and the tap strip of section 3.2 between them where it is needed. A net may have a track on both sides of a row (a shared gate), and the helper keeps both. met1 jumpers beyond the row ends join the rows' tracks. The A nets take the left end and the B nets the right end, in the same order outwards (DA, S, GA against DB, S, GB, or DA, SA, GA against DB, SB, GB), so each A jumper crosses and neighbours what its B partner does.
 
 3.4 Parameters
 --------------
@@ -177,7 +181,7 @@ ratio              fpu     order
 
 At most one device may have an odd group count, so 1:1:1 needs ``fpu`` 4 and the check refuses it at ``fpu`` 2. The bars alternate above and below the row, so both gate tracks carry G, and a met1 jumper joins them at the left end. The reference's drain track lies next to the source track in the middle of the row, and the copies' tracks alternate below and above them (N1, N0, S, N2 for 1:1:1 with cascodes), so that copies 1 and 2 each have the outermost track beside a gate track. Copies in a 1-D common-centroid row cannot be mirror images of each other (device 2 takes the outer groups of 2 1 0 0 1 2), so their wiring is close but not equal. In the extracted netlist of the mirror test instance N1 couples 2.104 fF to G against 2.138 fF for N2, and D1 and D2 couple 2.042 fF each to GC (``signoff run signoff/primitives.toml`` at 56899c9). No row bounds a mirror's wiring.
 
-With ``cascode`` 1 the cascodes stand on a second row above, with their own ``wc`` and ``lc`` and the finger count of their mirror device. A cascode shares only its gate GC with the others, so each is a strip of its own on its source Ni, with its end dummies on Ni, and the strips sit side by side (design review CR4). The reference's strip is in the middle and the copies' strips alternate right and left of it. The mirror device i drains into Ni, and met1 jumpers join each Ni from the first row to the second (N0, N2 and so on at the left end, N1, N3 and so on at the right, with GC). The narrower row is centred on the wider.
+With ``cascode`` 1 the cascodes stand on a second row above, with their own ``wc`` and ``lc`` and the finger count of their mirror device. A cascode shares only its gate GC with the others, so each is a strip of its own on its source Ni, with its end dummies on Ni, and the strips sit side by side (design review CR4). The reference's strip is in the middle and the copies' strips alternate right and left of it. The mirror device i drains into Ni, and met1 jumpers join each Ni from the first row to the second (N0, N2 and so on at the left end, N1, N3 and so on at the right, with GC). The narrower row is centred on the wider. Where the two rows would leave a diffusion out of the taps' reach, the tap strip of section 3.2 runs between them.
 
 The reference's diode connection is left to the level above, because it differs between a plain mirror (G to D0), a cascoded one and a regulated cascode, which needs the inner node Ni. Every node is therefore a port. End dummies take the form of pair_cc (section 3.1), on S in the first row and on Ni in the cascode row.
 
@@ -229,7 +233,7 @@ Resistors of res_xhigh_po segments standing side by side, interleaved in common 
 
 In series the segments of one resistor are chained in their order along the row, turning at alternate ends, from Pi at the bottom of the first to Ni at the last. In parallel every top head is on Pi and every bottom head on Ni. The joins run on met2 tracks over the heads, each from a net's first head to its last, with Pi carried on to the left end of the row and Ni to the right end. Spans that clear each other share a track, so the test instance needs two tracks on each side. The tracks stay off an mcon window of two rows at the far end of each head, because Magic loses a via1 painted over mcon there (the first build of the test instance left every head open in LVS). Four tracks fit on a head before its window, and further ones continue beyond the head on longer met1.
 
-A dummy segment closes each end of the row (``dummies`` of them). Both its heads are joined on met1 to the p-tap ring, so that all three terminals are on the body net B and sign-off drops it (design review CR1). Without a ring the dummy heads are joined to a closed met1 frame round the row, labelled B, which the level above joins to its ring. Such a cell fails DRC alone (LU.2) and is signed off only inside its parent, as for pair_cc (section 3.4).
+A dummy segment closes each end of the row (``dummies`` of them). Both its heads are joined on met1 to the p-tap ring, so that all three terminals are on the body net B and sign-off drops it (design review CR1). Without a ring the dummy heads are joined to a closed met1 frame round the row, labelled B, which the level above joins to its ring. Such a cell holds no diffusion, so LU.2 has nothing to judge in it. Five ring-0 arrays (the default set, 5.73 um segments with two dummies, 0.35 um segments in parallel, 1.41 um segments of 10 um and 2.85 um segments of 50 um with three dummies) passed ``signoff run --only drc`` in a scratch project with lib/ at 34f560b, whose res_array is unchanged since 8ba8c5c. A ring-0 array is still a part of a ringed block, which gives its body net B a tap, and none is a test instance.
 
 5.2 Parameters
 --------------
@@ -279,6 +283,10 @@ The bottom plate has a met3 tab below the capm with a via2 held 0.1 um from it (
 
 Every dummy has both plates on the rail, so that sign-off drops it as a shorted device (design review CR1). LVS of mim_array and mim_array_tall matches 2 devices each with the 12 and 40 dummy units dropped (``signoff run signoff/primitives.toml``, section 8.2 names the commit). The MiM sits above met3 and carries no guard ring.
 
+A lone capacitor has no ratio to protect, so with one ratio entry ``dummies`` may be 0, and the check refuses 0 for two or more capacitors with a message that names the reason. Its value moves with the capacitance corner (1.778 to 2.231 fF/um2) far more than with its edges. The lone form draws its units at the least capm spacing of 0.84 um (capm.2a) on one met3 bottom plate 0.14 um larger than their bounding box, with a mimcc 0.08 um inside every capm and one met4 sheet over the units' bounding box as the top plate. It has no tracks, bars or rail. The least area for a value is one unit, because every further unit adds its spacing. The DDCC's compensation capacitor CC is about 70 fF (plan section 4.1, which stands where the older issue named about 0.12 pF), so the test instance mim_array_cc is one 5.75 x 5.75 um unit. The kit model gives 69.90 fF for it at tt, 2.0 fF/um2 over 5.725 um squared and 0.19 fF/um over its perimeter, and ``ngspice -b doc/mim_unit.spice`` gives the same 69.90 fF (tests/run.tcl holds both within 0.1 %). Its cell measures 36.36 um2, where one such unit inside a ring of eight dummy units and the bottom-plate channels would take about 1,037 um2 (mim_array_shapes at 8ba8c5c, for a 7.6 um unit). Sign-off's extraction of the test instance names one 5.75 x 5.75 um device, with 3.02 fF of wiring between P0 and N0 in parallel with it, and 1.44 fF from P0 and 0.83 fF from N0 to the substrate (``signoff run signoff/primitives.toml`` at 34f560b).
+
+The plan's layout rule script (plan section 6.3, not built yet) counts no missing dummies on a lone capacitor, a MiM group of one net with no other capacitor beside it, and still counts them on every array of two or more capacitors.
+
 Every capacitor has the same tracks in every column and every channel, whatever its count, so each net's wiring capacitance is about the same for every capacitor and does not scale with its units. The figures below come from sign-off's extraction of the test instances, for the generator at 26428e6 (``.ci/run`` in a clean clone, final) and for its first build. In the first build the nets took k + 1 slots in their own order (C0, C1, R) with no rail between the capacitors. That build was signed off with ``signoff run signoff/primitives.toml`` and not committed.
 
 The figures are listed below, in fF.
@@ -306,12 +314,12 @@ name        default  range                                                      
 w, l        4.0      2.0 to 30.0, the range of the kit's generator                size of one unit's capm
 ratio       {1 2}    1 to 8 entries of 1 to 16, at most 64 units                 units of each capacitor
 columns     0        0 to 16, a divisor of the total                              columns of the inner grid, 0 for the most nearly square
-dummies     1        1, 2                                                        rings of dummy units
+dummies     1        0 (one capacitor only), 1, 2                                rings of dummy units
 rail        B        a plain net name other than Pi, Ni or VSUBS in any case     net of both plates of every dummy
 labels      1        0, 1                                                        port labels in the cell
 ==========  =======  ==========================================================  ===========================
 
-A unit must be wide enough for its 2k + 1 tracks at 0.635 um each (1.905 um for one capacitor, 3.175 um for two, 10.795 um for eight). The inner grid has at most 16 rows and 16 columns.
+With dummy rings a unit must be wide enough for its 2k + 1 tracks at 0.635 um each (1.905 um for one capacitor, 3.175 um for two, 10.795 um for eight). A lone capacitor has no tracks and no rail, so ``rail`` names nothing in it. The inner grid has at most 16 rows and 16 columns.
 
 6.3 Ports
 ---------
@@ -326,7 +334,7 @@ Ni         met2   bottom plate of capacitor i, at the lower end of its bar left 
 rail       met3   both plates of every dummy, at the right end of its outermost top bar (named by ``rail``)
 =========  =====  ==================================================
 
-The top plate is the first terminal of cap_mim_m3_1 in the schematic, as sign-off's LVS requires.
+A lone capacitor has two ports only: P0 is its met4 sheet and N0 its met3 bottom plate, each labelled over the whole shape, so the level above reaches it from met4 or met3 at any point. The top plate is the first terminal of cap_mim_m3_1 in the schematic, as sign-off's LVS requires.
 
 7 pnp_array
 ===========
@@ -399,16 +407,19 @@ res_array_min   0.35/0.51 segments, 3 and 6 in parallel (odd count in the middle
 res_array_wide  5.73/2.0 segments, 2 in series against 1, one dummy segment at each end
 mim_array       4.0 x 4.0 um units, 1 and 2 in a row of three (2, 1, 2), one ring of 12 dummy units on B
 mim_array_tall  3.2 x 6.0 um units (just over the 3.175 um that two capacitors need), 4 and 4 on 4 x 2, two rings of 40 dummy units on a rail named VSS
+pair_cc_tall    pfet_01v8_lvt, 20.0/0.5, 48 fingers each, two rows (ABBA over BAAB) with a tap strip between them, n-well with n-tap ring
+mirror_tall     pfet_01v8_lvt 1:1:1, 20.0/0.5 with 16 fingers each, cascodes 20.0/0.5 with 16 fingers each, a tap strip between the rows, n-tap ring
+mim_array_cc    one 5.75 x 5.75 um unit, no dummies, the DDCC's compensation capacitor CC (about 70 fF)
 pnp_array       0.68 um emitters, 1 and 8 on 3 x 3 (1 in the centre), one ring of 16 dummy units, the normaliser's ratio
 pnp_array_wide  3.40 um emitters, 2 and 2 on 2 x 2 (each on a diagonal), one ring of 12 dummy units
 ==============  ===================================================================================
 
-pair_cc_pmin, pair_cc_nwide, mirror_nmin, res_array_min, res_array_wide, mim_array_tall and pnp_array_wide carry no part of a block. They are signed off so that the generators' extremes (least size, PMOS on two rows, two dummies, split strips in blocks, tracks inside a wide diffusion, an odd count in the middle of a row, parallel segments, the widest heads, two dummy rings, a renamed rail, narrow MiM units and the large emitter) pass DRC and LVS as well, and the pairs the balance rows.
+pair_cc_pmin, pair_cc_nwide, pair_cc_tall, mirror_nmin, mirror_tall, res_array_min, res_array_wide, mim_array_tall and pnp_array_wide carry no part of a block. They are signed off so that the generators' extremes (least size, PMOS on two rows, two dummies, split strips in blocks, tracks inside a wide diffusion, the widest fingers on long rows with a tap strip, an odd count in the middle of a row, parallel segments, the widest heads, two dummy rings, a renamed rail, narrow MiM units and the large emitter) pass DRC and LVS as well, and the pairs the balance rows.
 
 8.2 Area against the kit generators
 -----------------------------------
 
-The own area is sign-off's CELL.area_um2, the bounding box of the whole GDS with implants, from ``signoff run signoff/primitives.toml`` (SIGNOFF OPEN with only the two layout-rule rows pending). The kit area is the sum of the bounding boxes of the same devices drawn by the kit's Magic device generators, each with its own default guard ring, computed in one run by doc/areas.tcl (``make areas``, which writes build/doc/areas.csv). A resistor is drawn by the kit as one device of ``nx`` segments. The script also measures the own cells, and tests/areas.tcl holds its pair_cc figure to within 1 % of sign-off's. The pair figures come from both runs at d95c91b, where that comparison gave 0.00 %, the mirror and res_array figures from both runs at 56899c9, and the mim_array and pnp_array figures from ``.ci/run`` in a clean clone at 26428e6. The last two runs gave the same pair figures and 0.00 % again. A MiM is drawn by the kit's generator as one device of ``nx`` units, and a PNP as ``nx`` of its fixed cells. They are listed below, with the own area before the balanced wiring (at ae255b2) for comparison.
+The own area is sign-off's CELL.area_um2, the bounding box of the whole GDS with implants, from ``signoff run signoff/primitives.toml`` (SIGNOFF OPEN with only the two layout-rule rows pending). The kit area is the sum of the bounding boxes of the same devices drawn by the kit's Magic device generators, each with its own default guard ring, computed in one run by doc/areas.tcl (``make areas``, which writes build/doc/areas.csv). A resistor is drawn by the kit as one device of ``nx`` segments. The script also measures the own cells, and tests/areas.tcl holds its pair_cc figure to within 1 % of sign-off's. The pair figures come from both runs at d95c91b, where that comparison gave 0.00 %, the mirror and res_array figures from both runs at 56899c9, the mim_array and pnp_array figures from ``.ci/run`` in a clean clone at 26428e6, and the pair_cc_tall, mirror_tall and mim_array_cc figures from both runs at 34f560b. The last three runs gave the same figures for the cells before them and 0.00 % again. A MiM is drawn by the kit's generator as one device of ``nx`` units, and a PNP as ``nx`` of its fixed cells. They are listed below, with the own area before the balanced wiring (at ae255b2) for comparison.
 
 ==============  ===========  ===========  ===========  ======  ============
 cell            before       own (um2)    kit (um2)    ratio   device ratio
@@ -429,6 +440,9 @@ mim_array       (new)        908.99       82.63        11.00   18.9
 mim_array_tall  (new)        2804.60      305.15       9.19    18.3
 pnp_array       (new)        381.16       135.32       2.82    91.6
 pnp_array_wide  (new)        704.44       176.08       4.00    15.2
+pair_cc_tall    (new)        1880.73      1757.00      1.07    1.96
+mirror_tall     (new)        2054.37      1905.23      1.08    2.14
+mim_array_cc    (new)        36.36        46.80        0.78    1.10
 ==============  ===========  ===========  ===========  ======  ============
 
 The device ratio is the own area over the device area, the sum of w l over every finger or segment (2 nf w l for a pair), of capm over every active MiM unit and of emitter over every active PNP unit. The kit devices are bare. They carry their contacts but no wiring between fingers, sources or devices, while the own cells are wired and labelled on met2. The guard_ring figure compares unlike layouts, because its kit side has no outer n-tap ring, and that cell holds two rings, which is why its device ratio is high. pair_cc_pmin and pair_cc_nwide have twice the fingers they had before, so their two figures are not of the same devices.
@@ -436,6 +450,8 @@ The device ratio is the own area over the device area, the sum of w l over every
 The cascoded mirror shares one ring among six devices, where the kit draws six, and so stays within 16 % of the bare kit devices with its dummies, tracks and jumpers. The resistor arrays break even with the kit, because the own segments stand 0.21 um apart against the kit's 0.48 um, which pays for the dummy segments and the tracks over the heads. res_array_wide is the exception, because its two 5.73 um dummy segments add two thirds to the width of its three active ones.
 
 The unit arrays cost most, for two reasons. Their dummy rings hold 12 of mim_array's 15 units, 40 of mim_array_tall's 48 and 16 of pnp_array's 25, where the kit draws the active units only. And every MiM row carries a channel of 5.53 um for its five bottom-plate tracks, 2.68 um of it the 1.34 um that capm.11 keeps on either side, with a 1.48 um gap between units. For the DDCC's compensation capacitor, a single capacitor of few large units keeps the dummy ring's share lowest. The PNP units stand at 3.84 um against the kit cell's 3.72 um, so pnp_array's excess over the kit is its dummy ring.
+
+The tap strip of section 3.2 costs little. doc/areas.tcl draws each strip cell again without its strip and gives the difference of the outer boxes: 15.31 um2 for pair_cc_tall (0.36 um of height over its width, 0.8 % of the cell) and 16.74 um2 for mirror_tall (0.8 %). At 20 um fingers the rows' fixed costs are small against the gates, so both stay within 8 % of the bare kit devices. The lone capacitor mim_array_cc is smaller than the kit's own drawing of the same unit, whose parameters set a bottom-plate surround of 0.2 um against the own 0.14 um and a bottom-plate contact 1.2 um beside the unit, while the own cell's bottom plate is reached on met3 at any point of its edge.
 
 Balanced wiring costs area on two rows. Each row now carries its own GB track, and six jumper columns replace four, so pair_cc grew by 14 % and pair_cc_split by 11 %. The one-row forms kept their area. At least size the fixed cost of tracks, gate stacks, dummies and ring dominates (pair_cc_pmin, 3.06 times the kit's devices).
 

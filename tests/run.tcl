@@ -627,10 +627,11 @@ foreach params {
 # A lone capacitor: each unit's top-plate contact lies capm.4 inside its
 # capm, the units stand capm.2a apart, one met3 plate holds them all with
 # capm.3 to spare and one met4 sheet covers them. The two plates are the
-# only ports and labels.
-proc mim_lone_ok {params} {
+# only ports and labels. A given shape list stands in for the generator's,
+# so that the check can be shown a wrong layout.
+proc mim_lone_ok {params {g {}}} {
     set p [drova::mim_array_check $params]
-    set g [drova::mim_array_shapes $p]
+    if {$g eq {}} { set g [drova::mim_array_shapes $p] }
     set shapes [dict get $g shapes]
     set caps [lsearch -all -inline -index 0 $shapes mimcap]
     set contacts [lsearch -all -inline -index 0 $shapes mimcc]
@@ -670,15 +671,19 @@ foreach params {
     result "mim_array {$params} lone capacitor" [expr {$why eq ""}] $why
 }
 
-# The check must see a contact that is off: the lone form's shapes with one
-# contact moved by a grid step.
-set g [drova::mim_array_shapes [drova::mim_array_check {ratio {1} dummies 0}]]
+# The check must fail on a contact moved by one grid step, on a missing
+# met4 sheet and on a second met3 plate.
+set params {ratio {1} dummies 0}
+set g [drova::mim_array_shapes [drova::mim_array_check $params]]
 set moved [lmap s [dict get $g shapes] {
     expr {[lindex $s 0] eq "mimcc" ? [lreplace $s 1 1 [expr {[lindex $s 1] + 5}]] : $s}
 }]
-set e [drova::rule capm_mimcc_encl]
-lassign [lsearch -inline -index 0 $moved mimcap] - x0
-result "lone capacitor test sees a moved contact" [expr {[lindex [lsearch -inline -index 0 $moved mimcc] 1] != $x0 + $e}]
+set bare [lsearch -all -inline -not -index 0 [dict get $g shapes] m4]
+set split [concat [dict get $g shapes] [list {m3 0 0 100 100}]]
+foreach {what shapes} [list "a moved contact" $moved "no met4 sheet" $bare "a second met3 plate" $split] {
+    set why [mim_lone_ok $params [dict replace $g shapes $shapes]]
+    result "lone capacitor check fails on $what" [expr {$why ne ""}] "passed"
+}
 
 # The kit model's capacitance at tt against the hand sum of 2.0 fF/um2
 # over (w - 0.025)^2 and 0.19 fF/um over 4 (w - 0.025), from camimc,
