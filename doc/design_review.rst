@@ -5,7 +5,7 @@ DROVA design review
 1 Scope
 =======
 
-This table carries every finding against the plan, with its failing case, severity, fix and the test or run that covers it. Findings DR1 to DR11 come from the review of the plan before any design work. Findings P1 and P2 were met while the first primitives were built, S1 to S3 are the cases of the second review of the plan, and CR1 onwards come from the review of the changes made since. W1 to W5 come from the review of the first signed-off primitives, AR1 to AR7 from the review of the X-stage change in the plan, WR1 onwards from the review of the balanced pair wiring, MR1 onwards from the review of the mirror and res_array generators, MA1 onwards from the review of the mim_array and pnp_array generators, and LU1 onwards from a random sweep over all six generators and from the repairs that followed it. A finding whose test is not built yet says so and names the issue part that will build it.
+This table carries every finding against the plan, with its failing case, severity, fix and the test or run that covers it. Findings DR1 to DR11 come from the review of the plan before any design work. Findings P1 and P2 were met while the first primitives were built, S1 to S3 are the cases of the second review of the plan, and CR1 onwards come from the review of the changes made since. W1 to W5 come from the review of the first signed-off primitives, AR1 to AR7 from the review of the X-stage change in the plan, WR1 onwards from the review of the balanced pair wiring, MR1 onwards from the review of the mirror and res_array generators, MA1 onwards from the review of the mim_array and pnp_array generators, and LU1 onwards from a random sweep over all six generators, the repairs that followed it and the review of those repairs. A finding whose test is not built yet says so and names the issue part that will build it.
 
 2 Review of the plan
 ====================
@@ -409,6 +409,8 @@ The mim_array and pnp_array generators, with the requirements alone, were given 
 
 A random sweep of 87 legal parameter sets over all six generators (Tcl ``expr srand(20261226)``, built in a scratch clone at 8ba8c5c and put through one ``signoff run``) found LU1, LM1 and LD1. Every other ringed cell was DRC clean, every cell holding a device was LVS clean, and the pairs' nets stayed within 0.40 % and their couplings within 1.88 %. LU2 and OW1 were found while LU1 was repaired. The Magic DRC runs named below used Magic's full rules on cells built by the generator in scratch folders at 34f560b, and those cells are not test instances.
 
+The repairs, with the requirements alone, were then given to a separate review in a scratch clone at e1c8e55. It ran Magic's full DRC on 402 random legal pair and mirror sets (Tcl ``expr srand(N)`` with N of 101, 202, 404 and 505: of 101 only the 67 sets with a strip and the 25 nearest the limit without one), of which 214 took a strip; every ringed cell was clean, and the 41 cells without a ring had only the LU.2, LU.3 and nwell.4 errors that such a cell has alone. Its 80 two-row pairs with a strip all turned onto themselves. ``tap_reach`` agreed with Magic on both sides of 15 um for an nfet pair, a pfet pair and a cascoded mirror. Ten lone MiM capacitors from 1 to 16 units were DRC clean and extracted to the right number of devices between P0 and N0, and a trimmed ``signoff run`` of the three new test instances and two cells of its own (a split nfet pair with a strip, six lone units of 3.335 x 2.015 um) passed DRC, LVS and PEX, with the pairs' nets at 0.00 % apart. It did not run LVS on other random strip cells, nor the balance of mirrors. Its findings are OW1 (confirmed, with its cause), LU3, LM2 and LD2.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 24 8 28 34
@@ -442,4 +444,19 @@ A random sweep of 87 legal parameter sets over all six generators (Tcl ``expr sr
      - Where the finger width less the track span was an odd number of 5 nm steps, the tracks stood one grid step nearer one side of the row, and a single dummy's gate bar at l 0.505 um was lifted one half step to the same side at both row ends. A two-row pair then did not turn onto itself, so A and B saw different wiring by one grid step.
      - low
      - The middle track (of three) is drawn one step taller, or the middle gap (of four) one step wider, and the bars' lifts mirror about the strip's middle. On one row the ring's sides lie on the grid and the row's centre line does not, so the ring stays one step nearer one side. That case is not fixed.
-     - tests/run.tcl turns two-row pairs of odd widths and lengths onto themselves. ``pair_cc {nf 8 rows 1 w 1.005}`` is a listed miss of tests/run.tcl, reported by every unit run and not failing CI.
+     - tests/run.tcl turns two-row pairs of odd widths and lengths onto themselves. ``pair_cc {nf 8 rows 1 w 1.005}`` is a listed miss of tests/run.tcl, reported by every unit run and not failing CI. The review found the cause: the ring grows each side's run of contacts by whole pitches of 0.36 um, so its inside is always an even number of grid steps tall, and a row of odd width cannot sit in its middle. Centring it would take one contact gap of 0.365 um on the sides, against the plan's rule that a ring is contacted at the pitch of lib/rules.tcl.
+   * - LU3
+     - A cell without a ring draws no strip, so ``pair_cc {device pfet_01v8_lvt w 20 l 0.5 nf 48 rows 2 ring 0}`` leaves the middle of its rows out of reach of any tap that its parent can draw outside it. The same cell with its ring reaches 20.83 um before its strip.
+     - medium
+     - Not fixed. The DDCC's pairs and mirrors are far smaller, and each stands in a ring of its own or a shared one. A strip in a cell without a ring needs its own B port, joined by the parent, which the layout assembly (issue 8) must decide with the rest of the shared rings.
+     - A listed miss of tests/latchup.tcl, which wants a strip in the cell without a ring wherever its ringed twin needs one.
+   * - LM2
+     - The refusal of ``dummies`` 0 did not always name its reason. ``mim_array {dummies 0 ratio {1 1}}`` and ``{dummies 0 ratio {1 2 1}}`` were refused because two counts were odd, and ``{dummies 0 ratio {2 2} columns 3}`` because the units did not fill three columns.
+     - low
+     - The check for a lone capacitor runs before the grid's checks.
+     - tests/cases/params.txt wants the word lone for those three sets and for dummies 00.
+   * - LD2
+     - The primitive reference (section 3.2) said a two-row pair needs a strip from a finger width of about 14.1 um whatever the length of its rows. Short rows are reached from the ring's sides at any width: ``pair_cc {device nfet_01v8 w 20 l 0.5 nf 16 rows 2}`` reaches 8.70 um without a strip. The mirror's figure held for one set only.
+     - low
+     - The sentence names the long rows, gives the short-row case and names the mirror's set.
+     - The figures were computed with ``pair_cc_shapes`` and ``tap_reach`` at 690ac61.

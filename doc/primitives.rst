@@ -87,7 +87,7 @@ Every strip ends in ``dummies`` dummy fingers at both ends. A dummy has its drai
 
 lib/mos_row.tcl draws one row of MOS fingers for pair_cc and for the generators that follow. A row is a list of strips, each with its source net and its groups, and each group names its drain net, its gate net and the side (top or bottom) on which its two fingers are barred. The helper places the strips from left to right, draws the fingers, the source and drain columns with their straps and vias, the gate bars with their stacks, the end dummies and their ties, and the met2 tracks across the row. ``mos_stack_pitch`` gives the least rise at which one row clears another on every layer, which pair_cc takes for its second, identical row and mirror for its cascode row.
 
-Every source and drain of a ringed pair or mirror must lie within 15 um of a tap contact of the ring's type (LU.2 for NMOS, LU.3 for PMOS). Magic's full rules grow every tap contact by a square of 14.915 um, so the distance is measured from the contact's centre along x or y. ``tap_reach`` computes it from the shapes in the same way, with the gates left out because Magic does not count them as diffusion. The generator first draws its rows inside the ring alone. Where the reach comes to 15 um or more, it draws them again with a tap strip between the two rows. This happens where two rows of wide fingers stand between the ring's top and bottom and the rows are long enough that the ring's sides are far from the middle fingers. The strip is a 0.29 um tap of the ring's type with an li1 strap and contacts at the ring's 0.36 um pitch. It runs across the ring's inside and abuts the ring on both sides, and it keeps the spaces of difftap.3, poly.5, licon.14 and li.3 to both rows. In a pair it lies exactly halfway between the rows, so the layout still turns onto itself. A two-row pair needs it from a finger width of about 14.1 um, whatever the length of its rows, and a cascoded mirror by w and wc together (w 20 um needs it from wc 7.215 um). The check in ``mos_close`` refuses a ringed layout whose reach is still 15 um or more. Without a ring no strip is drawn, and the level above, which draws the taps, must keep them within reach.
+Every source and drain of a ringed pair or mirror must lie within 15 um of a tap contact of the ring's type (LU.2 for NMOS, LU.3 for PMOS). Magic's full rules grow every tap contact by a square of 14.915 um, so the distance is measured from the contact's centre along x or y. ``tap_reach`` computes it from the shapes in the same way, with the gates left out because Magic does not count them as diffusion. The generator first draws its rows inside the ring alone. Where the reach comes to 15 um or more, it draws them again with a tap strip between the two rows. This happens where two rows of wide fingers stand between the ring's top and bottom and the rows are long enough that the ring's sides are far from the middle fingers. The strip is a 0.29 um tap of the ring's type with an li1 strap and contacts at the ring's 0.36 um pitch. It runs across the ring's inside and abuts the ring on both sides, and it keeps the spaces of difftap.3, poly.5, licon.14 and li.3 to both rows. In a pair it lies exactly halfway between the rows, so the layout still turns onto itself. A two-row pair with rows long enough that the ring's sides cannot reach their middle needs it from a finger width of about 14.1 um (nfet_01v8 of l 2 um with nf 32 from w 14.195 um), while short rows need none at any width (w 20 um with nf 16 and l 0.5 um reaches 8.70 um). A cascoded mirror needs it by w, wc and the length of its rows together (pfet_01v8_lvt 1:1:1 with fpu 16 and w 20 um needs it from wc 7.215 um). The check in ``mos_close`` refuses a ringed layout whose reach is still 15 um or more. Without a ring no strip is drawn, and the level above, which draws the taps, must keep them within reach. It cannot do so from outside where two long rows of wide fingers leave their middle over 15 um from the cell's edge (pfet_01v8_lvt w 20 um, l 0.5 um, nf 48 on two rows), so such a cell without a ring is out of reach inside any parent (design review LU3, a listed miss of tests/latchup.tcl).
 
 The reach was compared with Magic's full DRC of cells built by the generator. Without the strip, nfet_01v8 pairs of l 2 um, nf 32 on two rows gave 14.935 um at w 14.015 um with no LU.2 error, and 15.115 um at w 14.195 um with 46 LU.2 errors. The reach moves in steps of 0.18 um there, because the ring grows by whole contact pitches. With the strip, both cells, the two failing cases of design review LU1 and 48 random legal sets of two-row pairs and cascoded mirrors (Tcl ``expr srand(20261227)``, 14 of them with a strip, the largest reach 14.82 um) had no error in Magic's full rules. These cells were built in scratch folders and are not test instances.
 

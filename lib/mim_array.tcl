@@ -27,14 +27,17 @@ proc drova::mim_array_check {params} {
         dict set p $key [on_grid $prim $key [dict get $p $key]]
     }
     need_choice $prim labels [dict get $p labels] {0 1}
-    set p [need_grid $prim $p 0]
 
     # Dummies protect a ratio. A lone capacitor has none to protect, and its
     # value moves with the capacitance corner far more than with its edges.
-    if {[dict get $p dummies] == 0 && [llength [dict get $p ratio]] != 1} {
+    # This reason comes before the grid's own, which a ratio such as {1 1}
+    # would meet first.
+    set d [dict get $p dummies]
+    if {[string is integer -strict $d] && $d == 0 && ![catch {llength [dict get $p ratio]} k] && $k != 1} {
         error "drova::$prim: dummies 0 draws a lone capacitor only; the ratio of\
-               [llength [dict get $p ratio]] capacitors needs its ring of dummy units"
+               $k capacitors needs its ring of dummy units"
     }
+    set p [need_grid $prim $p 0]
 
     # SPICE and LVS read names without case, and Magic names the
     # substrate VSUBS.

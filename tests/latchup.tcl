@@ -193,3 +193,14 @@ foreach {prim params tap cont} {
 set g [drova::pair_cc_shapes [drova::pair_cc_check {device pfet_01v8_lvt w 20 l 0.5 nf 48 rows 2 ring 0}]]
 result "pair_cc without a ring takes no strip" [expr {[dict get $g strip] eq {} && [dict get $g reach] eq {}}] \
     "strip '[dict get $g strip]', reach '[dict get $g reach]'"
+
+# A parent's taps lie no nearer than a ring drawn round the cell at the
+# least spacing, so the cell without a ring is out of reach wherever the
+# same cell with a ring needs a strip. No strip is drawn there yet.
+set params {device pfet_01v8_lvt w 20 l 0.5 nf 48 rows 2}
+set want [expr {[bare_reach pair_cc $params] >= $limit}]
+result "pair_cc {$params} needs a strip with its ring" $want "bare reach [bare_reach pair_cc $params] nm"
+set g [drova::pair_cc_shapes [drova::pair_cc_check [concat $params ring 0]]]
+listed_miss "pair_cc {$params ring 0} takes the strip that its ringed twin needs" \
+    [expr {[dict get $g strip] ne {}}] \
+    "a cell without a ring draws no strip, and its parent cannot reach the middle of two long rows"
