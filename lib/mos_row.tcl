@@ -25,6 +25,8 @@ proc drova::mos_metrics {device w l} {
         gate    [dict get {nfet_01v8 nmos nfet_01v8_lvt nmoslvt pfet_01v8 pmos pfet_01v8_lvt pmoslvt} $device] \
         diff    [expr {$pmos ? "pdiff" : "ndiff"}] \
         dcon    [expr {$pmos ? "pdc" : "ndc"}] \
+        tap     [expr {$pmos ? "nsd" : "psd"}] \
+        tcon    [expr {$pmos ? "nsc" : "psc"}] \
         c       $c \
         hc      [expr {$c / 2}] \
         inner   [expr {$c + 2 * $lgs}] \
@@ -380,8 +382,6 @@ proc drova::mos_stack_pitch {lower upper {pairs {}}} {
 # ring's own contacts beyond both ends.
 proc drova::mos_tap_strip {m x0 x1 yc} {
     dict with m {}
-    set tap  [expr {$pmos ? "nsd" : "psd"}]
-    set cont [expr {$pmos ? "nsc" : "psc"}]
     set half [expr {$c / 2 + [rule diff_licon_encl_end]}]
     set pitch [nm [dict get [guard_ring_defaults] pitch]]
     set shapes [list [box_shape $tap $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]] \
@@ -396,7 +396,7 @@ proc drova::mos_tap_strip {m x0 x1 yc} {
     set start [expr {$lo + [snap_down [expr {($hi - $lo - ($n - 1) * $pitch) / 2}]]}]
     for {set i 0} {$i < $n} {incr i} {
         set cx [expr {$start + $i * $pitch}]
-        lappend shapes [box_shape $cont $cx [expr {$yc - $hc}] [expr {$cx + $c}] [expr {$yc + $hc}]]
+        lappend shapes [box_shape $tcon $cx [expr {$yc - $hc}] [expr {$cx + $c}] [expr {$yc + $hc}]]
     }
     return $shapes
 }
@@ -405,13 +405,11 @@ proc drova::mos_tap_strip {m x0 x1 yc} {
 # mos_stack_pitch with the row below the strip, or above it with flip 1
 proc drova::mos_strip_space {m flip} {
     dict with m {}
-    set tap  [expr {$pmos ? "nsd" : "psd"}]
-    set cont [expr {$pmos ? "nsc" : "psc"}]
     set pcgap [rule [expr {$pmos ? "polycon_diff_space" : "polycon_pdiff_space"}]]
     set pairs {}
     foreach {row strip gap} [list \
         $diff $tap [rule tap_diff_space] poly $tap [rule poly_tap_space] pc $tap $pcgap \
-        li li [rule li_space] pc $cont [rule licon_space] $dcon $cont [rule licon_space]] {
+        li li [rule li_space] pc $tcon [rule licon_space] $dcon $tcon [rule licon_space]] {
         lappend pairs [expr {$flip ? [list $strip $row $gap] : [list $row $strip $gap]}]
     }
     return $pairs
@@ -454,10 +452,7 @@ proc drova::mos_strip_close {step p m} {
 
 # Tap reach of a primitive's diffusion from the contacts of its ring type
 proc drova::mos_tap_reach {m shapes} {
-    if {[dict get $m pmos]} {
-        return [tap_reach $shapes pdiff nsc]
-    }
-    return [tap_reach $shapes ndiff psc]
+    return [tap_reach $shapes [dict get $m diff] [dict get $m tcon]]
 }
 
 # ---------------------------------------------------------------- tap reach
