@@ -6,6 +6,13 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set; it must name the folder that holds sky130A)
 endif
 
+# The layout rule script needs a Python with the klayout module.
+PYTHON  ?= $(PYTHON_EXE)
+ifeq ($(PYTHON),)
+$(error PYTHON_EXE is not set; it must name a Python that has the klayout module)
+endif
+export PYTHON
+
 TECH    := $(PDK_ROOT)/sky130A/libs.tech
 MAGIC   := magic -dnull -noconsole -rcfile $(TECH)/magic/sky130A.magicrc
 XSCHEM  := xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc \
@@ -19,14 +26,14 @@ CONFIGS  := primitives
 LAYOUTS  := $(CELLS:%=build/cells/%.mag)
 NETLISTS := $(SCHEMS:%=build/netlists/%.spice)
 
-.PHONY: all test deps layouts netlists unit signoff areas views clean
+.PHONY: all test deps layouts netlists unit rules signoff areas views clean
 
 # ---------------------------------------------------------------- top targets
 
 all: deps layouts netlists signoff
 
-test: deps unit layouts netlists signoff areas
-	@cat build/tests/unit.out build/tests/areas.out | \
+test: deps unit rules layouts netlists signoff areas
+	@cat build/tests/unit.out build/tests/rules.out build/tests/areas.out | \
 	    awk '/^[0-9]+ listed misses$$/ { m += $$1 } /^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3 } \
 	         END { print m + 0 " listed misses"; print p + 0 " passed, " f + 0 " failed" }'
 
@@ -63,6 +70,13 @@ unit:
 	@mkdir -p build/tests
 	@tclsh tests/run.tcl > build/tests/unit.out 2>&1; status=$$?; \
 	cat build/tests/unit.out; exit $$status
+
+# Cases of the layout rule script, drawn in Magic and judged from their GDS,
+# then every test instance
+rules: layouts
+	@mkdir -p build/tests
+	@tclsh tests/guard_dummy.tcl > build/tests/rules.out 2>&1; status=$$?; \
+	cat build/tests/rules.out; exit $$status
 
 # Every configuration runs whole even after one fails, then the pending list prints.
 signoff: layouts netlists

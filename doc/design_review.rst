@@ -50,7 +50,7 @@ The findings of the first review are listed below.
      - Magic's comment layer has no GDS output, so array labels placed there vanish and a rule script relying on them fails on every layout.
      - high
      - The rule script finds devices and arrays from layers and connectivity alone. The generators place no comment-layer marks, and port labels are on metal.
-     - Not built yet. The rule script's tests on GDS written by Magic (issue 5 part 1).
+     - rules/guard_dummy.py finds devices, rings and arrays from the GDS layers and KLayout's connectivity alone. tests/guard_dummy.tcl draws its cases in Magic with the generators and judges the GDS that Magic writes, and every test instance gave 0 unguarded devices and 0 missing dummies (``signoff run signoff/primitives.toml`` at 6b7e018).
    * - DR7
      - In a one-finger ABBA row both row ends are drains of A, so an end dummy is an extra device from the drain to the rail.
      - high
@@ -65,12 +65,12 @@ The findings of the first review are listed below.
      - missing_dummies is undefined for MiM and PNP arrays, so the script either fails a correct array or passes a deleted dummy ring.
      - medium
      - Each class has its own dummy form.
-     - Partly built. mim_array and pnp_array draw the two forms, a closed ring of dummy units with both plates on the rail and a closed ring of dummy units with emitter, base and collector on B, and LVS of their four test instances drops every dummy (``signoff run signoff/primitives.toml`` at 26428e6). tests/run.tcl checks that the dummies take exactly the outer rings of the grid and that every PNP dummy shares met1 with the collector ring, and sees a PNP dummy whose tie is cut. The rule script's cases for each class and the planted faults drop_mim_dummies and drop_pnp_dummies are not built yet (issue 5).
+     - Partly built. mim_array and pnp_array draw the two forms, a closed ring of dummy units with both plates on the rail and a closed ring of dummy units with emitter, base and collector on B, and LVS of their four test instances drops every dummy (``signoff run signoff/primitives.toml`` at 26428e6). tests/run.tcl checks that the dummies take exactly the outer rings of the grid and that every PNP dummy shares met1 with the collector ring, and sees a PNP dummy whose tie is cut. The rule script checks each class's form (primitive reference section 9), tests/guard_dummy.tcl holds a case with one dummy missing for each class, and the planted faults drop_mim_dummies and drop_pnp_dummies are caught with missing_dummies = 1 (``signoff run signoff/primitives.toml`` at 6b7e018).
    * - DR10
      - Rings were planned only round the input pairs, the PMOS devices and the reference, so the NMOS sinks sat in none.
      - medium
      - Every device lies in a ring of its type.
-     - Not built yet. The unguarded_devices row on the DDCC (issue 8). guard_ring and the ring option of pair_cc are built.
+     - Partly built. The rule script counts every MOS finger, resistor segment and PNP unit outside a closed, contacted ring of its type, the unguarded_devices row judges every test instance at 0, and the planted fault ring_gap is caught with 20 unguarded fingers (``signoff run signoff/primitives.toml`` at 6b7e018). The same row on the DDCC comes with its layout (issue 8).
    * - DR11
      - CACE's placeholders stay in a netlist until CACE fills them, so one testbench cannot serve as a CACE template and a plain deck.
      - low
@@ -95,7 +95,7 @@ The findings below were met while guard_ring and pair_cc were built.
      - The plan's MOS dummy has both diffusions on the row's source node and its gate on the rail. Sign-off drops a device as a shorted dummy only when its drain, gate and source share one net. The first pair_cc build, with the gates on the ring, failed LVS with a third nfet_01v8_lvt (the four dummies in parallel) on S and B.
      - high
      - Each dummy's gate is tied on li1 to the outermost source region of its strip, so all three terminals share the source node. The body stays on the ring. The dummy still draws no current, because its drain and source are one node.
-     - LVS of every test instance, ``signoff run signoff/primitives.toml`` at d95c91b. The rule script that checks the form (issue 5) must test for the gate on the source node, not on the rail.
+     - LVS of every test instance, ``signoff run signoff/primitives.toml`` at d95c91b. The rule script counts an end dummy as missing unless its gate is on the node of its two diffusions, and tests/guard_dummy.tcl holds a row whose end dummy has its gate on the rail.
    * - P2
      - A generator error inside a cell script left Magic exiting 0, so a broken generator kept the old .mag and GDS and the build went on with them.
      - medium
@@ -405,7 +405,7 @@ The mim_array and pnp_array generators, with the requirements alone, were given 
      - The coupling figures of the primitive reference (section 6.1).
 
 11 Review of the sweep over all generators
-=========================================
+==========================================
 
 A random sweep of 87 legal parameter sets over all six generators (Tcl ``expr srand(20261226)``, built in a scratch clone at 8ba8c5c and put through one ``signoff run``) found LU1, LM1 and LD1. Every other ringed cell was DRC clean, every cell holding a device was LVS clean, and the pairs' nets stayed within 0.40 % and their couplings within 1.88 %. LU2 and OW1 were found while LU1 was repaired. The Magic DRC runs named below used Magic's full rules on cells built by the generator in scratch folders at 34f560b, and those cells are not test instances.
 

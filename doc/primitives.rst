@@ -285,7 +285,7 @@ Every dummy has both plates on the rail, so that sign-off drops it as a shorted 
 
 A lone capacitor has no ratio to protect, so with one ratio entry ``dummies`` may be 0, and the check refuses 0 for two or more capacitors with a message that names the reason. Its value moves with the capacitance corner (1.778 to 2.231 fF/um2) far more than with its edges. The lone form draws its units at the least capm spacing of 0.84 um (capm.2a) on one met3 bottom plate 0.14 um larger than their bounding box, with a mimcc 0.08 um inside every capm and one met4 sheet over the units' bounding box as the top plate. It has no tracks, bars or rail. The least area for a value is one unit, because every further unit adds its spacing. The DDCC's compensation capacitor CC is about 70 fF (plan section 4.1, which stands where the older issue named about 0.12 pF), so the test instance mim_array_cc is one 5.75 x 5.75 um unit. The kit model gives 69.90 fF for it at tt, 2.0 fF/um2 over 5.725 um squared and 0.19 fF/um over its perimeter, and ``ngspice -b doc/mim_unit.spice`` gives the same 69.90 fF (tests/run.tcl holds both within 0.1 %). Its cell measures 36.36 um2, where one such unit inside a ring of eight dummy units and the bottom-plate channels would take about 1,037 um2 (mim_array_shapes at 8ba8c5c, for a 7.6 um unit). Sign-off's extraction of the test instance names one 5.75 x 5.75 um device, with 3.02 fF of wiring between P0 and N0 in parallel with it, and 1.44 fF from P0 and 0.83 fF from N0 to the substrate (``signoff run signoff/primitives.toml`` at 34f560b).
 
-The plan's layout rule script (plan section 6.3, not built yet) counts no missing dummies on a lone capacitor, a MiM group of one net with no other capacitor beside it, and still counts them on every array of two or more capacitors.
+The layout rule script (section 9) counts no missing dummies on a lone capacitor, a MiM group of one net with no other capacitor beside it, and still counts them on every group of two or more capacitors.
 
 Every capacitor has the same tracks in every column and every channel, whatever its count, so each net's wiring capacitance is about the same for every capacitor and does not scale with its units. The figures below come from sign-off's extraction of the test instances, for the generator at 26428e6 (``.ci/run`` in a clean clone, final) and for its first build. In the first build the nets took k + 1 slots in their own order (C0, C1, R) with no rail between the capacitors. That build was signed off with ``signoff run signoff/primitives.toml`` and not committed.
 
@@ -456,3 +456,67 @@ The tap strip of section 3.2 costs little. doc/areas.tcl draws each strip cell a
 Balanced wiring costs area on two rows. Each row now carries its own GB track, and six jumper columns replace four, so pair_cc grew by 14 % and pair_cc_split by 11 %. The one-row forms kept their area. At least size the fixed cost of tracks, gate stacks, dummies and ring dominates (pair_cc_pmin, 3.06 times the kit's devices).
 
 Before the one-row split form was refused, it was drawn from 300 random legal parameter sets with dummies 1 and w of 1 um or more (tests/run.tcl at fcb41d8, seed 20261225, nf 8 to 64). In six strips it took 1.23 to 4.71 times its gate area, and 3 of the 300 sets exceeded 4 times: w 1.005 um with l 10.645 um (4.54), where four tracks and two gate stacks are three times the finger width, and l of 0.515 um and 0.37 um at nf 8 (4.46 and 4.71), where the contact columns and twelve dummies dominate. The same 300 draws on two rows, computed with pair_cc_shapes of the generator at fcb41d8, took 1.21 to 5.65 times their gate area (median 1.52 against 1.56), and one row was the smaller in 30 of them. The one-row form therefore saved little area and was dropped rather than bounded.
+
+9 Layout rule script
+====================
+
+9.1 Description
+---------------
+
+Extraction sees neither guard rings nor dummies, so rules/guard_dummy.py checks both on the built GDS. It runs in a Python that has the klayout module (``$PYTHON_EXE``), flattens the top cell and finds every device from the drawn layers alone, because Magic's comment layer does not reach the GDS. The devices it recognises are listed below. Each MOS finger counts as one device, dummies included.
+
+================  ============================================================  ================
+device            recognised by                                                 ring needed
+================  ============================================================  ================
+nfet              poly over diffusion with n+ implant, outside every n-well      p-tap
+pfet              poly over diffusion with p+ implant, inside an n-well          n-tap in the same n-well
+res_xhigh_po      poly under the poly resistor marker (66/13) and urpm, p+       p-tap
+pnp_05v5          n-well under the PNP marker holding one p+ emitter             p-tap (the collector ring)
+================  ============================================================  ================
+
+Nets are extracted by KLayout from diffusion, tap and poly through licon, li1, mcon and the metals up to met5. Resistor bodies and gates split what they cross, n-taps join their n-well, p-taps join the substrate, and via3 over capm reaches the top plate only, so a MiM unit's plates are two nets unless the wiring joins them.
+
+A device is guarded when it lies inside a hole of a tap ring of its type and the ring's contacts (licon on the tap, under li1) close a chain round it in which every link between neighbouring contact centres is at most ``ring_gap_max`` (0.40 um, lib/rules.tcl) and lies on the tap. A ring opened anywhere, a contact missing from a 0.36 um pitch, or a ring of the wrong type leaves every device inside it unguarded.
+
+The arrays and the dummy form that the script asks of each are listed below. A row's ends are found by following its gates from one end of the diffusion to the other, and a group's places by the rows and columns of its unit centres.
+
+============  ======================================================  ============================================================
+array         what counts as one                                      dummy form checked
+============  ======================================================  ============================================================
+MOS row       one diffusion with two or more gates                    each end gate has both diffusions and its gate on one net
+resistor row  segments with current the same way, facing within       each end segment has both heads on one net that is a p-tap's
+              ``res_row_gap`` (1.0 um)
+MiM group     units of one size within ``unit_group_gap`` (13.0 um),  every grid place filled, every place on the outer rows and
+              holding two or more capacitors                          columns a dummy (both plates on one net)
+PNP group     units within ``unit_group_gap`` holding an active unit  every grid place filled, every place on the outer rows and
+                                                                      columns a dummy (emitter on the base's net)
+============  ======================================================  ============================================================
+
+A MOS dummy is judged by the form the generators draw, with its gate on its row's end node (design review P1). A dummy whose gate sits on the rail instead counts as missing, because sign-off keeps it as a device. The 13.0 um grouping distance lies above the widest gap inside one array the generators draw, the 12.58 um channel between the rows of an eight-capacitor MiM array. The distance between two units is the larger of their gaps along x and along y, so two units 13 um apart in both directions still form one group. Two separate groups must therefore stand further apart than that in a block, or they are judged as one.
+
+The script prints, for each layout, a summary of the devices and arrays it found, one line for each finding with its place in um, and the two figures ``unguarded_devices`` (devices) and ``missing_dummies`` (arrays that lack their form anywhere). It exits 1 with a message on a missing, empty or unreadable GDS, on a missing or garbled lib/rules.tcl, and on any shape it cannot classify, such as a diffusion with no gate outside a PNP, poly over tap, a gate with both or neither implant, a poly resistor of another kind or a layer of a device outside the library (thick oxide, deep n-well, npn).
+
+9.2 Use and results
+-------------------
+
+The command lines are listed below.
+
+======================================================================================  ============================================================
+command                                                                                 use
+======================================================================================  ============================================================
+``$PYTHON_EXE rules/guard_dummy.py build/cells/pair_cc.gds``                            one or more layouts
+``$PYTHON_EXE rules/guard_dummy.py --cells NETLIST --layout 'build/cells/{cell}.gds'``  each subcircuit of a netlist, as the bench ``rules`` runs it
+======================================================================================  ============================================================
+
+The bench ``rules`` of signoff/primitives.toml runs the script on every test instance, and the locked rows unguarded_devices and missing_dummies bound its figures at 0. Every test instance gave 0 and 0 (``signoff run signoff/primitives.toml`` at 6b7e018, SIGNOFF PASS). The planted faults of that configuration each alter one test instance's cell script, and the same run caught all four. They are listed below.
+
+================  ===============  ==========================================================  =====================================
+fault             cell             change                                                      caught by
+================  ===============  ==========================================================  =====================================
+ring_gap          pair_cc          a 0.3 um cut through the bottom side of the ring            unguarded_devices = 20 (every finger)
+drop_dummy        pair_cc_split    the left end dummy of one strip erased with its diffusion   missing_dummies = 1
+drop_mim_dummies  mim_array        the capm and contacts of all 12 dummy units erased          missing_dummies = 1
+drop_pnp_dummies  pnp_array        everything over the 16 dummy units' wells erased            missing_dummies = 1
+================  ===============  ==========================================================  =====================================
+
+tests/guard_dummy.tcl draws its cases in Magic with the generators, alters each drawing and judges the GDS that Magic writes. The expected figures are in tests/cases/guard_dummy/expect.txt. The cases hold a local contact gap of 0.400 um and of 0.405 um, a ring at a uniform pitch of 0.400 um and of 0.405 um, a tap slotted between two contacts, a finger 0.27 um outside its ring, NMOS in an n-tap ring, PMOS in an n-tap ring of another n-well, missing end dummies at either end of a MOS row (poly erased, tie cut, gate on the ring), one missing or untied dummy unit in a MiM and a PNP group, missing end segments at either end of a resistor row, pairs of lone MiM capacitors and of active segments just within and just past the grouping distances, and layouts and inputs that the script must refuse. In the case with a 0.405 um gap, the 10 gates counted from the records of its .mag agree with the script's 10 fingers and 10 unguarded devices. Every case gives its expected figures (74 passed, 0 failed, no listed misses, ``make rules`` at the commit that added them).

@@ -83,6 +83,8 @@ def read_layout(path):
         raise LayoutError(f"{path}: {len(tops)} top cells, expected one")
     top = tops[0]
     top.flatten(-1, True)
+    if all(top.shapes(index).is_empty() for index in layout.layer_indexes()):
+        raise LayoutError(f"{path}: the top cell {top.name} holds no shapes")
     return layout, top
 
 
@@ -293,7 +295,8 @@ def closed_loops(cell, tap, licon, li):
         shape = db.Region(ring)
         if ring.holes() == 0:
             continue
-        centres = sorted({(c.bbox().center().x, c.bbox().center().y) for c in contacts.inside(shape).each()})
+        own = contacts.inside(shape)
+        centres = sorted({(c.bbox().center().x, c.bbox().center().y) for c in own.each()})
         buckets = {}
         for x, y in centres:
             buckets.setdefault((x // gap, y // gap), []).append((x, y))
@@ -305,12 +308,10 @@ def closed_loops(cell, tap, licon, li):
                         if (u, v) > (x, y) and math.hypot(u - x, v - y) <= gap:
                             links.insert(link_path(db.Point(x, y), db.Point(u, v)))
         holes = db.Region()
-        for part in (links.merged() & shape).merged().each():
+        for part in ((links + own).merged() & shape).merged().each():
             holes += hole_region(part)
         loops.append((shape, hole_region(ring), holes))
     return loops
-
-
 
 
 def guard_findings(cell, devices):
@@ -321,10 +322,12 @@ def guard_findings(cell, devices):
     for device in devices:
         wells = layer["nwell"].interacting(device.region)
         closed = contacted = False
+        elsewhere = False
         for shape, inner, chained in rings[device.body]:
-            if device.body == "n" and wells.interacting(shape).is_empty():
-                continue
             if device.region.inside(inner).is_empty():
+                continue
+            if device.body == "n" and wells.interacting(shape).is_empty():
+                elsewhere = True
                 continue
             closed = True
             if not device.region.inside(chained).is_empty():
@@ -336,6 +339,8 @@ def guard_findings(cell, devices):
         other = "n" if device.body == "p" else "p"
         if closed:
             why = f"its {device.body}-tap ring has neighbouring contacts over {cell.rules['ring_gap_max']:.3f} um apart"
+        elif elsewhere:
+            why = "the only n-tap ring round it stands in another n-well"
         elif any(not device.region.inside(inner).is_empty() for _, inner, _ in rings[other]):
             why = f"it lies only in {other}-tap rings, where a {device.body}-tap ring is needed"
         else:

@@ -1,0 +1,9 @@
+# ---------------------------------------------------------------------------
+# res_apart_1005.tcl : two active resistor segments 1.005 um apart
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+cases::build res_apart_1005 {
+    drova::paint_shapes [cases::res_segments 1005]
+}

@@ -6,12 +6,12 @@ The first block is a CMOS differential difference current conveyor (DDCC), used 
 
 ## 1 Commands
 
-Two commands build and check everything. Both first run `make deps`, which installs the four pinned Debian packages of section 3 (tcl8.6, tcllib, make and patch) where the installed version differs, and checks that Magic, Netgen, KLayout, xschem, ngspice and signoff are on the PATH. Nothing is installed from PyPI.
+Two commands build and check everything. Both first run `make deps`, which installs the four pinned Debian packages of section 3 (tcl8.6, tcllib, make and patch) where the installed version differs, checks that Magic, Netgen, KLayout, xschem, ngspice and signoff are on the PATH, and checks that `$PYTHON_EXE` names a Python with the klayout module. Nothing is installed from PyPI.
 
 | command | action |
 |---|---|
 | `make` | builds every layout, netlist and testbench deck, and runs `signoff run` on every configuration |
-| `make test` | runs the unit tests, then `signoff run` on every configuration, then the area comparison, and prints signoff/pending |
+| `make test` | runs the unit tests and the layout rule script's cases, then `signoff run` on every configuration, then the area comparison, and prints signoff/pending |
 
 The further targets are listed below.
 
@@ -20,6 +20,7 @@ The further targets are listed below.
 | `make layouts` | every primitive test instance as build/cells/NAME.mag and .gds |
 | `make netlists` | LVS netlists from the xschem schematics, in build/netlists/ |
 | `make views` | copies the built cell files over the committed ones in cells/ |
+| `make rules` | the layout rule script's cases (tests/guard_dummy.tcl), drawn in Magic and judged from their GDS |
 | `make areas` | own areas beside the kit generators' (doc/areas.tcl) and their check against sign-off |
 
 CI runs `.ci/run`, which installs the pinned packages, sets an empty HOME and calls `make test`.
@@ -28,7 +29,7 @@ CI runs `.ci/run`, which installs the pinned packages, sets an empty HOME and ca
 
 The sign-off command `signoff` judges the built views. It runs the kit's DRC (KLayout deck and Magic's full rules), Magic extraction with Netgen LVS, parasitic extraction, the project's testbenches on the extracted netlists over corners and mismatch, the committed-view comparison and the planted faults. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, signoff/pending, which `make test` prints and which must be empty before a release.
 
-The configurations are signoff/primitives.toml (the primitives' test instances) and, later, signoff/ddcc.toml. Each includes its locked limits file, which is copied unchanged from the specification's lock. signoff/primitives.toml adds two rows of the project's own, net_balance and coupling_balance, which hold the wiring of every matched pair to 5 % (doc/primitives.rst section 3.5).
+The configurations are signoff/primitives.toml (the primitives' test instances) and, later, signoff/ddcc.toml. Each includes its locked limits file, which is copied unchanged from the specification's lock. The locked rows unguarded_devices and missing_dummies judge the figures of the project's layout rule script, rules/guard_dummy.py, on every test instance (doc/primitives.rst section 9), and four planted faults under tests/faults must fail them. signoff/primitives.toml adds two rows of the project's own, net_balance and coupling_balance, which hold the wiring of every matched pair to 5 % (doc/primitives.rst section 3.5).
 
 ## 3 Tools
 
@@ -39,12 +40,13 @@ The project needs the tools below. All but the Debian packages come with the mac
 | Magic 8.3 | runs the generators, writes .mag and GDS, extracts for LVS |
 | Netgen | LVS, run by `signoff` |
 | KLayout | DRC deck run by `signoff`, layout pictures |
+| Python with the klayout module (`$PYTHON_EXE`) | the layout rule script |
 | xschem | schematics and their netlists |
 | ngspice | testbenches, run by `signoff` |
 | signoff | the project's sign-off |
 | tclsh 8.6, tcllib, make, patch | Debian packages, pinned in .ci/deps |
 
-A Python virtual environment with pinned CACE and pytest is to come with the CACE datasheet of the DDCC. Nothing in the project imports either yet (the unit tests and the wiring-balance script are Tcl), so neither is installed.
+A Python virtual environment with pinned CACE and pytest is to come with the CACE datasheet of the DDCC. Nothing in the project imports either yet (the unit tests and the wiring-balance script are Tcl, and the layout rule script imports only klayout and the standard library), so neither is installed.
 
 ## 4 Layout of the repository
 
@@ -55,9 +57,9 @@ The repository is organised by design view.
 | lib/ | the generators (`package require drova`), one Tcl file each, common helpers, the MOS row helper (mos_row.tcl), and rules.tcl with the kit rule values |
 | cells/ | each test instance's script and its generated, committed .mag |
 | xschem/ | schematics of the test instances |
-| rules/ | the project's own layout measurements (balance.tcl, the wiring balance of matched pairs) |
+| rules/ | the project's own layout checks: guard_dummy.py (guard rings and dummies, from the GDS) and balance.tcl (the wiring balance of matched pairs) |
 | signoff/ | sign-off configurations, the locked limits files and the pending list |
-| tests/ | unit tests (tests/run.tcl), their inputs in tests/cases |
+| tests/ | unit tests (tests/run.tcl) and the rule script's tests (tests/guard_dummy.tcl), their inputs in tests/cases, the planted faults in tests/faults |
 | doc/ | the primitive reference, the area script, a deck for the MiM unit's capacitance and the project's design review |
 | .ci/ | CI entry point and the package list |
 
