@@ -128,9 +128,10 @@ drova::rule_define pnp_base_width      0.41   drova
 # Widest finger the library draws; the models bin on up to 1000 um.
 drova::rule_define wmax_mos            20.0   drova
 
-# Grouping of the layout rule script. MiM or PNP units of one size within
-# unit_group_gap of each other form one group, which is above the 12.58 um
-# channel between rows of an eight-capacitor MiM array. Resistor segments
-# whose long sides face within res_row_gap form one row.
-drova::rule_define unit_group_gap      13.0   drova
-drova::rule_define res_row_gap         1.0    drova
+# Grouping of the layout rule script. MiM or PNP units within
+# unit_group_gap of each other along x and along y form one group, which
+# is above the 13.09 um channel between the rows of an eight-capacitor MiM
+# array. Resistor segments that face each other within res_row_gap form
+# one row, well above the 0.28 um that res_array draws.
+drova::rule_define unit_group_gap      14.0   drova
+drova::rule_define res_row_gap         3.0    drova

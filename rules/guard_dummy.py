@@ -21,6 +21,9 @@ class LayoutError(Exception):
 
 RULES_USED = ("ring_gap_max", "unit_group_gap", "res_row_gap")
 
+# Largest spread of a group's row or column pitch, in um
+GRID_SLACK = 0.01
+
 
 def read_rules(path):
     """The rule values the script needs from lib/rules.tcl, in um."""
@@ -57,13 +60,26 @@ GDS = {
     "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
     "pnpid": (82, 44), "npnid": (82, 20), "urpm": (79, 20), "rpm": (86, 20),
     "hvi": (75, 20), "dnwell": (64, 18), "capm2": (97, 44),
+    "pwell_res": (64, 13), "diff_res": (65, 13), "li_res": (67, 13), "met1_res": (68, 13),
+    "met2_res": (69, 13), "met3_res": (70, 13), "met4_res": (71, 13), "met5_res": (72, 13),
+    "tunm": (80, 20), "hvntm": (125, 20), "vhvi": (74, 21), "uhvi": (74, 22), "diode": (81, 23),
+    "hvtr": (18, 20), "ldntm": (11, 44), "natfet": (124, 21), "esd": (81, 19),
 }
 
 # Layers of devices outside the library: their presence is an error.
 FOREIGN = {
     "hvi": "thick-oxide (5 V) area", "dnwell": "deep n-well", "npnid": "npn marker",
     "rpm": "res_high_po marker", "capm2": "second MiM (capm2)",
+    "pwell_res": "p-well resistor marker", "diff_res": "diffusion resistor marker",
+    "li_res": "li1 resistor marker", "met1_res": "met1 resistor marker", "met2_res": "met2 resistor marker",
+    "met3_res": "met3 resistor marker", "met4_res": "met4 resistor marker", "met5_res": "met5 resistor marker",
+    "tunm": "SONOS tunnel implant", "hvntm": "high-voltage n implant", "vhvi": "very high voltage marker",
+    "uhvi": "ultra high voltage marker", "diode": "diode marker", "hvtr": "high-voltage threshold implant",
+    "ldntm": "lightly doped drain implant", "natfet": "native device marker", "esd": "ESD device marker",
 }
+
+# First record of every GDS stream: length 6, HEADER
+GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 def read_layout(path):
@@ -73,6 +89,9 @@ def read_layout(path):
         raise LayoutError(f"{path}: no such file")
     if path.stat().st_size == 0:
         raise LayoutError(f"{path}: empty file")
+    with open(path, "rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise LayoutError(f"{path}: not a GDS stream (no HEADER record at its start)")
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -282,35 +301,41 @@ def find_devices(cell):
 
 # ---------------------------------------------------------------- guard rings
 
-def closed_loops(cell, tap, licon, li):
-    """Per tap polygon, the holes closed by a chain of its contacts.
+def contact_chain(cell, shape, contacts):
+    """Holes that a chain of contacts closes inside one tap polygon.
 
     Neighbouring contacts are linked where their centres lie within
     ring_gap_max; a link that leaves the tap does not count.
     """
     gap = cell.um(cell.rules["ring_gap_max"])
-    contacts = (licon & tap) & li
+    own = contacts.inside(shape)
+    centres = sorted({(c.bbox().center().x, c.bbox().center().y) for c in own.each()})
+    buckets = {}
+    for x, y in centres:
+        buckets.setdefault((x // gap, y // gap), []).append((x, y))
+    links = db.Region()
+    for x, y in centres:
+        for dx in (-1, 0, 1):
+            for dy in (-1, 0, 1):
+                for u, v in buckets.get((x // gap + dx, y // gap + dy), []):
+                    if (u, v) > (x, y) and math.hypot(u - x, v - y) <= gap:
+                        links.insert(link_path(db.Point(x, y), db.Point(u, v)))
+    holes = db.Region()
+    for part in ((links + own).merged() & shape).merged().each():
+        holes += hole_region(part)
+    return holes
+
+
+def closed_loops(cell, tap, licon, li):
+    """Per closed tap polygon: itself, its holes, the holes its contacts
+    under li1 close, and those its bare contacts close."""
     loops = []
     for ring in tap.each():
-        shape = db.Region(ring)
         if ring.holes() == 0:
             continue
-        own = contacts.inside(shape)
-        centres = sorted({(c.bbox().center().x, c.bbox().center().y) for c in own.each()})
-        buckets = {}
-        for x, y in centres:
-            buckets.setdefault((x // gap, y // gap), []).append((x, y))
-        links = db.Region()
-        for x, y in centres:
-            for dx in (-1, 0, 1):
-                for dy in (-1, 0, 1):
-                    for u, v in buckets.get((x // gap + dx, y // gap + dy), []):
-                        if (u, v) > (x, y) and math.hypot(u - x, v - y) <= gap:
-                            links.insert(link_path(db.Point(x, y), db.Point(u, v)))
-        holes = db.Region()
-        for part in ((links + own).merged() & shape).merged().each():
-            holes += hole_region(part)
-        loops.append((shape, hole_region(ring), holes))
+        shape = db.Region(ring)
+        loops.append((shape, hole_region(ring), contact_chain(cell, shape, (licon & tap) & li),
+                      contact_chain(cell, shape, licon & tap)))
     return loops
 
 
@@ -323,7 +348,8 @@ def guard_findings(cell, devices):
         wells = layer["nwell"].interacting(device.region)
         closed = contacted = False
         elsewhere = False
-        for shape, inner, chained in rings[device.body]:
+        bare = False
+        for shape, inner, chained, chained_bare in rings[device.body]:
             if device.region.inside(inner).is_empty():
                 continue
             if device.body == "n" and wells.interacting(shape).is_empty():
@@ -333,15 +359,18 @@ def guard_findings(cell, devices):
             if not device.region.inside(chained).is_empty():
                 contacted = True
                 break
+            bare = bare or not device.region.inside(chained_bare).is_empty()
         if contacted:
             continue
 
         other = "n" if device.body == "p" else "p"
-        if closed:
+        if closed and bare:
+            why = f"its {device.body}-tap ring's contacts close round it only where li1 is left out"
+        elif closed:
             why = f"its {device.body}-tap ring has neighbouring contacts over {cell.rules['ring_gap_max']:.3f} um apart"
         elif elsewhere:
             why = "the only n-tap ring round it stands in another n-well"
-        elif any(not device.region.inside(inner).is_empty() for _, inner, _ in rings[other]):
+        elif any(not device.region.inside(inner).is_empty() for _, inner, _, _ in rings[other]):
             why = f"it lies only in {other}-tap rings, where a {device.body}-tap ring is needed"
         else:
             why = f"no closed {device.body}-tap ring encloses it"
@@ -485,7 +514,7 @@ def resistor_findings(cell, tap_nets):
 # ---------------------------------------------------------------- MiM and PNP unit groups
 
 def unit_groups(units, gap):
-    """Units of one size whose boxes lie within gap of each other, transitively."""
+    """Units whose boxes lie within gap of each other along x and y, transitively."""
     group = list(range(len(units)))
 
     def root(node):
@@ -497,8 +526,6 @@ def unit_groups(units, gap):
     for a, unit_a in enumerate(units):
         for b in range(a + 1, len(units)):
             box_a, box_b = unit_a["box"], units[b]["box"]
-            if (box_a.width(), box_a.height()) != (box_b.width(), box_b.height()):
-                continue
             apart_x = max(box_a.left, box_b.left) - min(box_a.right, box_b.right)
             apart_y = max(box_a.bottom, box_b.bottom) - min(box_a.top, box_b.top)
             if max(apart_x, apart_y) <= gap:
@@ -521,14 +548,26 @@ def grid_lines(values, tolerance):
 
 
 def ring_missing(cell, group, what):
-    """Places of a group's grid that break its outer ring of dummy units.
+    """What breaks a group's outer ring of dummy units.
 
-    Every place of the grid must hold a unit, and every place on its
-    first or last row or column a dummy unit.
+    The units must be of one size on a regular grid, every place of the
+    grid must hold a unit, every place on its first or last row or column
+    a dummy unit, and every dummy must sit on one rail.
     """
-    width, height = group[0]["box"].width(), group[0]["box"].height()
+    sizes = {(unit["box"].width(), unit["box"].height()) for unit in group}
+    if len(sizes) > 1:
+        return [f"{len(sizes)} sizes of {what} unit in one group, where the dummy ring needs one"]
+    width, height = sizes.pop()
     columns = grid_lines([unit["box"].center().x for unit in group], width / 2)
     rows = grid_lines([unit["box"].center().y for unit in group], height / 2)
+    for name, lines in (("column", columns), ("row", rows)):
+        steps = [b - a for a, b in zip(lines, lines[1:])]
+        if steps and max(steps) - min(steps) > cell.um(GRID_SLACK):
+            return [f"{what} {name} pitch varies from {min(steps) * cell.dbu:.3f} to {max(steps) * cell.dbu:.3f} um,"
+                    f" so the units stand on no one grid"]
+    rails = {unit["net"] for unit in group if unit["dummy"]}
+    if len(rails) > 1:
+        return [f"dummy {what} units on {len(rails)} nets, where the ring is on one rail"]
     cells = {}
     for unit in group:
         centre = unit["box"].center()
@@ -564,7 +603,7 @@ def mim_findings(cell):
     for unit in cell.flat("capm").each():
         point = inner_point(unit)
         top, bottom = cell.net("capm", point), cell.net("met3", point)
-        units.append({"box": unit.bbox(), "dummy": top == bottom, "nets": (top, bottom)})
+        units.append({"box": unit.bbox(), "dummy": top == bottom, "nets": (top, bottom), "net": top})
     arrays = findings = 0
     lines = []
     for group in unit_groups(units, cell.um(cell.rules["unit_group_gap"])):
@@ -573,6 +612,9 @@ def mim_findings(cell):
             continue
         arrays += 1
         missing = ring_missing(cell, group, "MiM")
+        plates = {net for pair in capacitors for net in pair}
+        if not missing and any(unit["dummy"] and unit["net"] in plates for unit in group):
+            missing = ["dummy MiM units on a capacitor's plate net, where the ring is on its own rail"]
         if missing:
             findings += 1
             lines += [f"missing dummy in MiM group at {place(cell.layout, group_box(group))}: {text}" for text in missing]
@@ -587,7 +629,7 @@ def pnp_findings(cell):
     for well in marked.each():
         emitter = next(emitters.inside(db.Region(well)).each())
         base = cell.net("nwell", inner_point(well))
-        units.append({"box": well.bbox(), "dummy": cell.net("sd", inner_point(emitter)) == base})
+        units.append({"box": well.bbox(), "dummy": cell.net("sd", inner_point(emitter)) == base, "net": base})
     arrays = findings = 0
     lines = []
     for group in unit_groups(units, cell.um(cell.rules["unit_group_gap"])):
@@ -607,6 +649,8 @@ def judge(path, rules):
     """Listing lines and the two figures of one layout."""
     cell = Layout(path, rules)
     devices = find_devices(cell)
+    if not devices and cell.flat("capm").is_empty():
+        raise LayoutError(f"{path}: holds no MOS, resistor, PNP or MiM unit of the library")
     tap_nets = {kind: {cell.net(f"{kind}tap", inner_point(tap)) for tap in cell.flat(f"{kind}tap").each()}
                 for kind in ("p", "n")}
 

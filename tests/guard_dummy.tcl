@@ -165,6 +165,15 @@ set built_here [cases::ring_at_pitch $inner p 0.41 0.40]
 result "ring dictionary matches guard_ring_check" \
     [expr {[dict get $checked shapes] eq [dict get $built_here shapes]}] "the two rings differ"
 
+# ---------------------------------------------------------------- grouping distance
+
+# The widest gap inside one array, the channel under a row of eight
+# capacitors, must stay within unit_group_gap.
+set eight [drova::mim_array_check {w 11.0 l 4.0 ratio {2 2 2 2 2 2 2 2} dummies 1}]
+set channel [lindex [drova::mim_array_pitch $eight] 2]
+result "eight-capacitor channel within unit_group_gap" [expr {$channel <= [drova::rule unit_group_gap]}] \
+    "channel $channel nm, unit_group_gap [drova::rule unit_group_gap] nm"
+
 # ---------------------------------------------------------------- inputs it must refuse
 
 # A text file renamed, and the first half of a case's GDS
@@ -183,6 +192,12 @@ if {[file exists $good]} {
 }
 close $fh
 
+# A Magic cell file under a GDS name, which KLayout would read as a layout
+set magic_file [file join $out magic_file.gds]
+if {[file exists [file join $out ring_gap_400.mag]]} {
+    file copy -force [file join $out ring_gap_400.mag] $magic_file
+}
+
 # lib/rules.tcl with a comma for the point of ring_gap_max
 set fh [open [file join $root lib rules.tcl] r]
 set rules [read $fh]
@@ -200,6 +215,7 @@ foreach {name arguments} [list \
     "empty GDS"          [list $empty] \
     "text file as GDS"   [list $garbled] \
     "truncated GDS"      [list $truncated] \
+    "Magic file as GDS"  [list $magic_file] \
     "missing rules file" [list --rules [file join $out no_such_rules.tcl] $good] \
     "garbled rules file" [list --rules $bad_rules $good] \
     "no layout"          {}] {

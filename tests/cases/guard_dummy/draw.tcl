@@ -275,3 +275,60 @@ proc cases::res_segments {gap} {
     return [concat $shapes [dict get $ring shapes]]
 }
 
+
+# ---------------------------------------------------------------- hand-placed MiM grids
+
+# A 4 x 3 grid of lone 4 x 4 um MiM units at the mim_array pitch of
+# 5.48 um, the two in the middle active and each on plates of its own.
+# Every outer unit is a dummy, its plates shorted by a via3 on a tab to
+# its left. With join 1, met3 straps between neighbouring dummies put the
+# whole ring on one net. The last column stands shift nm further right.
+proc cases::mim_grid {join {shift 0}} {
+    set p [drova::mim_array_check {w 4 l 4 ratio {1} dummies 0 labels 0}]
+    set unit [dict get [drova::mim_array_shapes $p] shapes]
+    set pitch 5480
+    set places {}
+    for {set row 0} {$row < 3} {incr row} {
+        for {set column 0} {$column < 4} {incr column} {
+            set x [expr {$column * $pitch + ($column == 3 ? $shift : 0)}]
+            dict set places [list $column $row] [list $x [expr {$row * $pitch}]]
+        }
+    }
+    set shapes {}
+    dict for {key xy} $places {
+        lassign $xy x y
+        lappend shapes {*}[drova::shift_shapes $unit $x $y]
+        lassign $key column row
+        if {$row == 1 && $column in {1 2}} { continue }
+        lappend shapes [list m3 [expr {$x - 700}] [expr {$y + 1800}] [expr {$x - 100}] [expr {$y + 2200}]] \
+                       [list m4 [expr {$x - 700}] [expr {$y + 1800}] [expr {$x + 100}] [expr {$y + 2200}]] \
+                       [list via3 [expr {$x - 620}] [expr {$y + 1840}] [expr {$x - 300}] [expr {$y + 2160}]]
+    }
+    if {!$join} {
+        return $shapes
+    }
+
+    # Straps along the bottom and top rows and up the end columns
+    foreach row {0 2} {
+        for {set column 0} {$column < 3} {incr column} {
+            lassign [dict get $places [list $column $row]] xa y
+            lassign [dict get $places [list [expr {$column + 1}] $row]] xb
+            lappend shapes [list m3 [expr {$xa + 4100}] [expr {$y + 2600}] [expr {$xb - 100}] [expr {$y + 3400}]]
+        }
+    }
+    foreach column {0 3} {
+        for {set row 0} {$row < 2} {incr row} {
+            lassign [dict get $places [list $column $row]] x ya
+            lassign [dict get $places [list $column [expr {$row + 1}]]] - yb
+            lappend shapes [list m3 [expr {$x + 1600}] [expr {$ya + 4100}] [expr {$x + 2400}] [expr {$yb - 100}]]
+        }
+    }
+    return $shapes
+}
+
+# Two lone MiM capacitors side by side 1.48 um apart, the second 0.1 um lower
+proc cases::mixed_mims {} {
+    set first [dict get [drova::mim_array_shapes [drova::mim_array_check {w 4 l 4 ratio {1} dummies 0 labels 0}]] shapes]
+    set second [dict get [drova::mim_array_shapes [drova::mim_array_check {w 4 l 3.9 ratio {1} dummies 0 labels 0}]] shapes]
+    return [concat $first [drova::shift_shapes $second 5480 0]]
+}

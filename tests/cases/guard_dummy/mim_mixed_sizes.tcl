@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
-# res_apart_1005.tcl : two active resistor segments 1.005 um apart
+# mim_mixed_sizes.tcl : two lone MiM capacitors of unequal size side by side
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-cases::build res_apart_1005 {
-    drova::paint_shapes [cases::res_segments 1005]
+cases::build mim_mixed_sizes {
+    drova::paint_shapes [cases::mixed_mims]
 }

@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
-# mim_above_13000.tcl : two lone MiM capacitors 13.000 um apart in y
+# mim_apart_14000.tcl : two lone MiM capacitors 14.000 um apart
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-cases::build mim_above_13000 {
-    drova::paint_shapes [cases::stacked_mims 13000]
+cases::build mim_apart_14000 {
+    drova::paint_shapes [cases::lone_mims 14000]
 }

@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
-# mim_apart_13000.tcl : two lone MiM capacitors 13.000 um apart
+# mim_apart_14005.tcl : two lone MiM capacitors 14.005 um apart
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-cases::build mim_apart_13000 {
-    drova::paint_shapes [cases::lone_mims 13000]
+cases::build mim_apart_14005 {
+    drova::paint_shapes [cases::lone_mims 14005]
 }

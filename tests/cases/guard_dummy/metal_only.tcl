@@ -1,9 +1,10 @@
 # ---------------------------------------------------------------------------
-# res_apart_1000.tcl : two active resistor segments 1.000 um apart
+# metal_only.tcl : a met1 box and nothing else
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-cases::build res_apart_1000 {
-    drova::paint_shapes [cases::res_segments 1000]
+cases::build metal_only {
+    box 0um 0um 2um 2um
+    paint m1
 }

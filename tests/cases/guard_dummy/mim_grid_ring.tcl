@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
-# mim_above_13005.tcl : two lone MiM capacitors 13.005 um apart in y
+# mim_grid_ring.tcl : MiM grid whose dummy ring is on one net
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-cases::build mim_above_13005 {
-    drova::paint_shapes [cases::stacked_mims 13005]
+cases::build mim_grid_ring {
+    drova::paint_shapes [cases::mim_grid 1]
 }

@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
-# mim_apart_13005.tcl : two lone MiM capacitors 13.005 um apart
+# res_apart_3005.tcl : two active resistor segments 3.005 um apart
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-cases::build mim_apart_13005 {
-    drova::paint_shapes [cases::lone_mims 13005]
+cases::build res_apart_3005 {
+    drova::paint_shapes [cases::res_segments 3005]
 }

@@ -1,0 +1,9 @@
+# ---------------------------------------------------------------------------
+# mim_above_14000.tcl : two lone MiM capacitors 14.000 um apart in y
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+cases::build mim_above_14000 {
+    drova::paint_shapes [cases::stacked_mims 14000]
+}
