@@ -5,7 +5,7 @@ DROVA design review
 1 Scope
 =======
 
-This table carries every finding against the plan, with its failing case, severity, fix and the test or run that covers it. Findings DR1 to DR11 come from the review of the plan before any design work. Findings P1 and P2 were met while the first primitives were built, S1 to S3 are the cases of the second review of the plan, and CR1 onwards come from the review of the changes made since. W1 to W5 come from the review of the first signed-off primitives, AR1 to AR7 from the review of the X-stage change in the plan, WR1 onwards from the review of the balanced pair wiring, MR1 onwards from the review of the mirror and res_array generators, MA1 onwards from the review of the mim_array and pnp_array generators, and LU1 onwards from a random sweep over all six generators, the repairs that followed it and the review of those repairs. A finding whose test is not built yet says so and names the issue part that will build it.
+This table carries every finding against the plan, with its failing case, severity, fix and the test or run that covers it. Findings DR1 to DR11 come from the review of the plan before any design work. Findings P1 and P2 were met while the first primitives were built, S1 to S3 are the cases of the second review of the plan, and CR1 onwards come from the review of the changes made since. W1 to W5 come from the review of the first signed-off primitives, AR1 to AR7 from the review of the X-stage change in the plan, WR1 onwards from the review of the balanced pair wiring, MR1 onwards from the review of the mirror and res_array generators, MA1 onwards from the review of the mim_array and pnp_array generators, LU1 onwards from a random sweep over all six generators, the repairs that followed it and the review of those repairs, and RS1 onwards from the review of the layout rule script. A finding whose test is not built yet says so and names the issue part that will build it.
 
 2 Review of the plan
 ====================
@@ -50,7 +50,7 @@ The findings of the first review are listed below.
      - Magic's comment layer has no GDS output, so array labels placed there vanish and a rule script relying on them fails on every layout.
      - high
      - The rule script finds devices and arrays from layers and connectivity alone. The generators place no comment-layer marks, and port labels are on metal.
-     - rules/guard_dummy.py finds devices, rings and arrays from the GDS layers and KLayout's connectivity alone. tests/guard_dummy.tcl draws its cases in Magic with the generators and judges the GDS that Magic writes, and every test instance gave 0 unguarded devices and 0 missing dummies (``signoff run signoff/primitives.toml`` at 6b7e018).
+     - rules/guard_dummy.py finds devices, rings and arrays from the GDS layers and KLayout's connectivity alone. tests/guard_dummy.tcl draws its cases in Magic with the generators and judges the GDS that Magic writes, and every test instance gave 0 unguarded devices and 0 missing dummies (``signoff run signoff/primitives.toml`` at 8cbcec1).
    * - DR7
      - In a one-finger ABBA row both row ends are drains of A, so an end dummy is an extra device from the drain to the rail.
      - high
@@ -65,12 +65,12 @@ The findings of the first review are listed below.
      - missing_dummies is undefined for MiM and PNP arrays, so the script either fails a correct array or passes a deleted dummy ring.
      - medium
      - Each class has its own dummy form.
-     - Partly built. mim_array and pnp_array draw the two forms, a closed ring of dummy units with both plates on the rail and a closed ring of dummy units with emitter, base and collector on B, and LVS of their four test instances drops every dummy (``signoff run signoff/primitives.toml`` at 26428e6). tests/run.tcl checks that the dummies take exactly the outer rings of the grid and that every PNP dummy shares met1 with the collector ring, and sees a PNP dummy whose tie is cut. The rule script checks each class's form (primitive reference section 9), tests/guard_dummy.tcl holds a case with one dummy missing for each class, and the planted faults drop_mim_dummies and drop_pnp_dummies are caught with missing_dummies = 1 (``signoff run signoff/primitives.toml`` at 6b7e018).
+     - Partly built. mim_array and pnp_array draw the two forms, a closed ring of dummy units with both plates on the rail and a closed ring of dummy units with emitter, base and collector on B, and LVS of their four test instances drops every dummy (``signoff run signoff/primitives.toml`` at 26428e6). tests/run.tcl checks that the dummies take exactly the outer rings of the grid and that every PNP dummy shares met1 with the collector ring, and sees a PNP dummy whose tie is cut. The rule script checks each class's form (primitive reference section 9), tests/guard_dummy.tcl holds a case with one dummy missing for each class, and the planted faults drop_mim_dummies and drop_pnp_dummies are caught with missing_dummies = 1 (``signoff run signoff/primitives.toml`` at 8cbcec1).
    * - DR10
      - Rings were planned only round the input pairs, the PMOS devices and the reference, so the NMOS sinks sat in none.
      - medium
      - Every device lies in a ring of its type.
-     - Partly built. The rule script counts every MOS finger, resistor segment and PNP unit outside a closed, contacted ring of its type, the unguarded_devices row judges every test instance at 0, and the planted fault ring_gap is caught with 20 unguarded fingers (``signoff run signoff/primitives.toml`` at 6b7e018). The same row on the DDCC comes with its layout (issue 8).
+     - Partly built. The rule script counts every MOS finger, resistor segment and PNP unit outside a closed, contacted ring of its type, the unguarded_devices row judges every test instance at 0, and the planted fault ring_gap is caught with 20 unguarded fingers (``signoff run signoff/primitives.toml`` at 8cbcec1). The same row on the DDCC comes with its layout (issue 8).
    * - DR11
      - CACE's placeholders stay in a netlist until CACE fills them, so one testbench cannot serve as a CACE template and a plain deck.
      - low
@@ -460,3 +460,68 @@ The repairs, with the requirements alone, were then given to a separate review i
      - low
      - The sentence names the long rows, gives the short-row case and names the mirror's set.
      - The figures were computed with ``pair_cc_shapes`` and ``tap_reach`` at 690ac61.
+
+12 Review of the layout rule script
+===================================
+
+The layout rule script and its requirements were given to a separate review in a scratch clone at 5c2d48d. It built altered layouts in Magic and by editing GDS with KLayout, applied the four planted faults (each caught) and ran the bench through ``signoff sim``. The guard ring and MOS row checks held under every edit it made: li1 removed over the contacts, the tap cut under whole li1 and met1, one contact dropped, psdm cut across the ring, a PMOS ring's n-well split from its devices, and outer diffusions moved or left floating. Cells rotated, mirrored, arrayed and moved by 2000 um gave the same figures. It did not try nested rings with an uncontacted inner ring, contacts partly off the tap, two arrays of 3.40 um PNP units together, or the refusals of thick oxide, deep n-well, npn and capm2. Its findings are listed below, with the repairs made at 8cbcec1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 34
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RS1
+     - A legal eight-capacitor array, ``mim_array {w 11.0 l 4.0 ratio {2 2 2 2 2 2 2 2} dummies 1}``, gave missing_dummies = 4. Its rows stand 13.09 um apart, over the first grouping distance of 13.0 um, whose comment took a 0.30 um channel track where the generator draws 0.33 um, so the array split into four groups.
+     - high
+     - ``unit_group_gap`` is 14.0 um, above the 13.09 um channel.
+     - The case mim_eight of tests/guard_dummy.tcl (0 and 0), which also holds the channel of ``mim_array_pitch`` for eight capacitors within ``unit_group_gap``.
+   * - RS2
+     - Units of different sizes were never grouped, so the array of the fault drop_mim_dummies with its centre unit 0.1 um shorter gave 0 groups and missing_dummies = 0, as did a 4 x 4 and a 4 x 3.9 um capacitor 1.48 um apart.
+     - high
+     - Units group whatever their size, and a group of two or more capacitors with units of more than one size lacks its form.
+     - The case mim_mixed_sizes (1 missing).
+   * - RS3
+     - A MiM dummy was judged by its two plates being one net, so a grid whose dummies each short their own plates and float passed, as would dummies on a capacitor's net.
+     - medium
+     - Every dummy of a group must be on one net, and for MiM that net must be no capacitor's plate.
+     - The cases mim_grid_ring (0), mim_grid_floating (1, dummies on 10 nets). No case has dummies on a capacitor's net.
+   * - RS4
+     - Grouping by distance alone merged two correct arrays placed 2 um apart with an offset into one group with empty places (false fail), hid a missing column when two arrays stood with open sides facing, and passed a dummy column 10 um clear of the active units.
+     - medium
+     - A group's rows and columns must stand at one pitch each, within 0.01 um. Separate groups must stand over 14.0 um apart in a block (primitive reference section 9.1), so the false fail of two close arrays remains.
+     - The case mim_grid_far_column (1, column pitch varies). No case holds two close arrays.
+   * - RS5
+     - Four resistor segments without dummies 1.05 um or 2.0 um apart were no row, so their missing dummies went uncounted.
+     - medium
+     - ``res_row_gap`` is 3.0 um. Segments further apart are still judged as no row.
+     - The cases res_apart_3000 (1) and res_apart_3005 (0).
+   * - RS6
+     - A layout with nothing the script knows passed with 0 and 0: an empty cell, text alone, pair_cc written on datatype 0, and a Magic .mag under a GDS name, which KLayout reads.
+     - medium
+     - The script refuses a file without a GDS header, a top cell with no shapes, and a layout with no device or MiM unit of the library.
+     - The cases empty_cell and metal_only and the input Magic file as GDS, each exiting 1. Text alone and datatype 0 fall under the same refusal and have no case of their own.
+   * - RS7
+     - Device markers outside the script's list (metal and li1 resistor markers, SONOS, hvntm) passed, and a SONOS gate counted as an nfet.
+     - low
+     - The script refuses the kit's other device markers as well.
+     - The case deep_nwell (exit 1) for the mechanism. No case for each marker, because Magic draws few of them.
+   * - RS8
+     - A res_array drawn with ring 0 and judged alone gave unguarded_devices = 10 and missing_dummies = 1, because its dummy heads sit on the met1 frame, which is no tap until the block joins it to its ring.
+     - low
+     - Not fixed. A ring-0 array is a part of a ringed block and is never signed off alone. In a block with the frame joined to the ring the review's layout gave 0 and 0.
+     - No case.
+   * - RS9
+     - With li1 removed over a ring's contacts, the reason printed was a contact gap over 0.40 um.
+     - low
+     - The reason names contacts that close the ring only where li1 is left out.
+     - No case, because Magic removes the contact with its li1. The count itself is covered by the ring cases.
+   * - RS10
+     - The primitive reference had no section on the script and section 6.1 still called it not built, in the clone the review started from.
+     - low
+     - Section 9 describes the script, and section 6.1 refers to it.
+     - Reading the reference at this commit.

@@ -419,7 +419,7 @@ pair_cc_pmin, pair_cc_nwide, pair_cc_tall, mirror_nmin, mirror_tall, res_array_m
 8.2 Area against the kit generators
 -----------------------------------
 
-The own area is sign-off's CELL.area_um2, the bounding box of the whole GDS with implants, from ``signoff run signoff/primitives.toml`` (SIGNOFF OPEN with only the two layout-rule rows pending). The kit area is the sum of the bounding boxes of the same devices drawn by the kit's Magic device generators, each with its own default guard ring, computed in one run by doc/areas.tcl (``make areas``, which writes build/doc/areas.csv). A resistor is drawn by the kit as one device of ``nx`` segments. The script also measures the own cells, and tests/areas.tcl holds its pair_cc figure to within 1 % of sign-off's. The pair figures come from both runs at d95c91b, where that comparison gave 0.00 %, the mirror and res_array figures from both runs at 56899c9, the mim_array and pnp_array figures from ``.ci/run`` in a clean clone at 26428e6, and the pair_cc_tall, mirror_tall and mim_array_cc figures from both runs at 34f560b. The last three runs gave the same figures for the cells before them and 0.00 % again. A MiM is drawn by the kit's generator as one device of ``nx`` units, and a PNP as ``nx`` of its fixed cells. They are listed below, with the own area before the balanced wiring (at ae255b2) for comparison.
+The own area is sign-off's CELL.area_um2, the bounding box of the whole GDS with implants, from ``signoff run signoff/primitives.toml`` (SIGNOFF OPEN with only the two layout-rule rows pending at the runs named below, SIGNOFF PASS since the layout rule script at 8cbcec1, with the same areas). The kit area is the sum of the bounding boxes of the same devices drawn by the kit's Magic device generators, each with its own default guard ring, computed in one run by doc/areas.tcl (``make areas``, which writes build/doc/areas.csv). A resistor is drawn by the kit as one device of ``nx`` segments. The script also measures the own cells, and tests/areas.tcl holds its pair_cc figure to within 1 % of sign-off's. The pair figures come from both runs at d95c91b, where that comparison gave 0.00 %, the mirror and res_array figures from both runs at 56899c9, the mim_array and pnp_array figures from ``.ci/run`` in a clean clone at 26428e6, and the pair_cc_tall, mirror_tall and mim_array_cc figures from both runs at 34f560b. The last three runs gave the same figures for the cells before them and 0.00 % again. A MiM is drawn by the kit's generator as one device of ``nx`` units, and a PNP as ``nx`` of its fixed cells. They are listed below, with the own area before the balanced wiring (at ae255b2) for comparison.
 
 ==============  ===========  ===========  ===========  ======  ============
 cell            before       own (um2)    kit (um2)    ratio   device ratio
@@ -480,21 +480,23 @@ A device is guarded when it lies inside a hole of a tap ring of its type and the
 
 The arrays and the dummy form that the script asks of each are listed below. A row's ends are found by following its gates from one end of the diffusion to the other, and a group's places by the rows and columns of its unit centres.
 
-============  ======================================================  ============================================================
-array         what counts as one                                      dummy form checked
-============  ======================================================  ============================================================
-MOS row       one diffusion with two or more gates                    each end gate has both diffusions and its gate on one net
-resistor row  segments with current the same way, facing within       each end segment has both heads on one net that is a p-tap's
-              ``res_row_gap`` (1.0 um)
-MiM group     units of one size within ``unit_group_gap`` (13.0 um),  every grid place filled, every place on the outer rows and
-              holding two or more capacitors                          columns a dummy (both plates on one net)
-PNP group     units within ``unit_group_gap`` holding an active unit  every grid place filled, every place on the outer rows and
-                                                                      columns a dummy (emitter on the base's net)
-============  ======================================================  ============================================================
+============  =================================================  ===============================================================
+array         what counts as one                                 dummy form checked
+============  =================================================  ===============================================================
+MOS row       one diffusion with two or more gates               each end gate has both diffusions and its gate on one net
+resistor row  segments with current the same way, facing within  each end segment has both heads on one net that is a p-tap's
+              ``res_row_gap`` (3.0 um)
+MiM group     units within ``unit_group_gap`` (14.0 um),         units of one size on a regular grid, every place filled, every
+              holding two or more capacitors                     place on the outer rows and columns a dummy (both plates on
+                                                                 one net), every dummy on one rail that is no plate's net
+PNP group     units within ``unit_group_gap`` holding an         units on a regular grid, every place filled, every place on the
+              active unit                                        outer rows and columns a dummy (emitter on the base's net),
+                                                                 every dummy on one net
+============  =================================================  ===============================================================
 
-A MOS dummy is judged by the form the generators draw, with its gate on its row's end node (design review P1). A dummy whose gate sits on the rail instead counts as missing, because sign-off keeps it as a device. The 13.0 um grouping distance lies above the widest gap inside one array the generators draw, the 12.58 um channel between the rows of an eight-capacitor MiM array. The distance between two units is the larger of their gaps along x and along y, so two units 13 um apart in both directions still form one group. Two separate groups must therefore stand further apart than that in a block, or they are judged as one.
+A MOS dummy is judged by the form the generators draw, with its gate on its row's end node (design review P1). A dummy whose gate sits on the rail instead counts as missing, because sign-off keeps it as a device. The distance between two units is the larger of their gaps along x and along y. The 14.0 um grouping distance lies above the widest gap inside one array the generators draw, the 13.09 um channel between the rows of an eight-capacitor MiM array, which tests/guard_dummy.tcl holds against ``mim_array_pitch``. Two separate groups must therefore stand further apart than that in a block, or they are judged as one group, whose pitch then varies or whose places stand empty. The 3.0 um row distance of resistor segments is over ten times the spacing that res_array draws (0.21 or 0.28 um). Two rows closer than that are judged as one, whose facing ends then need no dummies.
 
-The script prints, for each layout, a summary of the devices and arrays it found, one line for each finding with its place in um, and the two figures ``unguarded_devices`` (devices) and ``missing_dummies`` (arrays that lack their form anywhere). It exits 1 with a message on a missing, empty or unreadable GDS, on a missing or garbled lib/rules.tcl, and on any shape it cannot classify, such as a diffusion with no gate outside a PNP, poly over tap, a gate with both or neither implant, a poly resistor of another kind or a layer of a device outside the library (thick oxide, deep n-well, npn).
+The script prints, for each layout, a summary of the devices and arrays it found, one line for each finding with its place in um, and the two figures ``unguarded_devices`` (devices) and ``missing_dummies`` (arrays that lack their form anywhere). It exits 1 with a message on a missing, empty or unreadable file, on a file that does not start with a GDS header (a Magic .mag, which KLayout would read as well), on a layout that holds no device or MiM unit of the library, on a missing or garbled lib/rules.tcl, and on any shape it cannot classify. Such shapes are a diffusion with no gate outside a PNP, poly over tap, a gate with both or neither implant, a poly resistor of another kind, and a layer of a device outside the library (thick oxide, deep n-well, npn and the kit's other device markers).
 
 9.2 Use and results
 -------------------
@@ -508,7 +510,7 @@ command                                                                         
 ``$PYTHON_EXE rules/guard_dummy.py --cells NETLIST --layout 'build/cells/{cell}.gds'``  each subcircuit of a netlist, as the bench ``rules`` runs it
 ======================================================================================  ============================================================
 
-The bench ``rules`` of signoff/primitives.toml runs the script on every test instance, and the locked rows unguarded_devices and missing_dummies bound its figures at 0. Every test instance gave 0 and 0 (``signoff run signoff/primitives.toml`` at 6b7e018, SIGNOFF PASS). The planted faults of that configuration each alter one test instance's cell script, and the same run caught all four. They are listed below.
+The bench ``rules`` of signoff/primitives.toml runs the script on every test instance, and the locked rows unguarded_devices and missing_dummies bound its figures at 0. Every test instance gave 0 and 0 (``signoff run signoff/primitives.toml`` at 8cbcec1, SIGNOFF PASS). The planted faults of that configuration each alter one test instance's cell script, and the same run caught all four. They are listed below.
 
 ================  ===============  ==========================================================  =====================================
 fault             cell             change                                                      caught by
@@ -519,4 +521,4 @@ drop_mim_dummies  mim_array        the capm and contacts of all 12 dummy units e
 drop_pnp_dummies  pnp_array        everything over the 16 dummy units' wells erased            missing_dummies = 1
 ================  ===============  ==========================================================  =====================================
 
-tests/guard_dummy.tcl draws its cases in Magic with the generators, alters each drawing and judges the GDS that Magic writes. The expected figures are in tests/cases/guard_dummy/expect.txt. The cases hold a local contact gap of 0.400 um and of 0.405 um, a ring at a uniform pitch of 0.400 um and of 0.405 um, a tap slotted between two contacts, a finger 0.27 um outside its ring, NMOS in an n-tap ring, PMOS in an n-tap ring of another n-well, missing end dummies at either end of a MOS row (poly erased, tie cut, gate on the ring), one missing or untied dummy unit in a MiM and a PNP group, missing end segments at either end of a resistor row, pairs of lone MiM capacitors and of active segments just within and just past the grouping distances, and layouts and inputs that the script must refuse. In the case with a 0.405 um gap, the 10 gates counted from the records of its .mag agree with the script's 10 fingers and 10 unguarded devices. Every case gives its expected figures (74 passed, 0 failed, no listed misses, ``make rules`` at the commit that added them).
+tests/guard_dummy.tcl draws its cases in Magic with the generators, alters each drawing and judges the GDS that Magic writes. The expected figures are in tests/cases/guard_dummy/expect.txt. The cases hold a local contact gap of 0.400 um and of 0.405 um, a ring at a uniform pitch of 0.400 um and of 0.405 um, a tap slotted between two contacts, a finger 0.27 um outside its ring, NMOS in an n-tap ring, PMOS in an n-tap ring of another n-well, missing end dummies at either end of a MOS row (poly erased, tie cut, gate on the ring), one missing or untied dummy unit in a MiM and a PNP group, missing end segments at either end of a resistor row, pairs of lone MiM capacitors side by side, one above the other and diagonal, and of active segments, just within and just past the grouping distances, an eight-capacitor mim_array, hand-placed MiM grids with the ring on one rail, with floating dummies and with a column off pitch, units of two sizes, and layouts and inputs that the script must refuse. In the case with a 0.405 um gap, the 10 gates counted from the records of its .mag agree with the script's 10 fingers and 10 unguarded devices. Every case gives its expected figures (86 passed, 0 failed, no listed misses, ``make rules`` at 8cbcec1).
