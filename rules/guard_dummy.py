@@ -380,6 +380,26 @@ def guard_findings(cell, devices):
 
 # ---------------------------------------------------------------- MOS and resistor rows
 
+def clusters(count, joined):
+    """Index lists of the items that joined(a, b) links, transitively."""
+    group = list(range(count))
+
+    def root(node):
+        while group[node] != node:
+            group[node] = group[group[node]]
+            node = group[node]
+        return node
+
+    for a in range(count):
+        for b in range(a + 1, count):
+            if joined(a, b):
+                group[root(a)] = root(b)
+    members = {}
+    for number in range(count):
+        members.setdefault(root(number), []).append(number)
+    return [members[key] for key in sorted(members)]
+
+
 def chain_order(links, count, what):
     """Nodes of a simple chain in order, from links between node indices."""
     neighbours = {node: [] for node in range(count)}
@@ -463,34 +483,21 @@ def resistor_findings(cell, tap_nets):
         segments.append((box, abs(second.y - first.y) > abs(second.x - first.x), nets))
 
     # Segments side by side, current flowing the same way, joined where they face within res_row_gap
-    group = list(range(len(segments)))
+    def facing(a, b):
+        (box_a, upright_a, _), (box_b, upright_b, _) = segments[a], segments[b]
+        if upright_a != upright_b:
+            return False
+        if upright_a:
+            overlap = min(box_a.top, box_b.top) > max(box_a.bottom, box_b.bottom)
+            apart = max(box_a.left, box_b.left) - min(box_a.right, box_b.right)
+        else:
+            overlap = min(box_a.right, box_b.right) > max(box_a.left, box_b.left)
+            apart = max(box_a.bottom, box_b.bottom) - min(box_a.top, box_b.top)
+        return overlap and 0 < apart <= gap
 
-    def root(node):
-        while group[node] != node:
-            group[node] = group[group[node]]
-            node = group[node]
-        return node
-
-    for a, (box_a, upright_a, _) in enumerate(segments):
-        for b in range(a + 1, len(segments)):
-            box_b, upright_b, _ = segments[b]
-            if upright_a != upright_b:
-                continue
-            if upright_a:
-                facing = min(box_a.top, box_b.top) > max(box_a.bottom, box_b.bottom)
-                apart = max(box_a.left, box_b.left) - min(box_a.right, box_b.right)
-            else:
-                facing = min(box_a.right, box_b.right) > max(box_a.left, box_b.left)
-                apart = max(box_a.bottom, box_b.bottom) - min(box_a.top, box_b.top)
-            if facing and 0 < apart <= gap:
-                group[root(a)] = root(b)
-
-    rows = {}
-    for number in range(len(segments)):
-        rows.setdefault(root(number), []).append(number)
     arrays = findings = 0
     lines = []
-    for members in sorted(rows.values()):
+    for members in clusters(len(segments), facing):
         if len(members) < 2:
             continue
         arrays += 1
@@ -515,25 +522,13 @@ def resistor_findings(cell, tap_nets):
 
 def unit_groups(units, gap):
     """Units whose boxes lie within gap of each other along x and y, transitively."""
-    group = list(range(len(units)))
+    def near(a, b):
+        box_a, box_b = units[a]["box"], units[b]["box"]
+        apart_x = max(box_a.left, box_b.left) - min(box_a.right, box_b.right)
+        apart_y = max(box_a.bottom, box_b.bottom) - min(box_a.top, box_b.top)
+        return max(apart_x, apart_y) <= gap
 
-    def root(node):
-        while group[node] != node:
-            group[node] = group[group[node]]
-            node = group[node]
-        return node
-
-    for a, unit_a in enumerate(units):
-        for b in range(a + 1, len(units)):
-            box_a, box_b = unit_a["box"], units[b]["box"]
-            apart_x = max(box_a.left, box_b.left) - min(box_a.right, box_b.right)
-            apart_y = max(box_a.bottom, box_b.bottom) - min(box_a.top, box_b.top)
-            if max(apart_x, apart_y) <= gap:
-                group[root(a)] = root(b)
-    groups = {}
-    for number, unit in enumerate(units):
-        groups.setdefault(root(number), []).append(unit)
-    return [groups[key] for key in sorted(groups)]
+    return [[units[number] for number in members] for members in clusters(len(units), near)]
 
 
 def grid_lines(values, tolerance):
