@@ -467,7 +467,7 @@ def mos_findings(cell):
     return arrays, findings, lines
 
 
-def resistor_findings(cell, tap_nets):
+def resistor_findings(cell, substrate):
     """Rows of two or more segments without a dummy segment at each end."""
     bodies = list(cell.flat("res_body").each())
     heads = cell.flat("poly_conn")
@@ -507,7 +507,7 @@ def resistor_findings(cell, tap_nets):
         missing = []
         for number, name in ((members[0], names[0]), (members[-1], names[1])):
             box, _, nets = segments[number]
-            if nets[0] != nets[1] or nets[0] not in tap_nets["p"]:
+            if nets[0] != nets[1] or nets[0] not in substrate:
                 missing.append(f"{name} end segment at {place(cell.layout, box)} is not a dummy with both heads on the rail")
         if missing:
             findings += 1
@@ -646,12 +646,11 @@ def judge(path, rules):
     devices = find_devices(cell)
     if not devices and cell.flat("capm").is_empty():
         raise LayoutError(f"{path}: holds no MOS, resistor, PNP or MiM unit of the library")
-    tap_nets = {kind: {cell.net(f"{kind}tap", inner_point(tap)) for tap in cell.flat(f"{kind}tap").each()}
-                for kind in ("p", "n")}
+    substrate = {cell.net("ptap", inner_point(tap)) for tap in cell.flat("ptap").each()}
 
     unguarded = guard_findings(cell, devices)
     mos = mos_findings(cell)
-    res = resistor_findings(cell, tap_nets)
+    res = resistor_findings(cell, substrate)
     mim = mim_findings(cell)
     pnp = pnp_findings(cell)
 
