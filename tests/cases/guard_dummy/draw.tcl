@@ -19,13 +19,7 @@ proc cases::build {name body} {
     if {[catch {
         drova::cell_open $name
         uplevel 1 $body
-        file mkdir $out
-        select top cell
-        set here [pwd]
-        cd $out
-        save $name
-        gds write $name.gds
-        cd $here
+        drova::cell_save $name $out tests/cases/guard_dummy/$name.tcl
     } message]} {
         puts stderr "case $name failed: $message"
         exit 1
@@ -164,6 +158,14 @@ proc cases::ring_width {} {
     return [drova::nm [dict get [drova::pair_cc_defaults] ring_width]]
 }
 
+# n-tap ring without n-well fill round a pair, grow nm clear of its outer box
+proc cases::ntap_ring_round {pair grow} {
+    lassign [dict get $pair outer] x0 y0 x1 y1
+    set inner [list [expr {$x0 - $grow}] [expr {$y0 - $grow}] [expr {$x1 + $grow}] [expr {$y1 + $grow}]]
+    set p [drova::guard_ring_check [list inner [inner_um $inner] type n fill 0 width 0.48]]
+    return [dict get [drova::guard_ring_shapes $p] shapes]
+}
+
 # Inner box in um, as the ring generators take it
 proc cases::inner_um {box} {
     return [lmap v $box {drova::um $v}]
@@ -240,21 +242,15 @@ proc cases::res_without_dummy {end} {
 
 # ---------------------------------------------------------------- spacing
 
-# Two lone 4 x 4 um MiM capacitors side by side, their capm gap nm apart.
-# Each has its own plates, so the two are different capacitors.
-proc cases::lone_mims {gap {across 0}} {
+# Two lone 4 x 4 um MiM capacitors, the second gap_x nm right of the first
+# and gap_y nm above it, level where a gap is left empty. Each has its own
+# plates, so the two are different capacitors.
+proc cases::lone_mims {gap_x gap_y} {
     set p [drova::mim_array_check {w 4 l 4 ratio {1} dummies 0 labels 0}]
     set shapes [dict get [drova::mim_array_shapes $p] shapes]
-    set step [expr {[drova::nm [dict get $p w]] + $gap}]
-    set rise [expr {$across eq "0" ? 0 : [drova::nm [dict get $p l]] + $across}]
-    return [concat $shapes [drova::shift_shapes $shapes $step $rise]]
-}
-
-# The same pair with the second above the first, gap nm apart
-proc cases::stacked_mims {gap} {
-    set p [drova::mim_array_check {w 4 l 4 ratio {1} dummies 0 labels 0}]
-    set shapes [dict get [drova::mim_array_shapes $p] shapes]
-    return [concat $shapes [drova::shift_shapes $shapes 0 [expr {[drova::nm [dict get $p l]] + $gap}]]]
+    set dx [expr {$gap_x eq "" ? 0 : [drova::nm [dict get $p w]] + $gap_x}]
+    set dy [expr {$gap_y eq "" ? 0 : [drova::nm [dict get $p l]] + $gap_y}]
+    return [concat $shapes [drova::shift_shapes $shapes $dx $dy]]
 }
 
 # Two res_xhigh_po segments of 0.69 x 4 um side by side, their bodies gap
@@ -274,7 +270,6 @@ proc cases::res_segments {gap} {
     set ring [drova::ring_around $shapes 0 1 [dict get [drova::res_array_defaults] ring_width] ""]
     return [concat $shapes [dict get $ring shapes]]
 }
-
 
 # ---------------------------------------------------------------- hand-placed MiM grids
 

@@ -5,5 +5,5 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 cases::build mim_above_14000 {
-    drova::paint_shapes [cases::stacked_mims 14000]
+    drova::paint_shapes [cases::lone_mims "" 14000]
 }

@@ -8,10 +8,6 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # sides only, 1.5 um further out, so the two wells never meet.
 cases::build pmos_apart_well {
     set pair [cases::pair {device pfet_01v8 ring 0}]
-    lassign [dict get $pair outer] x0 y0 x1 y1
-    set grow [drova::nm 1.5]
-    set inner [list [expr {$x0 - $grow}] [expr {$y0 - $grow}] [expr {$x1 + $grow}] [expr {$y1 + $grow}]]
-    set ring [drova::guard_ring_shapes [drova::guard_ring_check \
-        [list inner [cases::inner_um $inner] type n fill 0 width 0.48]]]
-    drova::paint_shapes [concat [dict get $pair shapes] [dict get $ring shapes]]
+    set ring [cases::ntap_ring_round $pair [drova::nm 1.5]]
+    drova::paint_shapes [concat [dict get $pair shapes] $ring]
 }
