@@ -17,23 +17,28 @@ TECH    := $(PDK_ROOT)/sky130A/libs.tech
 MAGIC   := magic -dnull -noconsole -rcfile $(TECH)/magic/sky130A.magicrc
 XSCHEM  := xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc \
            --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory'
+BENCH_XSCHEM := xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc \
+           --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
 LIB      := $(wildcard lib/*.tcl)
 CELLS    := $(basename $(notdir $(wildcard cells/*.tcl)))
 SCHEMS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 CONFIGS  := primitives
 
+BENCHES  := $(basename $(notdir $(wildcard benches/*.sch)))
+
 LAYOUTS  := $(CELLS:%=build/cells/%.mag)
 NETLISTS := $(SCHEMS:%=build/netlists/%.spice)
+DECKS    := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all test deps layouts netlists unit rules signoff areas views clean
+.PHONY: all test deps layouts netlists benches xref unit rules signoff areas views clean
 
 # ---------------------------------------------------------------- top targets
 
 all: deps layouts netlists signoff
 
-test: deps unit rules layouts netlists signoff areas
-	@cat build/tests/unit.out build/tests/rules.out build/tests/areas.out | \
+test: deps unit rules layouts netlists signoff areas xref
+	@cat build/tests/unit.out build/tests/rules.out build/tests/areas.out build/tests/xref.out | \
 	    awk '/^[0-9]+ listed misses$$/ { m += $$1 } /^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3 } \
 	         END { print m + 0 " listed misses"; print p + 0 " passed, " f + 0 " failed" }'
 
@@ -59,9 +64,35 @@ build/netlists/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/netlists $< < /dev/null > build/logs/$*.xschem.log 2>&1
 	@test -s $@ || { cat build/logs/$*.xschem.log; exit 1; }
 
+# Testbench decks keep their title line and carry no models; the runs
+# that use them add the models of each condition.
+benches: $(DECKS)
+
+build/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p build/benches build/logs $(HOME)/.xschem
+	$(BENCH_XSCHEM) -o build/benches $< < /dev/null > build/logs/$*.bench.log 2>&1
+	@test -s $@ || { cat build/logs/$*.bench.log; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
+
 # Committed cell files are the generated ones, refreshed from build/.
 views: layouts
 	cp $(LAYOUTS) cells/
+
+# ---------------------------------------------------------------- characterisation
+
+# The bias reference at every condition, its starts and its mismatch,
+# then the tests of its figures
+xref: build/xref/factors.tbl build/netlists/ddcc_xref.spice
+	@mkdir -p build/tests
+	@tclsh tests/xref.tcl > build/tests/xref.out 2>&1; status=$$?; \
+	cat build/tests/xref.out; exit $$status
+
+build/xref/factors.tbl: build/benches/xref_dc.spice build/benches/xref_ramp.spice \
+        build/netlists/ddcc_xref.spice benches/xref.tcl benches/xref_figures.tcl \
+        benches/spice.tcl benches/conditions.tcl
+	@mkdir -p build/xref
+	@tclsh benches/xref.tcl 2 > build/xref/run.log 2>&1 || { tail -20 build/xref/run.log; exit 1; }
+	@cat build/xref/report.txt
 
 # ---------------------------------------------------------------- checks
 

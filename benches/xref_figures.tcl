@@ -1,0 +1,289 @@
+# ---------------------------------------------------------------------------
+# xref_figures.tcl : bias reference figures, factor table and report
+# ---------------------------------------------------------------------------
+
+namespace eval xref {
+    variable dc_names   {inb ipb idd inb_low inb_high}
+    variable ramp_names {settle_fast_us ratio_fast settle_slow_us ratio_slow}
+
+    # Factors that the DDCC's studies scaled their bias by (architecture
+    # section 4.3), against tt at 27 C, at either supply end
+    variable plan {ss_125 1.128 ff_125 1.372 ff_m40 0.860}
+
+    # Time left after the end of each ramp, as the ramp bench runs it
+    variable ramp_window {fast 100.0 slow 100.0}
+}
+
+# ---------------------------------------------------------------- rows
+
+# One row per condition: the NB and PB rail currents in uA per 4/4 unit,
+# their factors against tt at 27 C and 1.8 V, the supply current and the
+# rail current from both starts.
+proc xref::dc_rows {points results} {
+    if {[llength $points] != [llength $results] || [llength $points] == 0} {
+        error "dc results do not match the conditions"
+    }
+    set typical {}
+    foreach point $points result $results {
+        if {[dict get $point name] eq "tt_27_1v80"} {
+            set typical $result
+        }
+    }
+    if {$typical eq {}} {
+        error "no result at tt_27_1v80 to take factors against"
+    }
+    set rows {}
+    foreach point $points result $results {
+        foreach name $xref::dc_names {
+            set $name [lindex [dict get $result $name] 0]
+        }
+        lappend rows [dict create \
+            name      [dict get $point name] \
+            process   [dict get $point process] \
+            temp      [dict get $point temp] \
+            vdd       [dict get $point vdd] \
+            inb       $inb \
+            ipb       $ipb \
+            nb_factor [expr {$inb / [lindex [dict get $typical inb] 0]}] \
+            pb_factor [expr {$ipb / [lindex [dict get $typical ipb] 0]}] \
+            idd       $idd \
+            states    [expr {max(abs($inb_low / $inb - 1), abs($inb_high / $inb - 1))}]]
+    }
+    return $rows
+}
+
+# A ramp has settled when its final rail current is within 1 % of the
+# static one and the time it gives ends before the run does.
+proc xref::ramp_rows {points results} {
+    if {[llength $points] != [llength $results] || [llength $points] == 0} {
+        error "ramp results do not match the conditions"
+    }
+    set rows {}
+    foreach point $points result $results {
+        set row [dict create name [dict get $point name]]
+        foreach speed {fast slow} {
+            set settle [lindex [dict get $result settle_${speed}_us] 0]
+            set ratio  [lindex [dict get $result ratio_$speed] 0]
+            set window [dict get $xref::ramp_window $speed]
+            dict set row $speed $settle
+            dict set row ${speed}_settled [expr {abs($ratio - 1) <= 0.01 && $settle < 0.99 * $window}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# ---------------------------------------------------------------- statistics
+
+proc xref::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "a sigma needs two values or more"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+# Relative sigma of each rail over the mismatch samples, in percent
+proc xref::mismatch {results} {
+    set spread {}
+    foreach name {inb ipb idd} {
+        set values {}
+        foreach result $results {
+            lappend values [lindex [dict get $result $name] 0]
+        }
+        lassign [sigma $values] mean sigma
+        dict set spread $name [list $mean [expr {100 * $sigma / $mean}] \
+            [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+    }
+    dict set spread samples [llength $results]
+    return $spread
+}
+
+# ---------------------------------------------------------------- picks
+
+# The row with the greatest value of a key
+proc xref::greatest {rows key} {
+    if {[llength $rows] == 0} {
+        error "no rows to pick from"
+    }
+    set best [lindex $rows 0]
+    foreach row $rows {
+        if {[dict get $row $key] > [dict get $best $key]} {
+            set best $row
+        }
+    }
+    return $best
+}
+
+# Each plan point at each supply end: the measured NB factor, the plan's and
+# the deviation in percent, worst first
+proc xref::plan_deviations {rows} {
+    set found {}
+    foreach {prefix factor} $xref::plan {
+        set seen 0
+        foreach row $rows {
+            if {[string match ${prefix}_* [dict get $row name]]} {
+                set deviation [expr {100 * ([dict get $row nb_factor] / $factor - 1)}]
+                lappend found [list [dict get $row name] [dict get $row nb_factor] $factor $deviation]
+                incr seen
+            }
+        }
+        if {$seen == 0} {
+            error "no condition for the plan point $prefix"
+        }
+    }
+    return [lsort -decreasing -command {apply {{a b} {
+        expr {abs([lindex $a 3]) < abs([lindex $b 3]) ? -1 : abs([lindex $a 3]) > abs([lindex $b 3])}
+    }}} $found]
+}
+
+# ---------------------------------------------------------------- gate area
+
+# Sum of W times L over the devices of a netlist, in um2
+proc xref::gate_area {netlist} {
+    if {![file readable $netlist]} {
+        error "netlist $netlist is not readable"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set area 0.0
+    set devices 0
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^x\S*\s.*\ssky130_fd_pr__[np]fet_\S+\s(.*)$} $line -> params]} {
+            continue
+        }
+        if {![regexp -nocase {(?:^|\s)W=([0-9.eE+-]+)} $params -> width]
+                || ![regexp -nocase {(?:^|\s)L=([0-9.eE+-]+)} $params -> length]} {
+            error "device line without W or L: $line"
+        }
+        if {[regexp -nocase {(?:^|\s)m=([0-9]+)} $params -> multiplier] && $multiplier != 1} {
+            error "device line with a multiplier: $line"
+        }
+        set area [expr {$area + $width * $length}]
+        incr devices
+    }
+    if {$devices == 0} {
+        error "no MOS device in $netlist"
+    }
+    return $area
+}
+
+# ---------------------------------------------------------------- factor table
+
+proc xref::write_factors {path rows} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# factors.tbl : bias reference rail currents against tt, 27 C, 1.8 V"
+    puts $channel "# generated by benches/xref.tcl"
+    puts $channel [format "%-14s %-7s %6s %5s %9s %9s %8s" \
+        condition process temp vdd nb_factor pb_factor idd_ua]
+    foreach row $rows {
+        puts $channel [format "%-14s %-7s %6s %5.2f %9.4f %9.4f %8.3f" \
+            [dict get $row name] [dict get $row process] [dict get $row temp] \
+            [dict get $row vdd] [dict get $row nb_factor] [dict get $row pb_factor] \
+            [dict get $row idd]]
+    }
+    close $channel
+}
+
+# Rows of a factor table, refusing a missing file, a garbled line or a
+# condition asked for but not there
+proc xref::read_factors {path {wanted {}}} {
+    if {![file readable $path]} {
+        error "factor table $path is not readable"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set rows [dict create]
+    set header 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        if {!$header} {
+            if {[lindex $line 0] ne "condition" || [llength $line] != 7} {
+                error "$path line $number: header expected"
+            }
+            set header 1
+            continue
+        }
+        if {[llength $line] != 7} {
+            error "$path line $number: seven columns expected"
+        }
+        lassign $line name process temp vdd nb pb idd
+        foreach value [list $temp $vdd $nb $pb $idd] {
+            if {![string is double -strict $value]} {
+                error "$path line $number: $value is not a number"
+            }
+        }
+        if {[dict exists $rows $name]} {
+            error "$path line $number: $name repeated"
+        }
+        dict set rows $name [dict create process $process temp $temp vdd $vdd \
+            nb_factor $nb pb_factor $pb idd $idd]
+    }
+    if {!$header || [dict size $rows] == 0} {
+        error "factor table $path holds no rows"
+    }
+    foreach name $wanted {
+        if {![dict exists $rows $name]} {
+            error "factor table $path has no condition $name"
+        }
+    }
+    return $rows
+}
+
+# ---------------------------------------------------------------- report
+
+proc xref::report {rows settles spread area} {
+    set lines {}
+    lappend lines "condition       NB uA  NB factor  PB factor  supply uA  starts"
+    foreach row $rows {
+        lappend lines [format "%-14s %6.3f %10.4f %10.4f %10.3f  %.1e" \
+            [dict get $row name] [dict get $row inb] [dict get $row nb_factor] \
+            [dict get $row pb_factor] [dict get $row idd] [dict get $row states]]
+    }
+    lappend lines ""
+    lappend lines "condition      fast ramp us  slow ramp us"
+    foreach row $settles {
+        set cells {}
+        foreach speed {fast slow} {
+            lappend cells [expr {[dict get $row ${speed}_settled]
+                ? [format %.2f [dict get $row $speed]] : "not settled"}]
+        }
+        lappend lines [format "%-14s %12s %13s" [dict get $row name] {*}$cells]
+    }
+    lappend lines ""
+    foreach {name label} {inb "NB rail" ipb "PB rail" idd "supply"} {
+        lassign [dict get $spread $name] mean sigma least most
+        lappend lines [format "mismatch %-8s mean %.4f  sigma %.2f %%  range %.4f to %.4f  (%d samples)" \
+            $label $mean $sigma $least $most [dict get $spread samples]]
+    }
+    lappend lines ""
+    set most [greatest $rows idd]
+    lappend lines [format "largest supply current  %.3f uA at %s" [dict get $most idd] [dict get $most name]]
+    set slowest {}
+    foreach row $settles {
+        foreach speed {fast slow} {
+            lappend slowest [dict create name "[dict get $row name] $speed" settle [dict get $row $speed]]
+        }
+    }
+    set slow [greatest $slowest settle]
+    lappend lines [format "slowest start           %.2f us at %s" [dict get $slow settle] [dict get $slow name]]
+    set worst [greatest $rows states]
+    lappend lines [format "largest start spread    %.1e at %s" [dict get $worst states] [dict get $worst name]]
+    lassign [lindex [plan_deviations $rows] 0] name measured planned deviation
+    lappend lines [format "largest plan deviation  %+.1f %% at %s (%.3f against %.3f)" \
+        $deviation $name $measured $planned]
+    lappend lines [format "gate area               %.1f um2" $area]
+    return [join $lines \n]
+}
