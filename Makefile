@@ -17,23 +17,28 @@ TECH    := $(PDK_ROOT)/sky130A/libs.tech
 MAGIC   := magic -dnull -noconsole -rcfile $(TECH)/magic/sky130A.magicrc
 XSCHEM  := xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc \
            --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory'
+BENCH   := xschem -n -s -q -x --rcfile $(TECH)/xschem/xschemrc \
+           --tcl 'set undo_type memory'
 
 LIB      := $(wildcard lib/*.tcl)
 CELLS    := $(basename $(notdir $(wildcard cells/*.tcl)))
 SCHEMS   := $(basename $(notdir $(wildcard xschem/*.sch)))
+BENCHES  := $(basename $(notdir $(wildcard benches/*.sch)))
 CONFIGS  := primitives
 
 LAYOUTS  := $(CELLS:%=build/cells/%.mag)
 NETLISTS := $(SCHEMS:%=build/netlists/%.spice)
+DECKS    := $(BENCHES:%=build/benches/%.spice)
+GMID     := benches/gmid.tcl benches/gmid_tables.tcl benches/spice.tcl benches/conditions.tcl
 
-.PHONY: all test deps layouts netlists unit rules signoff areas views clean
+.PHONY: all test deps layouts netlists benches unit rules signoff areas gmid views clean
 
 # ---------------------------------------------------------------- top targets
 
-all: deps layouts netlists signoff
+all: deps layouts netlists benches signoff
 
-test: deps unit rules layouts netlists signoff areas
-	@cat build/tests/unit.out build/tests/rules.out build/tests/areas.out | \
+test: deps unit rules layouts netlists signoff areas gmid
+	@cat build/tests/unit.out build/tests/rules.out build/tests/areas.out build/tests/gmid.out | \
 	    awk '/^[0-9]+ listed misses$$/ { m += $$1 } /^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3 } \
 	         END { print m + 0 " listed misses"; print p + 0 " passed, " f + 0 " failed" }'
 
@@ -58,6 +63,16 @@ build/netlists/%.spice: xschem/%.sch
 	@mkdir -p build/netlists build/logs $(HOME)/.xschem
 	$(XSCHEM) -o build/netlists $< < /dev/null > build/logs/$*.xschem.log 2>&1
 	@test -s $@ || { cat build/logs/$*.xschem.log; exit 1; }
+
+# Testbench decks are netlisted without the LVS options, so they keep a
+# title line. They hold no model library, which the bench runner
+# (benches/spice.tcl) adds at each condition.
+benches: $(DECKS)
+
+build/benches/%.spice: benches/%.sch
+	@mkdir -p build/benches build/logs $(HOME)/.xschem
+	$(BENCH) -o build/benches $< < /dev/null > build/logs/$*.bench.xschem.log 2>&1
+	@test -s $@ || { cat build/logs/$*.bench.xschem.log; exit 1; }
 
 # Committed cell files are the generated ones, refreshed from build/.
 views: layouts
@@ -96,6 +111,17 @@ areas: layouts signoff
 	@mkdir -p build/tests
 	@tclsh tests/areas.tcl > build/tests/areas.out 2>&1; status=$$?; \
 	cat build/tests/areas.out; exit $$status
+
+# gm/Id tables of the four MOS devices at nine conditions, then their tests
+build/gmid/tables.list: build/benches/gmid.spice $(GMID)
+	@mkdir -p build/logs
+	tclsh benches/gmid.tcl build/benches/gmid.spice build/gmid > build/logs/gmid.log 2>&1 || \
+	    { tail -20 build/logs/gmid.log; exit 1; }
+
+gmid: build/gmid/tables.list
+	@mkdir -p build/tests
+	@tclsh tests/gmid.tcl > build/tests/gmid.out 2>&1; status=$$?; \
+	cat build/tests/gmid.out; exit $$status
 
 clean:
 	rm -rf build
