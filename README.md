@@ -22,6 +22,7 @@ The further targets are listed below.
 | `make views` | copies the built cell files over the committed ones in cells/ |
 | `make rules` | the layout rule script's cases (tests/guard_dummy.tcl), drawn in Magic and judged from their GDS |
 | `make areas` | own areas beside the kit generators' (doc/areas.tcl) and their check against sign-off |
+| `make gmid` | gm/Id tables of the four 1.8 V MOS devices at nine conditions in build/gmid/, and their tests (doc/gmid.rst) |
 
 CI runs `.ci/run`, which installs the pinned packages, sets an empty HOME and calls `make test`.
 
