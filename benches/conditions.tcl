@@ -21,6 +21,9 @@ proc conditions::locked {} {
 # ---------------------------------------------------------------- grids
 
 proc conditions::point {process temp vdd} {
+    if {![string is integer -strict $temp]} {
+        error "temperature $temp is not a whole number of degrees"
+    }
     set t [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
     set v [string map {. v} [format %.2f $vdd]]
     return [list name ${process}_${t}_$v process $process temp $temp vdd $vdd]

@@ -49,6 +49,9 @@ proc spice::deck {bench condition seed includes} {
     if {[regexp -line -nocase {^\s*x\S*\s.*\ssky130_fd_pr__(res|cap)_} $text]} {
         error "$bench holds a resistor or capacitor, whose corner these runs do not set"
     }
+    if {[regexp -line -nocase {^\s*\.lib\s} $text]} {
+        error "$bench loads a model library of its own"
+    }
     set lines [split $text \n]
     set body [list [lindex $lines 0] [header $condition $seed]]
     foreach netlist $includes {

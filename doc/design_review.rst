@@ -35,7 +35,7 @@ The findings of the first review are listed below.
      - A constant-gm reference's current goes as T/R. At 125 C with resistors low the planned 52 uA became 61 to 83 uA, and the plan left out the cascode bias and start-up branches.
      - high
      - Every branch is budgeted at the most-drawing condition, and the reference keeps its spread small. slow_hot_rlow joins the crossings.
-     - Not built yet. The supply_current row at three corners (issue 7), the sizing script's report at both conditions (issue 6 part 3) and the slow_hot_rlow crossing run (issue 10 part 1). See also S1.
+     - The reference is built without a resistor and draws at most 5.31 uA with its start-up (section 13). The supply_current row at the locked corners (issue 7), the sizing script's report at both conditions (issue 21) and the slow_hot_rlow crossing run (issue 10 part 1) are not built yet. See also S1.
    * - DR4
      - With a simple mirror load the output conductance of the input stage stays 0.3 to 0.5 uS, so its gain is at most 34 and R_X about 216 ohm at slow_hot.
      - medium
@@ -525,3 +525,33 @@ The layout rule script and its requirements were given to a separate review in a
      - low
      - Section 9 describes the script, and section 6.1 refers to it.
      - Reading the reference at this commit.
+
+13 Bias reference
+=================
+
+XREF, the DDCC's bias reference, was built as a MOS-only self-cascode reference with regular-threshold matching devices and a weak-inversion pair at a current-density ratio of 32 (doc/ddcc_reference.rst). The findings of the plan that it answers are carried below, with the figures of ``make xref`` on the commit that added the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 34
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR3
+     - A constant-gm reference's current goes as T/R, so at 125 C with resistors low every mirrored branch drew 1.63 to 2.82 times its typical current.
+     - high
+     - XREF holds the inversion level without a resistor. Its NB rail moves from 0.854 (ss, -40 C, 1.62 V) to 1.184 (ff, 125 C, 1.98 V) against tt, and it draws at most 5.31 uA with its start-up, at ff, 125 C, 1.98 V.
+     - ``make xref``: the factor table at 23 conditions and the test "supply current at most 6 uA everywhere" in tests/xref.tcl. The block's supply_current row is not built yet.
+   * - AR9
+     - The reference study's output had a sigma of 10.7 % over 30 samples at tt, because 69 mV across its weak-inversion pair made the current move about 3 % per mV of offset. At 3 sigma the block's supply would move by about 30 %.
+     - medium
+     - More voltage across the pair (a density ratio of 32 gives about 120 mV at tt), a self-cascode pair deeper in strong inversion (1.6 % per mV), and regular-threshold devices for the pair, the self-cascode pair and the mirror. The NB rail's sigma is 4.15 % and the PB rail's 4.81 % over 30 samples at tt, for 269.4 um2 of gate. That is over the 250 um2 that the plan gives the reference and the bias stacks together, which stays pending.
+     - ``make xref``: the mismatch runs (seeds 1 to 30) and the tests "NB rail sigma at most 5 %" and "PB rail sigma at most 5 %", with the gate area as a listed miss. The crossings fast_hot_high_mc and slow_hot_mc are not run yet.
+   * - AR10
+     - The studies budgeted the block's supply with the reference's factor of 1.372 at ff, 125 C, while the reference study measured 1.417 there, and had no room for the reference's spread.
+     - high
+     - XREF's own factor at ff, 125 C, 1.98 V is 1.184 (NB) and 1.215 (PB), below both, with its spread as in AR9. The sizing script is to read the measured factor table in build/xref/factors.tbl, which a test holds equal to the datasheet. The factors are flatter in temperature than the plan's (up to +18.2 % at ff, -40 C, 1.98 V and -14.2 % at ff, 125 C, 1.62 V), so the plan's 10 % match is missed and stays pending; the bias at slow_hot is about 9 % below what the studies assumed.
+     - ``make xref`` and the listed miss "NB factor within 10 % of the plan's factors" in tests/xref.tcl. The sizing script's use of the table is not built yet (issue 21).

@@ -19,6 +19,22 @@ proc near {a b tolerance} {
     return [expr {abs($a - $b) <= $tolerance * abs($b)}]
 }
 
+# ---------------------------------------------------------------- runner
+
+set log "op\ninb = 1.116e+00\nidd = 4.396e+00\n"
+result "figures read" [expr {[dict get [spice::figures $log {inb idd}] inb] == 1.116}]
+result "figure not printed refused" [fails {spice::figures $log {inb ipb}}]
+result "figure not a number refused" [fails {spice::figures "inb = 1.1x\n" {inb}}]
+result "ngspice error refused" [fails {spice::figures "Error: circuit not parsed.\ninb = 1.0\n" {inb}}]
+result "unknown process refused" [fails {spice::header {name bad process nokit temp 27 vdd 1.8}}]
+result "condition without a supply refused" [fails {spice::header {name bad process tt temp 27}}]
+result "negative seed refused" [fails {spice::header [conditions::point tt 27 1.80] -1]}]
+result "mismatch section for a seed" [string match "*.lib * tt_mm\n*" [spice::header [conditions::point tt 27 1.80] 3]]
+result "deck with a resistor refused" [fails {spice::deck $cases/with_resistor.sp [conditions::point tt 27 1.80] 0 {}}]
+result "deck with its own models refused" [fails {spice::deck $cases/with_models.sp [conditions::point tt 27 1.80] 0 {}}]
+result "missing deck refused" [fails {spice::deck $cases/no_such.sp [conditions::point tt 27 1.80] 0 {}}]
+result "fractional temperature refused" [fails {conditions::point tt 27.5 1.80}]
+
 # ---------------------------------------------------------------- statistics
 
 lassign [xref::sigma {1 2 3 4}] mean sigma

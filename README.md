@@ -11,7 +11,7 @@ Two commands build and check everything. Both first run `make deps`, which insta
 | command | action |
 |---|---|
 | `make` | builds every layout, netlist and testbench deck, and runs `signoff run` on every configuration |
-| `make test` | runs the unit tests and the layout rule script's cases, then `signoff run` on every configuration, then the area comparison, and prints signoff/pending |
+| `make test` | runs the unit tests and the layout rule script's cases, then `signoff run` on every configuration, then the area comparison, the gm/Id tables and the bias reference's characterisation with their tests, and prints signoff/pending |
 
 The further targets are listed below.
 
@@ -22,7 +22,9 @@ The further targets are listed below.
 | `make views` | copies the built cell files over the committed ones in cells/ |
 | `make rules` | the layout rule script's cases (tests/guard_dummy.tcl), drawn in Magic and judged from their GDS |
 | `make areas` | own areas beside the kit generators' (doc/areas.tcl) and their check against sign-off |
+| `make benches` | ngspice decks from the xschem testbenches under benches/, in build/benches/ |
 | `make gmid` | gm/Id tables of the four 1.8 V MOS devices at nine conditions in build/gmid/, and their tests (doc/gmid.rst) |
+| `make xref` | the DDCC's bias reference at 23 conditions, from two supply ramps and over 30 mismatch samples, its factor table in build/xref/factors.tbl and its tests (doc/ddcc_reference.rst) |
 
 CI runs `.ci/run`, which installs the pinned packages, sets an empty HOME and calls `make test`.
 
@@ -43,7 +45,7 @@ The project needs the tools below. All but the Debian packages come with the mac
 | KLayout | DRC deck run by `signoff`, layout pictures |
 | Python with the klayout module (`$PYTHON_EXE`) | the layout rule script |
 | xschem | schematics and their netlists |
-| ngspice | testbenches, run by `signoff` |
+| ngspice | testbenches, run by `signoff`, and characterisation runs through benches/spice.tcl |
 | signoff | the project's sign-off |
 | tclsh 8.6, tcllib, make, patch | Debian packages, pinned in .ci/deps |
 
@@ -57,11 +59,12 @@ The repository is organised by design view.
 |---|---|
 | lib/ | the generators (`package require drova`), one Tcl file each, common helpers, the MOS row helper (mos_row.tcl), and rules.tcl with the kit rule values |
 | cells/ | each test instance's script and its generated, committed .mag |
-| xschem/ | schematics of the test instances |
+| xschem/ | schematics of the test instances and of the DDCC's bias reference (written by xschem/ddcc_xref.tcl) |
+| benches/ | xschem testbenches, the ngspice runner for named conditions (spice.tcl, conditions.tcl) and the characterisation scripts of the gm/Id tables and the bias reference |
 | rules/ | the project's own layout checks: guard_dummy.py (guard rings and dummies, from the GDS) and balance.tcl (the wiring balance of matched pairs) |
 | signoff/ | sign-off configurations, the locked limits files and the pending list |
 | tests/ | unit tests (tests/run.tcl) and the rule script's tests (tests/guard_dummy.tcl), their inputs in tests/cases, the planted faults in tests/faults |
-| doc/ | the primitive reference, the area script, a deck for the MiM unit's capacitance and the project's design review |
+| doc/ | the primitive reference, the gm/Id tables, the bias reference's datasheet, the area script, a deck for the MiM unit's capacitance and the project's design review |
 | .ci/ | CI entry point and the package list |
 
 Built files go under build/, which is never committed. GDS, extracted netlists, waveforms and logs are never committed.
