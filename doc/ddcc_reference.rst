@@ -9,7 +9,7 @@ The figures below come from ``make xref`` (benches/xref.tcl with 2 jobs) run on 
 1 Circuit
 =========
 
-A self-cascode pair MR1 and MR2 (gates joined, MR2 stacked on MR1) sets the current. The voltage across MR1, at node X, comes from the weak-inversion pair MR4 and MR3A to MR3H. MR4 runs at four units of current in one 4/2 device and MR3 at one unit in eight 4/2 devices, a current-density ratio of 32, so X is about VT ln 32 with a little more from the pair's moderate inversion (110 to 160 mV from -40 C to 125 C). The current through MR1 and MR2 then settles where the self-cascode pair drops exactly that voltage, which fixes its inversion level.
+A self-cascode pair MR1 and MR2 (gates joined, MR2 stacked on MR1) sets the current. The voltage across MR1, at node X, comes from the weak-inversion pair MR4 and MR3A to MR3H. MR4 runs at four units of current in one 4/2 device and MR3 at one unit in eight 4/2 devices, a current-density ratio of 32, so X is about VT ln 32 with a little more from the pair's moderate inversion (about 100 mV at -40 C to 160 mV at 125 C in the trial runs of section 6). The current through MR1 and MR2 then settles where the self-cascode pair drops exactly that voltage, which fixes its inversion level.
 
 A regular-threshold PMOS mirror (eleven 1/8 units) feeds the branches: one unit into MR3 through the cascode MC3 as the mirror's diode, two units into MR2, four into MR4 and four into the NB rail. Each branch has a pfet_01v8_lvt cascode with its gate at H. MC3 (gate at G) holds the drain of MR3 still, so the supply does not reach the pair. The NB rail is the diode MNB. MNP copies it into the diode MPB, which is the PB rail.
 
@@ -174,18 +174,19 @@ The gate area is 269.4 um2, above the 250 um2 that the plan gives the reference 
 6 Design attempts
 =================
 
-Each attempt below was run at nine conditions and over 30 mismatch samples at tt from a trial deck written for this study. The trial decks are not in the repository, and their NB rail was read through the same ten-unit copy as the bench's.
+Each attempt below was run at nine conditions and over 30 mismatch samples at tt from a trial deck written for this study. The trial decks are not in the repository, and their NB rail was read through the same ten-unit copy as the bench's. They leave out the junction areas that the schematic's netlist gives each device, and on this design their sigmas read about 0.2 points higher than the bench's. The gate areas are summed over each trial netlist by the same procedure as the datasheet's, without the probe copies. The first three trials still had a start-up sense device of 16/4 (64 um2), later cut to 2/4.
 
 =============================================== ======== ======== ========= ==========================
-attempt                                         NB sigma PB sigma gate area  result
+attempt                                         NB sigma PB sigma gate area result
 =============================================== ======== ======== ========= ==========================
-lvt devices, density ratio 8, no cascodes       15.7 %   15.0 %   about 180 follows the plan's factors; supply moves 10 to 20 %
-PMOS pair in its own n-well (body at source)    17.2 %   18.0 %   about 200 more voltage across the pair, but pfet_01v8_lvt matches worse
-regular-threshold pair and self-cascode pair,   3.6 %    5.7 %    about 450 meets the sigma, far over the area
+lvt devices, density ratio 8, no cascodes       15.7 %   15.0 %   319.6     follows the plan's factors; supply moves 10 to 20 %
+PMOS pair in its own n-well (body at source)    17.2 %   18.0 %   319.6     more voltage across the pair, but pfet_01v8_lvt matches worse
+regular-threshold pair and self-cascode pair,   3.6 %    5.7 %    509.6     meets the NB sigma, far over the area
 density ratio 32, mirror 2/8
-as above with a 1/8 mirror and a smaller pair   4.4 %    5.0 %    269       this design (the bench gives 4.15 and 4.81 %)
-same with a 1/6 mirror and six MR3 devices      5.9 %    6.5 %    about 230 over the sigma
-same with a 1/8 mirror and six MR3 devices      5.4 %    6.1 %    253       over the sigma
+as above with a 1/8 mirror and a smaller pair   4.4 %    5.0 %    269.4     this design (the bench gives 4.15 and 4.81 %)
+same with a 1/6 mirror and six MR3 devices      5.9 %    6.5 %    231.4     over the sigma
+same with a 1/8 mirror and six MR3 devices      5.4 %    6.1 %    253.4     over the sigma
+this design with a 2/4 NB diode fed by 2 units  4.8 %    5.3 %    243.4     PB rail over the sigma
 =============================================== ======== ======== ========= ==========================
 
 Putting the cascodes' gates at H rather than G took the supply dependence from up to 20 % to about 1 % at tt. A cascode on MR3's drain was needed, because without it the pair's drain followed the mirror's gate and the supply.
