@@ -87,24 +87,29 @@ C {vsource.sym} 800 320 0 0 {name=VCNH value=0.6 savecurrent=false}
 C {lab_pin.sym} 800 290 0 0 {name=l39 lab=CNH}
 C {lab_pin.sym} 800 350 0 0 {name=l40 lab=0}
 C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value="
-* The operating point starts xlow with every inner node at 0 V and xhigh
-* with every one at VDD.
+* xlow starts with every inner node at 0 V and xhigh with every one at VDD,
+* under a static supply. An operating point with node sets cannot show the
+* zero-current state, because gmin stepping leaves the node sets behind.
 * The copies are ten units wide, so that their own mismatch stays small;
 * currents print in uA per 4/4 unit.
-.nodeset v(xlow.p)=0 v(xlow.mp)=0 v(xlow.mg)=0 v(xlow.mh)=0 v(xlow.mn)=0
+.ic v(xlow.p)=0 v(xlow.mp)=0 v(xlow.mg)=0 v(xlow.mh)=0 v(xlow.mn)=0
 + v(xlow.g)=0 v(xlow.h)=0 v(xlow.x)=0 v(xlow.d3)=0 v(xlow.w1)=0 v(xlow.w2)=0
 + v(xlow.s)=0 v(nb_low)=0 v(pb_low)=0
-.nodeset v(xhigh.p)='vdd' v(xhigh.mp)='vdd' v(xhigh.mg)='vdd' v(xhigh.mh)='vdd'
+.ic v(xhigh.p)='vdd' v(xhigh.mp)='vdd' v(xhigh.mg)='vdd' v(xhigh.mh)='vdd'
 + v(xhigh.mn)='vdd' v(xhigh.g)='vdd' v(xhigh.h)='vdd' v(xhigh.x)='vdd'
 + v(xhigh.d3)='vdd' v(xhigh.w1)='vdd' v(xhigh.w2)='vdd' v(xhigh.s)='vdd'
 + v(nb_high)='vdd' v(pb_high)='vdd'
+.options reltol=1e-4 method=gear
 .control
 op
 let inb = -1e6 * i(vcn) / 10
 let ipb = 1e6 * i(vcp) / 10
 let idd = -1e6 * i(vdd) - 10 * ipb
-let inb_low = -1e6 * i(vcnl) / 10
-let inb_high = -1e6 * i(vcnh) / 10
-print inb ipb idd inb_low inb_high
+print inb ipb idd
+tran 0.1u 300u uic
+let last = length(time) - 1
+let inb_low = -1e6 * vcnl#branch[last] / 10
+let inb_high = -1e6 * vcnh#branch[last] / 10
+print inb_low inb_high
 .endc
 "}

@@ -120,25 +120,32 @@ proc xref::greatest {rows key} {
     return $best
 }
 
-# Each plan point at each supply end: the measured NB factor, the plan's and
-# the deviation in percent, worst first
+# Each plan point at each supply end for both rails: the condition, the
+# rail, the measured and the plan's factor and the deviation in percent,
+# worst first
 proc xref::plan_deviations {rows} {
     set found {}
     foreach {prefix factor} $xref::plan {
         set seen 0
         foreach row $rows {
-            if {[string match ${prefix}_* [dict get $row name]]} {
-                set deviation [expr {100 * ([dict get $row nb_factor] / $factor - 1)}]
-                lappend found [list [dict get $row name] [dict get $row nb_factor] $factor $deviation]
-                incr seen
+            if {![string match ${prefix}_* [dict get $row name]]} {
+                continue
             }
+            foreach rail {nb pb} {
+                set measured [dict get $row ${rail}_factor]
+                lappend found [list [dict get $row name] [string toupper $rail] $measured $factor \
+                    [expr {100 * ($measured / $factor - 1)}]]
+            }
+            incr seen
         }
         if {$seen == 0} {
             error "no condition for the plan point $prefix"
         }
     }
     return [lsort -decreasing -command {apply {{a b} {
-        expr {abs([lindex $a 3]) < abs([lindex $b 3]) ? -1 : abs([lindex $a 3]) > abs([lindex $b 3])}
+        set x [expr {abs([lindex $a 4])}]
+        set y [expr {abs([lindex $b 4])}]
+        expr {$x < $y ? -1 : $x > $y}
     }}} $found]
 }
 
@@ -281,9 +288,9 @@ proc xref::report {rows settles spread area} {
     lappend lines [format "slowest start           %.2f us at %s" [dict get $slow settle] [dict get $slow name]]
     set worst [greatest $rows states]
     lappend lines [format "largest start spread    %.1e at %s" [dict get $worst states] [dict get $worst name]]
-    lassign [lindex [plan_deviations $rows] 0] name measured planned deviation
-    lappend lines [format "largest plan deviation  %+.1f %% at %s (%.3f against %.3f)" \
-        $deviation $name $measured $planned]
+    lassign [lindex [plan_deviations $rows] 0] name rail measured planned deviation
+    lappend lines [format "largest plan deviation  %+.1f %% at %s, %s rail (%.3f against %.3f)" \
+        $deviation $name $rail $measured $planned]
     lappend lines [format "gate area               %.1f um2" $area]
     return [join $lines \n]
 }

@@ -11,7 +11,9 @@ The figures below come from ``make xref`` (benches/xref.tcl with 2 jobs) run on 
 
 A self-cascode pair MR1 and MR2 (gates joined, MR2 stacked on MR1) sets the current. The voltage across MR1, at node X, comes from the weak-inversion pair MR4 and MR3A to MR3H. MR4 runs at four units of current in one 4/2 device and MR3 at one unit in eight 4/2 devices, a current-density ratio of 32, so X is about VT ln 32 with a little more from the pair's moderate inversion (about 100 mV at -40 C to 160 mV at 125 C in the trial runs of section 6). The current through MR1 and MR2 then settles where the self-cascode pair drops exactly that voltage, which fixes its inversion level.
 
-A regular-threshold PMOS mirror (eleven 1/8 units) feeds the branches: one unit into MR3 through the cascode MC3 as the mirror's diode, two units into MR2, four into MR4 and four into the NB rail. Each branch has a pfet_01v8_lvt cascode with its gate at H. MC3 (gate at G) holds the drain of MR3 still, so the supply does not reach the pair. The NB rail is the diode MNB. MNP copies it into the diode MPB, which is the PB rail.
+A regular-threshold PMOS mirror (eleven 1/8 units) feeds the branches: one unit into MR3 through the cascode MC3 as the mirror's diode, two units into MR2, four into MR4 and four into the NB rail. Each branch has a pfet_01v8_lvt cascode with its gate at H. MC3 (gate at G) holds the drain of MR3 still, so the supply does not reach the pair. The NB rail is the diode MNB. MNP copies it into the diode MPB, which is the PB rail. MNP has no cascode, so the PB rail moves with the supply by about 5 % from 1.62 to 1.98 V against 1 % for NB at tt.
+
+At -40 C and 1.62 V the regular-threshold mirror's gate sits so low that MC3 collapses (1.4 mV across it at sf, 3.6 mV at ss and 3.7 mV at tt) and the NB feed units reach the edge of saturation (0.186 V against 0.194 V at sf). The rail is then 5.4 % lower at 1.62 V than at 1.80 V at sf, -40 C, and the largest supply dependence of the factor table (5.9 % at sf, -40 C) comes from there. These figures come from an operating-point print of the dc bench in the fault hunt recorded in doc/design_review.rst section 13.
 
 The start-up senses the NB rail. Three long PMOS devices (MW1 to MW3) pull node S up weakly, and MSN, a copy of NB, pulls it down once the reference runs. While S is high, MK pulls the mirror's gate P low, which starts every branch. In the zero-current state nothing pulls S down, so the state cannot hold. The weak pull-up draws at most about 0.3 uA in steady state, and that current is part of the supply figures below.
 
@@ -55,7 +57,7 @@ Regular-threshold devices take the matching roles because they match better in t
 
 Two xschem testbenches under benches/ are netlisted by make into ngspice decks, which benches/xref.tcl runs at each condition with the kit's models of that process (the combined library, as sign-off loads it).
 
-- xref_dc prints the rail currents per 4/4 unit, measured with copies ten units wide into 0.6 V (NMOS) and 1.0 V (PMOS) so that the copies' own mismatch stays small, and the reference's own supply current. Two more instances start the operating point with every inner node at 0 V and at VDD, and their NB currents are printed too.
+- xref_dc prints the rail currents per 4/4 unit, measured with copies ten units wide into 0.6 V (NMOS) and 1.0 V (PMOS) so that the copies' own mismatch stays small, and the reference's own supply current. Two more instances start a 300 us transient under a static supply, one with every inner node at 0 V and one with every inner node at VDD, and their NB currents at its end are printed too.
 - xref_ramp ramps VDD from 0 V in 1 us and in 1 ms, from a start with every node at 0 V, and prints the time after the end of the ramp until the NB copy stays within 1 % of a static instance's, and the final ratio.
 
 The mismatch runs are the dc bench at tt with seeds 1 to 30.
@@ -117,26 +119,26 @@ The table below gives the NB and PB rail currents against tt at 27 C and 1.8 V, 
 
 The locked corners fall on this grid: tt is tt_27_1v80, slow_hot and slow_hot_rlow are ss_125_1v62, fast_cold is ff_m40_1v98 and fast_hot_low is ff_125_1v62. The largest supply current is 5.31 uA at ff, 125 C, 1.98 V, under the 6 uA that the plan allows the reference with its start-up. From 1.62 to 1.98 V the NB rail moves by at most 5.9 % (sf, -40 C) and by 0.9 % at tt.
 
-The reference is flatter in temperature than the factors that the DDCC's studies scaled their bias by. The comparison is given below, with the deviation of the NB factor from the plan's.
+The reference is flatter in temperature than the factors that the DDCC's studies scaled their bias by. The comparison is given below, with the deviation of each rail's factor from the plan's.
 
-=========== ====== ===== ===== =========
-condition   plan   NB    PB    deviation
-=========== ====== ===== ===== =========
-ss, 125 C   1.128  1.030 1.007 -8.7 %
+=========== ====== ===== ======== ===== ========
+condition   plan   NB    NB dev.  PB    PB dev.
+=========== ====== ===== ======== ===== ========
+ss, 125 C   1.128  1.030 -8.7 %   1.007 -10.7 %
 (1.62 V)
-ss, 125 C   1.128  1.036 1.048 -8.2 %
+ss, 125 C   1.128  1.036 -8.2 %   1.048 -7.1 %
 (1.98 V)
-ff, 125 C   1.372  1.177 1.169 -14.2 %
+ff, 125 C   1.372  1.177 -14.2 %  1.169 -14.8 %
 (1.62 V)
-ff, 125 C   1.372  1.184 1.215 -13.7 %
+ff, 125 C   1.372  1.184 -13.7 %  1.215 -11.4 %
 (1.98 V)
-ff, -40 C   0.860  1.003 0.987 +16.6 %
+ff, -40 C   0.860  1.003 +16.6 %  0.987 +14.8 %
 (1.62 V)
-ff, -40 C   0.860  1.017 1.052 +18.2 %
+ff, -40 C   0.860  1.017 +18.2 %  1.052 +22.3 %
 (1.98 V)
-=========== ====== ===== ===== =========
+=========== ====== ===== ======== ===== ========
 
-Four of the six points miss the 10 % that the plan asks for. The current of a specific-current reference goes as mu T squared, and with the kit's regular-threshold NMOS mobility that gives about T to the power 0.45 over the range, so the reference moves 1.18 times from -40 C to 125 C at ff where the plan's factors move 1.60 times. The trial with lvt devices and a density ratio of 8 (section 6) followed the plan's factors more closely, at a sigma of 15.7 %. For the DDCC the flatter reference draws less at the most-drawing condition and gives about 9 % less bias at slow_hot than the studies assumed, which the sizing script must carry. This miss stays in signoff/pending.
+Nine of the twelve figures miss the 10 % that the plan asks for, the worst by +22.3 % (PB rail, ff, -40 C, 1.98 V). The current of a specific-current reference goes as mu T squared, and with the kit's regular-threshold NMOS mobility that gives about T to the power 0.45 over the range, so the reference moves 1.18 times from -40 C to 125 C at ff where the plan's factors move 1.60 times. The trial with lvt devices and a density ratio of 8 (section 6) followed the plan's factors more closely, at a sigma of 15.7 %. For the DDCC the flatter reference draws less at the most-drawing condition and gives 9 to 11 % less bias at slow_hot than the studies assumed, which the sizing script must carry. This miss stays in signoff/pending.
 
 4 Start-up and operating point
 ==============================
@@ -160,7 +162,7 @@ fs          125 C   2.02  0
 
 The slowest start is 2.81 us after a 1 us ramp at ss, -40 C. The DDCC's start-up row allows 10 us for the whole block.
 
-Both starts of the operating point, with every inner node at 0 V and at VDD, reached the same state at every condition, the largest difference in the NB current being 1.1e-4 (ff, 125 C, 1.62 V).
+Both starts of the dc bench, with every inner node at 0 V and at VDD under a static supply and run for 300 us, reached the static current at every condition, and their currents at the end agreed with the operating point in every printed digit. An operating point with node sets, which this bench used at first, could not show the zero-current state, because gmin stepping leaves the node sets behind: with MK removed it still gave one state. With the transient starts and MK removed, the start from 0 V stays at 2.9e-6 of the static current at tt and 3.8e-8 at ss, -40 C, 1.62 V, while at ff, 125 C, 1.98 V leakage starts the reference without MK.
 
 5 Mismatch
 ==========

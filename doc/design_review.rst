@@ -529,7 +529,7 @@ The layout rule script and its requirements were given to a separate review in a
 13 Bias reference
 =================
 
-XREF, the DDCC's bias reference, was built as a MOS-only self-cascode reference with regular-threshold matching devices and a weak-inversion pair at a current-density ratio of 32 (doc/ddcc_reference.rst). The findings of the plan that it answers are carried below, with the figures of ``make xref`` on the commit that added the reference.
+XREF, the DDCC's bias reference, was built as a MOS-only self-cascode reference with regular-threshold matching devices and a weak-inversion pair at a current-density ratio of 32 (doc/ddcc_reference.rst). The findings of the plan that it answers are carried below, with the figures of ``make xref`` on the commit that added the reference. One reviewer who had no part in the reference then got the requirements and the change and hunted faults in ordinary operation, at limits and in the measurement code, in a clone at 1669899. Its five findings follow the plan's (XR1 to XR5).
 
 .. list-table::
    :header-rows: 1
@@ -555,3 +555,28 @@ XREF, the DDCC's bias reference, was built as a MOS-only self-cascode reference 
      - high
      - XREF's own factor at ff, 125 C, 1.98 V is 1.184 (NB) and 1.215 (PB), below both, with its spread as in AR9. The sizing script is to read the measured factor table in build/xref/factors.tbl, which a test holds equal to the datasheet. The factors are flatter in temperature than the plan's (up to +18.2 % at ff, -40 C, 1.98 V and -14.2 % at ff, 125 C, 1.62 V), so the plan's 10 % match is missed and stays pending; the bias at slow_hot is about 9 % below what the studies assumed.
      - ``make xref`` and the listed miss "NB factor within 10 % of the plan's factors" in tests/xref.tcl. The sizing script's use of the table is not built yet (issue 21).
+   * - XR1
+     - At -40 C and 1.62 V the mirror's gate sits so low that MC3 collapses (1.4 mV across it at sf, 3.6 mV at ss, 3.7 mV at tt) and the NB feed units reach the edge of saturation (Vsd 0.186 V against Vdsat 0.194 V at sf). The NB rail is 5.4 % lower at 1.62 V than at 1.80 V at sf, -40 C, and about 1 % lower for each further 10 mV.
+     - medium
+     - Not fixed. A lower mirror Vsg (lvt or wider units) or a lower bias for the cascode gates would cure it, at area that the reference does not have (AR9). The datasheet states the collapse and its figures.
+     - The factor table's supply dependence (5.9 % at sf, -40 C) in ``make xref``. No test holds a limit on it, because no figure of the plan bounds it.
+   * - XR2
+     - The dc bench's two starts were operating points with node sets, and gmin stepping leaves node sets behind. With the start-up kicker MK removed they still reported one state, identical to the intact circuit.
+     - medium
+     - The starts are 300 us transients under a static supply from every inner node at 0 V and at VDD, with tightened tolerances. With MK removed the start from 0 V now stays at 2.9e-6 of the static current at tt and 3.8e-8 at ss, -40 C, 1.62 V.
+     - The test "one state from both starts" in tests/xref.tcl on ``make xref``, and a run of the bench with MK removed recorded in the datasheet. The planted fault no_startup is not built yet and stays pending.
+   * - XR3
+     - The plan comparison judged the NB rail alone. The PB rail, which has no cascode on MNP, deviates by -10.7 % at ss, 125 C, 1.62 V (NB -8.7 %) and +22.3 % at ff, -40 C, 1.98 V (NB +18.2 %), and moves about 5 % with the supply at tt.
+     - medium
+     - Both rails are judged and reported, worst first. The cascode on MNP is not added.
+     - The case "plan deviation of the PB rail alone" in tests/xref.tcl and the listed miss "both rails within 10 % of the plan's factors".
+   * - XR4
+     - A listed miss passes however far its figure moves, and nothing judges the supply dependence, so a fault that tied MC3's gate to VDD (supply dependence +4.6 % at tt, +10.3 % at sf, -40 C) failed no test.
+     - medium
+     - Not fixed. No figure of the plan bounds the supply dependence, and the listed misses keep the plan's limits. The pending row names the misses' figures.
+     - No test.
+   * - XR5
+     - With the PB line missing from the report, its sigma check read NB's value and passed. The 6 uA, 5 % and 1e-3 limits have no case just past them.
+     - low
+     - Every figure read from the report must be found, or its test fails.
+     - The tests "NB rail sigma reported", "PB rail sigma reported", "plan deviation reported" and "gate area reported". The cases just past the three limits are not written.

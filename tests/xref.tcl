@@ -60,17 +60,20 @@ result "greatest, larger last"  [expr {[dict get [xref::greatest [list $low $hig
 result "greatest, larger first" [expr {[dict get [xref::greatest [list $high $low] idd] name] eq "b"}]
 result "greatest of nothing refused" [fails {xref::greatest {} idd}]
 
-proc plan_rows {ss ff_hot ff_cold} {
+proc plan_rows {ss ff_hot ff_cold {pb_cold 0.86}} {
     return [list \
-        [dict create name ss_125_1v62 nb_factor $ss] \
-        [dict create name ff_125_1v62 nb_factor $ff_hot] \
-        [dict create name ff_m40_1v62 nb_factor $ff_cold]]
+        [dict create name ss_125_1v62 nb_factor $ss pb_factor 1.128] \
+        [dict create name ff_125_1v62 nb_factor $ff_hot pb_factor 1.372] \
+        [dict create name ff_m40_1v62 nb_factor $ff_cold pb_factor $pb_cold]]
 }
 set worst [lindex [xref::plan_deviations [plan_rows 1.128 1.372 0.946]] 0]
-result "plan deviation, worst last" [expr {[lindex $worst 0] eq "ff_m40_1v62" && [near [lindex $worst 3] 10.0 1e-6]}] \
+result "plan deviation, worst last" [expr {[lindex $worst 0] eq "ff_m40_1v62" && [near [lindex $worst 4] 10.0 1e-6]}] \
     "got $worst"
 set worst [lindex [xref::plan_deviations [plan_rows 1.0152 1.372 0.860]] 0]
-result "plan deviation, worst first and low" [expr {[lindex $worst 0] eq "ss_125_1v62" && [near [lindex $worst 3] -10.0 1e-6]}] \
+result "plan deviation, worst first and low" [expr {[lindex $worst 0] eq "ss_125_1v62" && [near [lindex $worst 4] -10.0 1e-6]}] \
+    "got $worst"
+set worst [lindex [xref::plan_deviations [plan_rows 1.128 1.372 0.86 0.9503]] 0]
+result "plan deviation of the PB rail alone" [expr {[lindex $worst 1] eq "PB" && [lindex $worst 4] > 10.0}] \
     "got $worst"
 result "plan point missing refused" \
     [fails {xref::plan_deviations [lrange [plan_rows 1.128 1.372 0.86] 0 1]}]
@@ -177,13 +180,17 @@ if {$built} {
         ? 0 : $spread <= 1e-3}] "spread [expr {[info exists spread] ? $spread : {not reported}}]"
     result "every ramp settles" [expr {![string match "*not settled*" $report]}]
     foreach {label name} {"NB rail" NB "PB rail" PB} {
-        regexp -line "^mismatch $label\\s+mean \\S+\\s+sigma (\[0-9.\]+) %" $report -> sigma
+        set sigma 100
+        result "$name rail sigma reported" \
+            [regexp -line "^mismatch $label\\s+mean \\S+\\s+sigma (\[0-9.\]+) %" $report -> sigma]
         result "$name rail sigma at most 5 % over 30 samples" [expr {$sigma <= 5.0}] "sigma $sigma %"
     }
-    regexp -line {largest plan deviation\s+([-+0-9.]+) %} $report -> deviation
-    listed_miss "NB factor within 10 % of the plan's factors" [expr {abs($deviation) <= 10}] \
+    set deviation 100
+    result "plan deviation reported" [regexp -line {largest plan deviation\s+([-+0-9.]+) %} $report -> deviation]
+    listed_miss "both rails within 10 % of the plan's factors" [expr {abs($deviation) <= 10}] \
         "the reference is flatter in temperature than the plan's factors" ", largest $deviation %"
-    regexp -line {gate area\s+([0-9.]+) um2} $report -> area
+    set area 1000
+    result "gate area reported" [regexp -line {gate area\s+([0-9.]+) um2} $report -> area]
     listed_miss "gate area within the 250 um2 of reference and bias stacks" [expr {$area <= 250}] \
         "the mirror, the weak-inversion pair and the rails need more for a 5 % sigma" ", $area um2"
 }
