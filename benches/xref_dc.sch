@@ -93,11 +93,11 @@ C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value="
 * The copies are ten units wide, so that their own mismatch stays small;
 * currents print in uA per 4/4 unit.
 .ic v(xlow.p)=0 v(xlow.mp)=0 v(xlow.mg)=0 v(xlow.mh)=0 v(xlow.mn)=0
-+ v(xlow.g)=0 v(xlow.h)=0 v(xlow.x)=0 v(xlow.d3)=0 v(xlow.w1)=0 v(xlow.w2)=0
-+ v(xlow.s)=0 v(nb_low)=0 v(pb_low)=0
++ v(xlow.g)=0 v(xlow.h)=0 v(xlow.x)=0 v(xlow.d3)=0
++ v(xlow.s)=0 v(xlow.np)=0 v(nb_low)=0 v(pb_low)=0
 .ic v(xhigh.p)='vdd' v(xhigh.mp)='vdd' v(xhigh.mg)='vdd' v(xhigh.mh)='vdd'
 + v(xhigh.mn)='vdd' v(xhigh.g)='vdd' v(xhigh.h)='vdd' v(xhigh.x)='vdd'
-+ v(xhigh.d3)='vdd' v(xhigh.w1)='vdd' v(xhigh.w2)='vdd' v(xhigh.s)='vdd'
++ v(xhigh.d3)='vdd' v(xhigh.s)='vdd' v(xhigh.np)='vdd'
 + v(nb_high)='vdd' v(pb_high)='vdd'
 .options reltol=1e-4 method=gear
 .control

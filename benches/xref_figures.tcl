@@ -149,6 +149,34 @@ proc xref::plan_deviations {rows} {
     }}} $found]
 }
 
+# The largest move of either rail from 1.62 to 1.98 V at one process and
+# temperature, as {process_temp rail percent}
+proc xref::supply_dependence {rows} {
+    set low [dict create]
+    foreach row $rows {
+        if {[dict get $row vdd] == 1.62} {
+            dict set low [dict get $row process]_[dict get $row temp] $row
+        }
+    }
+    set worst {}
+    foreach row $rows {
+        set key [dict get $row process]_[dict get $row temp]
+        if {[dict get $row vdd] != 1.98 || ![dict exists $low $key]} {
+            continue
+        }
+        foreach rail {nb pb} {
+            set move [expr {100 * abs([dict get $row ${rail}_factor] / [dict get $low $key ${rail}_factor] - 1)}]
+            if {$worst eq {} || $move > [lindex $worst 2]} {
+                set worst [list $key [string toupper $rail] $move]
+            }
+        }
+    }
+    if {$worst eq {}} {
+        error "no process and temperature at both supply ends"
+    }
+    return $worst
+}
+
 # ---------------------------------------------------------------- gate area
 
 # Sum of W times L over the devices of a netlist, in um2
@@ -286,6 +314,9 @@ proc xref::report {rows settles spread area} {
     }
     set slow [greatest $slowest settle]
     lappend lines [format "slowest start           %.2f us at %s" [dict get $slow settle] [dict get $slow name]]
+    set dependence [supply_dependence $rows]
+    lappend lines [format "largest supply move     %.1f %% at %s, %s rail (1.62 to 1.98 V)" \
+        [lindex $dependence 2] [lindex $dependence 0] [lindex $dependence 1]]
     set worst [greatest $rows states]
     lappend lines [format "largest start spread    %.1e at %s" [dict get $worst states] [dict get $worst name]]
     lassign [lindex [plan_deviations $rows] 0] name rail measured planned deviation
@@ -293,4 +324,39 @@ proc xref::report {rows settles spread area} {
         $deviation $name $rail $measured $planned]
     lappend lines [format "gate area               %.1f um2" $area]
     return [join $lines \n]
+}
+
+# ---------------------------------------------------------------- targets
+
+namespace eval xref {
+    variable limits {supply_ua 6.0 spread 1e-3 sigma_pct 5.0 plan_pct 10.0 area_um2 250.0}
+}
+
+# The plan's figures judged from a report's text, each as {name ok figure};
+# a figure missing from the text is an error.
+proc xref::targets {report} {
+    set patterns {
+        supply   {largest supply current\s+([0-9.eE+-]+) uA}
+        spread   {largest start spread\s+([0-9.eE+-]+) }
+        nb_sigma {mismatch NB rail\s+mean \S+\s+sigma ([0-9.]+) %}
+        pb_sigma {mismatch PB rail\s+mean \S+\s+sigma ([0-9.]+) %}
+        plan     {largest plan deviation\s+([-+0-9.]+) %}
+        area     {gate area\s+([0-9.]+) um2}
+    }
+    foreach {name pattern} $patterns {
+        if {![regexp -line $pattern $report -> value] || ![string is double -strict $value]} {
+            error "report has no figure for $name"
+        }
+        set figure($name) $value
+    }
+    set settled [expr {![string match "*not settled*" $report]}]
+    set limit $xref::limits
+    return [list \
+        [list supply   [expr {$figure(supply) <= [dict get $limit supply_ua]}] "$figure(supply) uA"] \
+        [list starts   [expr {$figure(spread) <= [dict get $limit spread]}] $figure(spread)] \
+        [list ramps    $settled [expr {$settled ? "all settled" : "not settled"}]] \
+        [list nb_sigma [expr {$figure(nb_sigma) <= [dict get $limit sigma_pct]}] "$figure(nb_sigma) %"] \
+        [list pb_sigma [expr {$figure(pb_sigma) <= [dict get $limit sigma_pct]}] "$figure(pb_sigma) %"] \
+        [list plan     [expr {abs($figure(plan)) <= [dict get $limit plan_pct]}] "$figure(plan) %"] \
+        [list area     [expr {$figure(area) <= [dict get $limit area_um2]}] "$figure(area) um2"]]
 }

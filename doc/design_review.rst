@@ -529,7 +529,7 @@ The layout rule script and its requirements were given to a separate review in a
 13 Bias reference
 =================
 
-XREF, the DDCC's bias reference, was built as a MOS-only self-cascode reference with regular-threshold matching devices and a weak-inversion pair at a current-density ratio of 32 (doc/ddcc_reference.rst). The findings of the plan that it answers are carried below, with the figures of ``make xref`` on the commit that added the reference. One reviewer who had no part in the reference then got the requirements and the change and hunted faults in ordinary operation, at limits and in the measurement code, in a clone at 1669899. Its five findings follow the plan's (XR1 to XR5).
+XREF, the DDCC's bias reference, was built as a MOS-only self-cascode reference with regular-threshold matching devices and a weak-inversion pair at a current-density ratio of 32 (doc/ddcc_reference.rst). The findings of the plan that it answers are carried below, with the figures of ``make xref`` on the commit that added the cascode MCB. One reviewer who had no part in the reference then got the requirements and the change and hunted faults in ordinary operation, at limits and in the measurement code, in a clone at 1669899. Its five findings follow the plan's (XR1 to XR5).
 
 .. list-table::
    :header-rows: 1
@@ -543,23 +543,23 @@ XREF, the DDCC's bias reference, was built as a MOS-only self-cascode reference 
    * - DR3
      - A constant-gm reference's current goes as T/R, so at 125 C with resistors low every mirrored branch drew 1.63 to 2.82 times its typical current.
      - high
-     - XREF holds the inversion level without a resistor. Its NB rail moves from 0.854 (ss, -40 C, 1.62 V) to 1.184 (ff, 125 C, 1.98 V) against tt, and it draws at most 5.31 uA with its start-up, at ff, 125 C, 1.98 V.
+     - XREF holds the inversion level without a resistor. Its NB rail moves from 0.873 (ss, -40 C, 1.62 V) to 1.184 (ff, 125 C, 1.98 V) against tt, and it draws at most 4.99 uA with its start-up, at ff, 125 C, 1.98 V.
      - ``make xref``: the factor table at 23 conditions and the test "supply current at most 6 uA everywhere" in tests/xref.tcl. The block's supply_current row is not built yet.
    * - AR9
      - The reference study's output had a sigma of 10.7 % over 30 samples at tt, because 69 mV across its weak-inversion pair made the current move about 3 % per mV of offset. At 3 sigma the block's supply would move by about 30 %.
      - medium
-     - More voltage across the pair (a density ratio of 32 gives about 120 mV at tt), a self-cascode pair deeper in strong inversion (1.6 % per mV), and regular-threshold devices for the pair, the self-cascode pair and the mirror. The NB rail's sigma is 4.15 % and the PB rail's 4.81 % over 30 samples at tt, for 269.4 um2 of gate. That is over the 250 um2 that the plan gives the reference and the bias stacks together, which stays pending.
-     - ``make xref``: the mismatch runs (seeds 1 to 30) and the tests "NB rail sigma at most 5 %" and "PB rail sigma at most 5 %", with the gate area as a listed miss. The crossings fast_hot_high_mc and slow_hot_mc are not run yet.
+     - More voltage across the pair (a density ratio of 32 gives about 120 mV at tt), a self-cascode pair deeper in strong inversion (1.6 % per mV), and regular-threshold devices for the pair, the self-cascode pair and the mirror. The NB rail's sigma is 3.64 % and the PB rail's 4.33 % over 30 samples at tt, for 249.1 um2 of gate. That leaves 0.9 um2 of the 250 um2 that the plan gives the reference and the bias stacks together, which stays pending.
+     - ``make xref``: the mismatch runs (seeds 1 to 30) and the tests "NB rail sigma at most 5 %", "PB rail sigma at most 5 %" and "reference gate area within 250 um2". The bias stacks' share and the crossings fast_hot_high_mc and slow_hot_mc are not built or run yet.
    * - AR10
      - The studies budgeted the block's supply with the reference's factor of 1.372 at ff, 125 C, while the reference study measured 1.417 there, and had no room for the reference's spread.
      - high
-     - XREF's own factor at ff, 125 C, 1.98 V is 1.184 (NB) and 1.215 (PB), below both, with its spread as in AR9. The sizing script is to read the measured factor table in build/xref/factors.tbl, which a test holds equal to the datasheet. The factors are flatter in temperature than the plan's (up to +18.2 % at ff, -40 C, 1.98 V and -14.2 % at ff, 125 C, 1.62 V), so the plan's 10 % match is missed and stays pending; the bias at slow_hot is about 9 % below what the studies assumed.
+     - XREF's own factor at ff, 125 C, 1.98 V is 1.184 (NB) and 1.216 (PB), below both, with its spread as in AR9. The sizing script is to read the measured factor table in build/xref/factors.tbl, which a test holds equal to the datasheet. The factors are flatter in temperature than the plan's (up to +18.2 % at ff, -40 C, 1.98 V and -14.2 % at ff, 125 C, 1.62 V), so the plan's 10 % match is missed and stays pending; the bias at slow_hot is 8 to 9 % below what the studies assumed.
      - ``make xref`` and the listed miss "NB factor within 10 % of the plan's factors" in tests/xref.tcl. The sizing script's use of the table is not built yet (issue 21).
    * - XR1
      - At -40 C and 1.62 V the mirror's gate sits so low that MC3 collapses (1.4 mV across it at sf, 3.6 mV at ss, 3.7 mV at tt) and the NB feed units reach the edge of saturation (Vsd 0.186 V against Vdsat 0.194 V at sf). The NB rail is 5.4 % lower at 1.62 V than at 1.80 V at sf, -40 C, and about 1 % lower for each further 10 mV.
      - medium
-     - Not fixed. A lower mirror Vsg (lvt or wider units) or a lower bias for the cascode gates would cure it, at area that the reference does not have (AR9). The datasheet states the collapse and its figures.
-     - The factor table's supply dependence (5.9 % at sf, -40 C) in ``make xref``. No test holds a limit on it, because no figure of the plan bounds it.
+     - Partly fixed. The branch cascodes at L 0.5 leave the NB feed units 0.27 V against 0.19 V at sf, -40 C, 1.62 V, but MC3 still collapses there (1.4 mV), so the pair's drain follows the supply. A lower mirror Vsg (lvt or wider units) or a lower gate for MC3 would cure it, at area that the reference does not have (AR9).
+     - The report's largest supply move in ``make xref`` (2.9 % NB and 4.2 % PB at sf, -40 C, from 5.9 % NB before). No test holds a limit on it, because no figure of the plan bounds it.
    * - XR2
      - The dc bench's two starts were operating points with node sets, and gmin stepping leaves node sets behind. With the start-up kicker MK removed they still reported one state, identical to the intact circuit.
      - medium
@@ -568,15 +568,15 @@ XREF, the DDCC's bias reference, was built as a MOS-only self-cascode reference 
    * - XR3
      - The plan comparison judged the NB rail alone. The PB rail, which has no cascode on MNP, deviates by -10.7 % at ss, 125 C, 1.62 V (NB -8.7 %) and +22.3 % at ff, -40 C, 1.98 V (NB +18.2 %), and moves about 5 % with the supply at tt.
      - medium
-     - Both rails are judged and reported, worst first. The cascode on MNP is not added.
+     - Both rails are judged and reported, worst first, and MNP has the cascode MCB with its gate at G. The PB rail now moves 1.9 % from 1.62 to 1.98 V at tt and deviates from the plan by at most +17.6 %.
      - The case "plan deviation of the PB rail alone" in tests/xref.tcl and the listed miss "both rails within 10 % of the plan's factors".
    * - XR4
      - A listed miss passes however far its figure moves, and nothing judges the supply dependence, so a fault that tied MC3's gate to VDD (supply dependence +4.6 % at tt, +10.3 % at sf, -40 C) failed no test.
      - medium
-     - Not fixed. No figure of the plan bounds the supply dependence, and the listed misses keep the plan's limits. The pending row names the misses' figures.
-     - No test.
+     - The report now gives the largest supply move of either rail. It gates nothing, because no figure of the plan bounds it, and the listed miss keeps the plan's 10 %. The pending row names the miss's figure.
+     - The supply-move cases in tests/xref.tcl test the figure's pick, and the test "plan deviation no worse than recorded" fails if the largest deviation grows past the datasheet's +18.2 %. No test fails on a planted MC3 fault at tt.
    * - XR5
      - With the PB line missing from the report, its sigma check read NB's value and passed. The 6 uA, 5 % and 1e-3 limits have no case just past them.
      - low
-     - Every figure read from the report must be found, or its test fails.
-     - The tests "NB rail sigma reported", "PB rail sigma reported", "plan deviation reported" and "gate area reported". The cases just past the three limits are not written.
+     - The figures are judged by one procedure, xref::targets, which fails on a figure missing from the report or not a number.
+     - The cases in tests/xref.tcl at each limit and just past it (6.001 uA, 1.1e-3, 5.01 % on each rail, -10.1 %, 250.1 um2, a ramp not settled), a report without the PB sigma and one with a garbled area.

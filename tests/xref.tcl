@@ -75,6 +75,17 @@ result "plan deviation, worst first and low" [expr {[lindex $worst 0] eq "ss_125
 set worst [lindex [xref::plan_deviations [plan_rows 1.128 1.372 0.86 0.9503]] 0]
 result "plan deviation of the PB rail alone" [expr {[lindex $worst 1] eq "PB" && [lindex $worst 4] > 10.0}] \
     "got $worst"
+set pair [list \
+    [dict create name ss_125_1v62 process ss temp 125 vdd 1.62 nb_factor 1.00 pb_factor 1.00] \
+    [dict create name ss_125_1v98 process ss temp 125 vdd 1.98 nb_factor 1.03 pb_factor 1.05] \
+    [dict create name ff_m40_1v62 process ff temp -40 vdd 1.62 nb_factor 1.00 pb_factor 1.00] \
+    [dict create name ff_m40_1v98 process ff temp -40 vdd 1.98 nb_factor 1.04 pb_factor 1.01]]
+set move [xref::supply_dependence $pair]
+result "supply move, worst on PB" [expr {[lindex $move 0] eq "ss_125" && [lindex $move 1] eq "PB" && [near [lindex $move 2] 5.0 1e-9]}] \
+    "got $move"
+set move [xref::supply_dependence [lreverse $pair]]
+result "supply move, rows reversed" [expr {[lindex $move 0] eq "ss_125" && [near [lindex $move 2] 5.0 1e-9]}] "got $move"
+result "supply move without both ends refused" [fails {xref::supply_dependence [lrange $pair 0 0]}]
 result "plan point missing refused" \
     [fails {xref::plan_deviations [lrange [plan_rows 1.128 1.372 0.86] 0 1]}]
 
@@ -128,6 +139,44 @@ result "device with a multiplier refused" [fails {xref::gate_area $cases/area_mu
 result "missing netlist refused" [fails {xref::gate_area $cases/no_such.spice}]
 result "netlist without devices refused" [fails {xref::gate_area $cases/garbled.tbl}]
 
+# ---------------------------------------------------------------- target limits
+
+proc report_text {supply spread nb pb plan area {ramps "2.81"}} {
+    return [join [list \
+        "tt_m40_1v62            $ramps           0.0" \
+        "mismatch NB rail  mean 1.1211  sigma $nb %  range 1.0 to 1.2  (30 samples)" \
+        "mismatch PB rail  mean 1.1812  sigma $pb %  range 1.0 to 1.3  (30 samples)" \
+        "largest supply current  $supply uA at ff_125_1v98" \
+        "largest start spread    $spread at tt_27_1v80" \
+        "largest plan deviation  $plan % at ff_m40_1v98, PB rail (1.052 against 0.860)" \
+        "gate area               $area um2"] \n]
+}
+proc judged {report name} {
+    foreach target [xref::targets $report] {
+        if {[lindex $target 0] eq $name} {
+            return [lindex $target 1]
+        }
+    }
+    error "no target $name"
+}
+set inside [report_text 6.000 1.0e-03 5.00 5.00 -10.0 250.0]
+foreach name {supply starts ramps nb_sigma pb_sigma plan area} {
+    result "target $name met at its limit" [judged $inside $name]
+}
+foreach {name report} [list \
+        supply   [report_text 6.001 1.0e-03 5.00 5.00 10.0 250.0] \
+        starts   [report_text 6.000 1.1e-03 5.00 5.00 10.0 250.0] \
+        ramps    [report_text 6.000 1.0e-03 5.00 5.00 10.0 250.0 "not settled"] \
+        nb_sigma [report_text 6.000 1.0e-03 5.01 5.00 10.0 250.0] \
+        pb_sigma [report_text 6.000 1.0e-03 5.00 5.01 10.0 250.0] \
+        plan     [report_text 6.000 1.0e-03 5.00 5.00 -10.1 250.0] \
+        area     [report_text 6.000 1.0e-03 5.00 5.00 10.0 250.1]] {
+    result "target $name missed just past its limit" [expr {![judged $report $name]}]
+}
+result "report without the PB sigma refused" \
+    [fails {xref::targets [join [lsearch -all -inline -not [split $inside \n] "*PB rail*"] \n]}]
+result "report with a garbled area refused" [fails {xref::targets [report_text 6 0 5 5 10 2x0]}]
+
 # ---------------------------------------------------------------- built figures
 
 # The characterisation must have run; nothing below passes without it.
@@ -171,28 +220,33 @@ if {$built} {
 
     # ---------------------------------------------------------------- targets
 
-    set worst 0
-    dict for {name row} $factors {
-        set worst [expr {max($worst, [dict get $row idd])}]
+    set judged [dict create]
+    if {[catch {xref::targets $report} found]} {
+        result "report holds every figure" 0 $found
+    } else {
+        foreach target $found {
+            dict set judged [lindex $target 0] [lrange $target 1 2]
+        }
     }
-    result "supply current at most 6 uA everywhere" [expr {$worst <= 6.0}] "largest $worst uA"
-    result "one state from both starts" [expr {![regexp -line {largest start spread\s+([0-9.e+-]+)} $report -> spread]
-        ? 0 : $spread <= 1e-3}] "spread [expr {[info exists spread] ? $spread : {not reported}}]"
-    result "every ramp settles" [expr {![string match "*not settled*" $report]}]
-    foreach {label name} {"NB rail" NB "PB rail" PB} {
-        set sigma 100
-        result "$name rail sigma reported" \
-            [regexp -line "^mismatch $label\\s+mean \\S+\\s+sigma (\[0-9.\]+) %" $report -> sigma]
-        result "$name rail sigma at most 5 % over 30 samples" [expr {$sigma <= 5.0}] "sigma $sigma %"
+    foreach {name label} {
+        supply   "supply current at most 6 uA everywhere"
+        starts   "one state from both starts"
+        ramps    "every ramp settles"
+        nb_sigma "NB rail sigma at most 5 % over 30 samples"
+        pb_sigma "PB rail sigma at most 5 % over 30 samples"
+    } {
+        lassign [expr {[dict exists $judged $name] ? [dict get $judged $name] : {0 "not judged"}}] ok figure
+        result $label $ok $figure
     }
-    set deviation 100
-    result "plan deviation reported" [regexp -line {largest plan deviation\s+([-+0-9.]+) %} $report -> deviation]
-    listed_miss "both rails within 10 % of the plan's factors" [expr {abs($deviation) <= 10}] \
-        "the reference is flatter in temperature than the plan's factors" ", largest $deviation %"
-    set area 1000
-    result "gate area reported" [regexp -line {gate area\s+([0-9.]+) um2} $report -> area]
-    listed_miss "gate area within the 250 um2 of reference and bias stacks" [expr {$area <= 250}] \
-        "the mirror, the weak-inversion pair and the rails need more for a 5 % sigma" ", $area um2"
+    lassign [expr {[dict exists $judged plan] ? [dict get $judged plan] : {1 "not judged"}}] ok figure
+    listed_miss "both rails within 10 % of the plan's factors" $ok \
+        "the reference is flatter in temperature than the plan's factors" ", largest $figure"
+    set recorded 18.2
+    result "plan deviation no worse than recorded" \
+        [expr {[scan $figure %f deviation] == 1 && abs($deviation) <= $recorded}] \
+        "largest $figure against the datasheet's $recorded %"
+    lassign [expr {[dict exists $judged area] ? [dict get $judged area] : {0 "not judged"}}] ok figure
+    result "reference gate area within 250 um2" $ok $figure
 }
 
 finish

@@ -18,10 +18,10 @@ set devices {
     MPN1  pfet_01v8      1    8    MN   P   VDD VDD
     MPN2  pfet_01v8      1    8    MN   P   VDD VDD
     MPN3  pfet_01v8      1    8    MN   P   VDD VDD
-    MCP   pfet_01v8_lvt  1    1    P    H   MP  VDD
-    MCG   pfet_01v8_lvt  2    1    G    H   MG  VDD
-    MCH   pfet_01v8_lvt  4    1    H    H   MH  VDD
-    MCN   pfet_01v8_lvt  4    1    NB   H   MN  VDD
+    MCP   pfet_01v8_lvt  1    0.5  P    H   MP  VDD
+    MCG   pfet_01v8_lvt  2    0.5  G    H   MG  VDD
+    MCH   pfet_01v8_lvt  4    0.5  H    H   MH  VDD
+    MCN   pfet_01v8_lvt  4    0.5  NB   H   MN  VDD
     MR1   nfet_01v8      0.8  8    X    G   VSS VSS
     MR2   nfet_01v8      0.8  8    G    G   X   VSS
     MC3   nfet_01v8_lvt  8    0.5  P    G   D3  VSS
@@ -35,11 +35,10 @@ set devices {
     MR3H  nfet_01v8      4    2    D3   H   X   VSS
     MR4   nfet_01v8      4    2    H    H   VSS VSS
     MNB   nfet_01v8_lvt  4    4    NB   NB  VSS VSS
-    MNP   nfet_01v8_lvt  4    4    PB   NB  VSS VSS
+    MNP   nfet_01v8_lvt  4    4    NP   NB  VSS VSS
+    MCB   nfet_01v8_lvt  4    0.5  PB   G   NP  VSS
     MPB   pfet_01v8_lvt  4    4    PB   PB  VDD VDD
-    MW1   pfet_01v8      0.42 20   W1   VSS VDD VDD
-    MW2   pfet_01v8      0.42 20   W2   VSS W1  VDD
-    MW3   pfet_01v8      0.42 20   S    VSS W2  VDD
+    MW    pfet_01v8      0.42 20   S    G   VDD VDD
     MSN   nfet_01v8_lvt  2    4    S    NB  VSS VSS
     MK    nfet_01v8_lvt  0.42 1    P    S   VSS VSS
 }
