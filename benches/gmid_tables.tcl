@@ -89,6 +89,21 @@ proc gmid::number {value} {
         && abs($value) < 1e300}]
 }
 
+# The numbers of one line of a sweep or a table, refusing a wrong count
+# or a value that is not a number
+proc gmid::fields {kind path number line count} {
+    set values [regexp -all -inline {\S+} $line]
+    if {[llength $values] != $count} {
+        error "$kind $path line $number is garbled: [llength $values] fields, not $count"
+    }
+    foreach value $values {
+        if {![number $value]} {
+            error "$kind $path line $number is garbled: $value is not a number"
+        }
+    }
+    return $values
+}
+
 # ---------------------------------------------------------------- sweep reader
 
 # Columns of wrdata with wr_singlescale and wr_vecnames: the swept gate
@@ -126,15 +141,7 @@ proc gmid::read_sweep {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $names]} {
-            error "sweep $path line $number has [llength $values] fields, not [llength $names]"
-        }
-        foreach value $values {
-            if {![number $value]} {
-                error "sweep $path line $number is garbled: $value"
-            }
-        }
+        set values [fields sweep $path $number $line [llength $names]]
         lappend vgs [lindex $values 0]
         lappend table [lrange $values 1 end]
     }
@@ -379,15 +386,7 @@ proc gmid::read {path} {
             dict set header $key $value
             continue
         }
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $columns]} {
-            error "table $path line $number is garbled: [llength $values] fields, not [llength $columns]"
-        }
-        foreach value $values {
-            if {![number $value]} {
-                error "table $path line $number is garbled: $value is not a number"
-            }
-        }
+        set values [fields table $path $number $line [llength $columns]]
         if {[lindex $values 2] <= 0 || [lindex $values 4] <= 0} {
             error "table $path line $number is garbled: Id/W and Cgg/W must be positive"
         }

@@ -23,10 +23,6 @@ proc refused {name word script} {
     }
 }
 
-proc near {value want {tolerance 1e-9}} {
-    return [expr {abs($value - $want) <= $tolerance * max(abs($want), 1e-30)}]
-}
-
 # ---------------------------------------------------------------- built tables
 
 # Every table must be there; a run that was not made fails here.
@@ -122,7 +118,7 @@ set name "lookup on a row"
 if {[catch {gmid::lookup nfet_01v8_lvt tt 1 10.5 vgs} value]} {
     result $name 0 $value
 } else {
-    result $name [near $value 0.5] "got $value"
+    result $name [within $value 0.5] "got $value"
 }
 set name "lookup between rows"
 if {[catch {
@@ -132,8 +128,8 @@ if {[catch {
     result $name 0 $values
 } else {
     lassign $values vgs id_w gds_id cgg_w
-    result $name [expr {[near $vgs 0.55] && [near $id_w 2e-6] && [near $gds_id 0.055]
-        && [near $cgg_w 1.55e-14]}] "got $values"
+    result $name [expr {[within $vgs 0.55] && [within $id_w 2e-6] && [within $gds_id 0.055]
+        && [within $cgg_w 1.55e-14]}] "got $values"
 }
 
 refused "missing table" missing {
@@ -187,13 +183,13 @@ foreach order {{tt slow_hot} {slow_hot tt}} {
     if {[catch {gmid::least nfet_01v8_lvt $order 1 10 id_w} pick]} {
         result $name 0 $pick
     } else {
-        result $name [expr {[lindex $pick 0] eq "slow_hot" && [near [lindex $pick 1] 3e-6]}] "got $pick"
+        result $name [expr {[lindex $pick 0] eq "slow_hot" && [within [lindex $pick 1] 3e-6]}] "got $pick"
     }
     set name "most Id/W over $order"
     if {[catch {gmid::most nfet_01v8_lvt $order 1 10 id_w} pick]} {
         result $name 0 $pick
     } else {
-        result $name [expr {[lindex $pick 0] eq "tt" && [near [lindex $pick 1] 4e-6]}] "got $pick"
+        result $name [expr {[lindex $pick 0] eq "tt" && [within [lindex $pick 1] 4e-6]}] "got $pick"
     }
 }
 refused "least over a condition without a table" missing {
@@ -228,7 +224,7 @@ if {[catch {
     }
     foreach row $rows got $back {
         foreach value $row read $got {
-            if {$read eq "" || ![near $read $value 1e-6]} {
+            if {$read eq "" || ![within $read $value 1e-6]} {
                 set same 0
             }
         }
@@ -266,9 +262,9 @@ if {[catch {
     set row [lsearch -inline -real -index 1 $rows 12.5]
     result $name [expr {[llength $rows] == 35 && [lindex $rows 0 1] == 3.0
         && [lindex $rows end 1] == 20.0 && [llength $row] == 6
-        && [near [lindex $row 2] [expr {sqrt(1e-15) / 5}] 1e-6]
-        && [near [lindex $row 3] 0.1 1e-6] && [near [lindex $row 4] 2.7e-15 1e-6]
-        && [near [lindex $row 5] 0.15 1e-6]}] "got [llength $rows] rows, at 12.5: $row"
+        && [within [lindex $row 2] [expr {sqrt(1e-15) / 5}] 1e-6]
+        && [within [lindex $row 3] 0.1 1e-6] && [within [lindex $row 4] 2.7e-15 1e-6]
+        && [within [lindex $row 5] 0.15 1e-6]}] "got [llength $rows] rows, at 12.5: $row"
 }
 set name "sweep stops at a hump"
 if {[catch {gmid::tabulate $sweep nfet_01v8_lvt 0.5} rows]} {
@@ -283,7 +279,7 @@ if {[catch {gmid::tabulate $sweep nfet_01v8_lvt 2} rows]} {
 } else {
     set row [lsearch -inline -real -index 1 $rows 15.0]
     result $name [expr {[lindex $rows end 1] == 20.0 && $gmid::cut eq ""
-        && [near [lindex $row 5] 0.1 1e-6]}] "rows end at [lindex $rows end 1], at 15: $row"
+        && [within [lindex $row 5] 0.1 1e-6]}] "rows end at [lindex $rows end 1], at 15: $row"
 }
 refused "sweep without the length" "no nfet_01v8_lvt at L 4" {
     gmid::tabulate $sweep nfet_01v8_lvt 4

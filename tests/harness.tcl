@@ -30,6 +30,11 @@ proc listed_miss {name ok reason {why ""}} {
     }
 }
 
+# A value within a relative tolerance of the one wanted
+proc within {value want {tolerance 1e-9}} {
+    return [expr {abs($value - $want) <= $tolerance * max(abs($want), 1e-30)}]
+}
+
 # Closing line in the form CI reads, and the exit status that goes with it
 proc finish {} {
     global passed failed missed

@@ -15,10 +15,6 @@ proc fails {script} {
     return [catch {uplevel 1 $script}]
 }
 
-proc near {a b tolerance} {
-    return [expr {abs($a - $b) <= $tolerance * abs($b)}]
-}
-
 # ---------------------------------------------------------------- runner
 
 set log "op\ninb = 1.116e+00\nidd = 4.396e+00\n"
@@ -47,7 +43,7 @@ foreach value {1.0 1.1 0.9} {
     lappend samples [dict create inb $value ipb [expr {2 * $value}] idd 4.0]
 }
 set spread [xref::mismatch $samples]
-result "mismatch in percent of the mean" [near [lindex [dict get $spread inb] 1] 10.0 1e-9] \
+result "mismatch in percent of the mean" [within [lindex [dict get $spread inb] 1] 10.0 1e-9] \
     "got [dict get $spread inb]"
 result "mismatch keeps least and greatest" \
     [expr {[lindex [dict get $spread ipb] 2] == 1.8 && [lindex [dict get $spread ipb] 3] == 2.2}]
@@ -67,10 +63,10 @@ proc plan_rows {ss ff_hot ff_cold {pb_cold 0.86}} {
         [dict create name ff_m40_1v62 nb_factor $ff_cold pb_factor $pb_cold]]
 }
 set worst [lindex [xref::plan_deviations [plan_rows 1.128 1.372 0.946]] 0]
-result "plan deviation, worst last" [expr {[lindex $worst 0] eq "ff_m40_1v62" && [near [lindex $worst 4] 10.0 1e-6]}] \
+result "plan deviation, worst last" [expr {[lindex $worst 0] eq "ff_m40_1v62" && [within [lindex $worst 4] 10.0 1e-6]}] \
     "got $worst"
 set worst [lindex [xref::plan_deviations [plan_rows 1.0152 1.372 0.860]] 0]
-result "plan deviation, worst first and low" [expr {[lindex $worst 0] eq "ss_125_1v62" && [near [lindex $worst 4] -10.0 1e-6]}] \
+result "plan deviation, worst first and low" [expr {[lindex $worst 0] eq "ss_125_1v62" && [within [lindex $worst 4] -10.0 1e-6]}] \
     "got $worst"
 set worst [lindex [xref::plan_deviations [plan_rows 1.128 1.372 0.86 0.9503]] 0]
 result "plan deviation of the PB rail alone" [expr {[lindex $worst 1] eq "PB" && [lindex $worst 4] > 10.0}] \
@@ -81,10 +77,10 @@ set pair [list \
     [dict create name ff_m40_1v62 process ff temp -40 vdd 1.62 nb_factor 1.00 pb_factor 1.00] \
     [dict create name ff_m40_1v98 process ff temp -40 vdd 1.98 nb_factor 1.04 pb_factor 1.01]]
 set move [xref::supply_dependence $pair]
-result "supply move, worst on PB" [expr {[lindex $move 0] eq "ss_125" && [lindex $move 1] eq "PB" && [near [lindex $move 2] 5.0 1e-9]}] \
+result "supply move, worst on PB" [expr {[lindex $move 0] eq "ss_125" && [lindex $move 1] eq "PB" && [within [lindex $move 2] 5.0 1e-9]}] \
     "got $move"
 set move [xref::supply_dependence [lreverse $pair]]
-result "supply move, rows reversed" [expr {[lindex $move 0] eq "ss_125" && [near [lindex $move 2] 5.0 1e-9]}] "got $move"
+result "supply move, rows reversed" [expr {[lindex $move 0] eq "ss_125" && [within [lindex $move 2] 5.0 1e-9]}] "got $move"
 result "supply move without both ends refused" [fails {xref::supply_dependence [lrange $pair 0 0]}]
 result "plan point missing refused" \
     [fails {xref::plan_deviations [lrange [plan_rows 1.128 1.372 0.86] 0 1]}]
@@ -96,8 +92,8 @@ set results [list \
     [dict create inb 1.0 ipb 2.0 idd 4.0 inb_low 1.0 inb_high 1.0] \
     [dict create inb 1.1 ipb 2.0 idd 4.4 inb_low 1.1 inb_high 1.111]]
 set rows [xref::dc_rows $points $results]
-result "factor against tt" [near [dict get [lindex $rows 1] nb_factor] 1.1 1e-12]
-result "start spread" [near [dict get [lindex $rows 1] states] 0.01 1e-9] \
+result "factor against tt" [within [dict get [lindex $rows 1] nb_factor] 1.1 1e-12]
+result "start spread" [within [dict get [lindex $rows 1] states] 0.01 1e-9] \
     "got [dict get [lindex $rows 1] states]"
 result "rows without tt refused" [fails {xref::dc_rows [lrange $points 1 1] [lrange $results 1 1]}]
 result "rows of unequal length refused" [fails {xref::dc_rows $points [lrange $results 0 0]}]
@@ -133,7 +129,7 @@ result "condition missing from a table refused" [fails {xref::read_factors $tabl
 
 # ---------------------------------------------------------------- gate area
 
-result "gate area by hand" [near [xref::gate_area $cases/area.spice] 20.4 1e-9]
+result "gate area by hand" [within [xref::gate_area $cases/area.spice] 20.4 1e-9]
 result "device without W refused" [fails {xref::gate_area $cases/area_nowidth.spice}]
 result "device with a multiplier refused" [fails {xref::gate_area $cases/area_multiplier.spice}]
 result "missing netlist refused" [fails {xref::gate_area $cases/no_such.spice}]
@@ -213,9 +209,9 @@ if {$built} {
     regexp -line {^tt_27_1v80\s+([0-9.]+)} $report -> unit_bench
     set second [lindex [spice::run_all [list [list build/tests/xref_op $cases/op_check.sp \
         [conditions::point tt 27 1.80] 0 [list build/netlists/ddcc_xref.spice] {unit supply}]]] 0]
-    result "NB rail against a single copy" [near [dict get $second unit] $unit_bench 0.03] \
+    result "NB rail against a single copy" [within [dict get $second unit] $unit_bench 0.03] \
         "single copy [dict get $second unit], bench $unit_bench"
-    result "supply current against the source alone" [near [dict get $second supply] [dict get $typical idd] 0.01] \
+    result "supply current against the source alone" [within [dict get $second supply] [dict get $typical idd] 0.01] \
         "source [dict get $second supply], bench [dict get $typical idd]"
 
     # ---------------------------------------------------------------- targets
