@@ -460,6 +460,11 @@ The repairs, with the requirements alone, were then given to a separate review i
      - low
      - The sentence names the long rows, gives the short-row case and names the mirror's set.
      - The figures were computed with ``pair_cc_shapes`` and ``tap_reach`` at 690ac61.
+   * - LD3
+     - Section 6.1 swapped mim_array_cc's plate parasitics (N0 has 1.44 fF, P0 0.83 fF to substrate); section 8.1 omitted that schematics simulate unlike layouts.
+     - medium
+     - Sentence corrected; paragraph added.
+     - Extraction at 96ac342 gives the plates; schematics not simulated.
 
 12 Review of the layout rule script
 ===================================

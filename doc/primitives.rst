@@ -283,7 +283,7 @@ The bottom plate has a met3 tab below the capm with a via2 held 0.1 um from it (
 
 Every dummy has both plates on the rail, so that sign-off drops it as a shorted device (design review CR1). LVS of mim_array and mim_array_tall matches 2 devices each with the 12 and 40 dummy units dropped (``signoff run signoff/primitives.toml``, section 8.2 names the commit). The MiM sits above met3 and carries no guard ring.
 
-A lone capacitor has no ratio to protect, so with one ratio entry ``dummies`` may be 0, and the check refuses 0 for two or more capacitors with a message that names the reason. Its value moves with the capacitance corner (1.778 to 2.231 fF/um2) far more than with its edges. The lone form draws its units at the least capm spacing of 0.84 um (capm.2a) on one met3 bottom plate 0.14 um larger than their bounding box, with a mimcc 0.08 um inside every capm and one met4 sheet over the units' bounding box as the top plate. It has no tracks, bars or rail. The least area for a value is one unit, because every further unit adds its spacing. The DDCC's compensation capacitor CC is about 70 fF (plan section 4.1, which stands where the older issue named about 0.12 pF), so the test instance mim_array_cc is one 5.75 x 5.75 um unit. The kit model gives 69.90 fF for it at tt, 2.0 fF/um2 over 5.725 um squared and 0.19 fF/um over its perimeter, and ``ngspice -b doc/mim_unit.spice`` gives the same 69.90 fF (tests/run.tcl holds both within 0.1 %). Its cell measures 36.36 um2, where one such unit inside a ring of eight dummy units and the bottom-plate channels would take about 1,037 um2 (mim_array_shapes at 8ba8c5c, for a 7.6 um unit). Sign-off's extraction of the test instance names one 5.75 x 5.75 um device, with 3.02 fF of wiring between P0 and N0 in parallel with it, and 1.44 fF from P0 and 0.83 fF from N0 to the substrate (``signoff run signoff/primitives.toml`` at 34f560b).
+A lone capacitor has no ratio to protect, so with one ratio entry ``dummies`` may be 0, and the check refuses 0 for two or more capacitors with a message that names the reason. Its value moves with the capacitance corner (1.778 to 2.231 fF/um2) far more than with its edges. The lone form draws its units at the least capm spacing of 0.84 um (capm.2a) on one met3 bottom plate 0.14 um larger than their bounding box, with a mimcc 0.08 um inside every capm and one met4 sheet over the units' bounding box as the top plate. It has no tracks, bars or rail. The least area for a value is one unit, because every further unit adds its spacing. The DDCC's compensation capacitor CC is about 70 fF (plan section 4.1, which stands where the older issue named about 0.12 pF), so the test instance mim_array_cc is one 5.75 x 5.75 um unit. The kit model gives 69.90 fF for it at tt, 2.0 fF/um2 over 5.725 um squared and 0.19 fF/um over its perimeter, and ``ngspice -b doc/mim_unit.spice`` gives the same 69.90 fF (tests/run.tcl holds both within 0.1 %). Its cell measures 36.36 um2, where one such unit inside a ring of eight dummy units and the bottom-plate channels would take about 1,037 um2 (mim_array_shapes at 8ba8c5c, for a 7.6 um unit). Sign-off's extraction of the test instance names one 5.75 x 5.75 um device, with 3.02 fF of wiring between P0 and N0 in parallel with it, and 0.83 fF from P0 (the top plate) and 1.44 fF from N0 (the bottom plate) to the substrate (``signoff run signoff/primitives.toml`` at 96ac342).
 
 The layout rule script (section 9) counts no missing dummies on a lone capacitor, a MiM group of one net with no other capacitor beside it, and still counts them on every group of two or more capacitors.
 
@@ -413,6 +413,8 @@ mim_array_cc    one 5.75 x 5.75 um unit, no dummies, the DDCC's compensation cap
 pnp_array       0.68 um emitters, 1 and 8 on 3 x 3 (1 in the centre), one ring of 16 dummy units, the normaliser's ratio
 pnp_array_wide  3.40 um emitters, 2 and 2 on 2 x 2 (each on a diagonal), one ring of 12 dummy units
 ==============  ===================================================================================
+
+The schematics are LVS references and do not simulate as the layouts do. ngspice drops m= on res_xhigh_po, so the schematic of res_array_min simulates one segment for each resistor, and away from tt the kit's corner models give a device written with nf fingers other currents than the separate fingers that its layout extracts to. Corner simulations therefore run on extracted netlists, or on schematics with every finger and every parallel segment written as its own instance.
 
 pair_cc_pmin, pair_cc_nwide, pair_cc_tall, mirror_nmin, mirror_tall, res_array_min, res_array_wide, mim_array_tall and pnp_array_wide carry no part of a block. They are signed off so that the generators' extremes (least size, PMOS on two rows, two dummies, split strips in blocks, tracks inside a wide diffusion, the widest fingers on long rows with a tap strip, an odd count in the middle of a row, parallel segments, the widest heads, two dummy rings, a renamed rail, narrow MiM units and the large emitter) pass DRC and LVS as well, and the pairs the balance rows.
 
